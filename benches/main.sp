@@ -1,0 +1,75 @@
+* pewtersense main bench: whole circuit from a supply ramp, 25 mV input
+* ==============================================================================
+* main.sp  whole circuit, start-up, output and supply current
+* ==============================================================================
+
+.include $ROOT/spice/core.spice
+.include $ROOT/spice/amp.spice
+.include $ROOT/spice/controller_cosim.spice
+.include $ROOT/spice/pewtersense.spice
+
+.param tramp = 20u
+.param tper  = 50u
+.param tedge = 10n
+
+* ------------------------------------------------------------------------------
+* Supply, bias and reference
+* ------------------------------------------------------------------------------
+Vdd    vdd     0     pwl(0 0 {tramp} {vdd})
+Ibias  vdd     ibias pwl(0 0 {tramp} 1u)
+Cbias  ibias   0     1p
+Vref   vref_s  0     0.40
+Rref   vref_s  vref  100
+
+* ------------------------------------------------------------------------------
+* Clock, reset and test request
+* ------------------------------------------------------------------------------
+Vclk   clk_s   0     pulse(0 {vdd} 0 {tedge} {tedge} {tper/2-tedge} {tper})
+Rclk   clk_s   clk   1k
+Vrst   rst_s   0     pwl(0 0 30u 0 {30u+tedge} {vdd})
+Rrst   rst_s   rst_n 1k
+Vtest  test_s  0     0
+Rtest  test_s  test  1k
+
+* ------------------------------------------------------------------------------
+* Shunt inputs and output loads
+* ------------------------------------------------------------------------------
+Vinp   inp_s   0     25m
+Rinp   inp_s   inp   10
+Vinn   inn_s   0     0
+Rinn   inn_s   inn   10
+Cloadp outp    0     2p
+Cloadn outn    0     2p
+
+xdut vdd 0 inp inn outp outn vref ibias clk rst_n test read_off read_on pewtersense
+
+.control
+set num_threads=1
+save v(outp) v(outn) i(vdd)
+tran 20n 500u 0 200n
+let vdiff = v(outp) - v(outn)
+
+* settled output and supply over four whole chop periods
+meas tran vout_avg avg vdiff from=300u to=500u
+meas tran idd_avg  avg i(vdd)       from=300u to=500u
+let vout_mv = vout_avg*1e3
+let idd_ua  = -idd_avg*1e6
+print vout_mv idd_ua
+
+* start-up: end of the last whole chop period whose mean lies outside 1 %
+let tol = 0.01*abs(vout_avg)
+let tstart = 0
+let period = 0
+while period < 10
+  let t1 = period*50e-6
+  let t2 = t1 + 50e-6
+  meas tran vper avg vdiff from=$&t1 to=$&t2
+  if abs(vper - vout_avg) > tol
+    let tstart = t2
+  end
+  let period = period + 1
+end
+let startup_us = tstart*1e6
+print startup_us
+.endc
+.end

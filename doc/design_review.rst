@@ -1,0 +1,88 @@
+.. ==============================================================================
+.. design_review.rst  faults found in the plan, and what covers them
+.. ==============================================================================
+
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each fault
+below was shown by a hand calculation on a concrete case. A second reading of the plan added the cases R2.1 and
+R2.2. The table gives the failing case, its severity, the fix taken, and the row or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - At an input common mode of 0 V the outputs drive 2 (VREF - Vicm)/(R1 + R2), about 2.4 uA, back through
+       the feedback network into the input pins. The first budget left it out and came to 20.0 uA.
+     - breaks the supply row
+     - The term is budgeted, and the amplifier, replica, stage2 and branch currents were cut to reach 17.1 uA.
+     - supply row (main bench, INN at 0 V); idd_zero_ua and idd_fs_ua printed by the gain bench at 0 and 50 mV
+   * - DR2
+     - A floating Rt far end at fast_hot lets 1 to 40 nA of switch leakage into one summing node, about 30 uV
+       of input offset for each nA.
+     - breaks the offset and main rows
+     - Both far ends are held at VSS outside STEP and READ_ON, and each VREF path is a T-switch whose middle is
+       held at VSS when open.
+     - offset row with stepgen in the amplifier; main row at fast_hot
+   * - DR3
+     - The rhigh sense line of cmfb1 carries about 0.3 pF, and its midpoint lags 50 degrees at 100 kHz. Bypass
+       capacitors on the first-stage outputs would cost gain, because capacitance ahead of chop_out is reversed
+       every half period.
+     - breaks the pm_cmfb1 row
+     - The cmfb1 sense is taken at the stage2 gates, after chop_out, with a cmim across each sense resistor. The
+       cmfb2 sense is bypassed the same way.
+     - pm_cmfb1 and pm_cmfb2 rows at every corner; dc_gain row
+   * - DR4
+     - At fast_hot rhigh falls to 0.65 of nominal and gm to 0.8, which left 72 to 74 dB of open-loop gain.
+     - risk to the dc_gain row
+     - Rcm1 of 15 MOhm or more and Rcm2 of 5 MOhm or more.
+     - dc_gain row at every corner, at 0 and 0.5 V output
+   * - DR5
+     - At fast_hot with 0 V input common mode the input pair's gates sit at 0.036 V and its source-gate voltage
+       near 0.25 V, so the folding node has no room above the sinks.
+     - risk to the dc_gain and offset rows
+     - The input pair's n-well is tied to VDD, and the sinks run with a small saturation voltage.
+     - dc_gain row at 0 V input common mode at every corner; the dcgain bench prints the first-stage
+       saturation margins
+   * - DR6
+     - At fast_hot a PMOS-pair error amplifier cannot lift the stage2 load gates to the 0.8 to 0.95 V they need.
+     - breaks function
+     - cmfb2 sets the load gates through an NMOS mirror into a PMOS diode.
+     - main and startup rows at fast_hot; pm_cmfb2 row
+   * - DR7
+     - A step that reads as a positive input drives the step-on output to 0.7 V with 50 mV at the input, and
+       the step reads several percent short.
+     - breaks the step row with a non-zero input
+     - The step reads as a negative input, so the step-on output is 10 Vin - 0.2 V.
+     - step row, run at 0 and 50 mV input
+   * - DR8
+     - The test sequence with 4-clock HOLD and STEP runs past the 700 us bound of one transient.
+     - risk to the 30-minute CI
+     - HOLD and STEP take 2 clocks, and both input common modes share one offset transient.
+     - CPU time of the longest run, given in the README
+   * - DR9
+     - At fast_hot the stage2 term and the chopper residue bring the offset to 91 to 95 uV at 3 sigma.
+     - risk to the offset row off the typical corner
+     - stage2 drivers of 20 um2 or more and the higher first-stage gain of DR4.
+     - recorded mismatch runs of 30 samples at slow_cold and fast_hot, not yet made
+   * - R2.1
+     - The chopped offset appears at the output as a square wave of about 24 mV at 3 sigma. A clock duty error
+       of d turns 2 d of it into DC, 96 uV at the input for a 52/48 clock, while the offset bench used an exact
+       50 % clock.
+     - breaks the offset row in use
+     - CLK duty is specified as 50 % within 0.5 %, the offset budget carries the 24 uV that this allows, and the
+       offset bench runs at 50.5 %.
+     - offset row (offset bench at 50.5 % duty)
+   * - R2.2
+     - The step reads as a negative input, so step on minus step off of OUTP - OUTN is -200 mV, which the row's
+       +196 to +204 mV would reject. Moving the step to the other side passes at zero input but clips at 50 mV.
+     - breaks the step row, or hides a clipping step
+     - The step stays negative, and step_mv is the signed change of OUTN - OUTP, step on minus step off.
+     - step row at 0 and 50 mV input

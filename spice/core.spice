@@ -1,0 +1,22 @@
+* ------------------------------------------------------------
+* core.spice  chopped first stage with its CMFB
+* ------------------------------------------------------------
+
+.subckt core VIP VIM G2P G2N CLK CHOP_EN NBIAS PBIAS NCAS PCAS VDD VSS
+
+* phases
+xdriver  CLK CHOP_EN PHA PHB PHA_N PHB_N VDD VSS     chop_driver
+
+* input chopper, VIP reaches XP in phase A
+xchopin  VIP VIM XP XN PHA PHB VDD VSS               chop_in
+
+* folded cascode
+xfc      XP XN FP FN CMC NBIAS PBIAS NCAS PCAS VDD VSS fc_stage
+
+* output chopper and level shift
+xchopout FP FN G2P G2N PHA PHB PHA_N PHB_N NBIAS VDD VSS chop_out
+
+* common-mode feedback at the stage2 gates
+xcmfb    G2P G2N CMC PBIAS NBIAS VDD VSS             cmfb1
+
+.ends core
