@@ -42,7 +42,32 @@ the kit's junction areas and the estimated wire loads drawn in the schematics, a
 `signoff run signoff/pewtersense.toml` in the CI run of this commit (`bash .ci/run` on a clean
 clone). No figure comes from an extracted layout or from the model yet.
 
-RESULTS_TABLE
+The next table gives each row with its limit, its figure at tt, and its worst figure over the three
+corners (tt, slow_cold at ss, 1.08 V, -40 C, and fast_hot at ff, 1.32 V, 85 C).
+
+| Row | Limit | At tt | Worst over corners | Source |
+|---|---|---|---|---|
+| offset, 3 sigma, 30 samples | -100 to 100 uV | -50.8 to 50.7 uV | (runs at tt only) | schematic core |
+| gain, 0 to 0.5 V output | 9.9 to 10.1 V/V | 9.990 V/V | 9.978 V/V, fast_hot | schematic |
+| dc_gain, 0 and 0.5 V output | at least 70 dB | 81.1 dB | 73.6 dB, fast_hot | schematic |
+| supply, INN at 0 V | at most 20 uA | 18.4 uA | (tt only) | schematic |
+| pm_diff | at least 55 deg | 85.4 deg | 82.9 deg, fast_hot | schematic core |
+| pm_cmfb1 | at least 45 deg | 89.9 deg | 86.9 deg, fast_hot | schematic core |
+| pm_cmfb2 | at least 45 deg | 125.9 deg | 122.8 deg, fast_hot | schematic core |
+| noise at 100 kHz, .noise estimate | at most 60 nV/rtHz | 51.0 nV/rtHz | 56.4 nV/rtHz, fast_hot | schematic |
+| step, 0 and 50 mV input | 196 to 204 mV | 199.7 mV | 199.5 mV, fast_hot | schematic |
+| cmrr (stretch), 30 samples | at least 66 dB | 77.9 dB worst sample | (runs at tt only) | schematic |
+| main_typical | 247.5 to 252.5 mV | 249.7 mV | (tt only) | schematic |
+| main | 247.5 to 252.5 mV | 249.7 mV | 249.4 mV, fast_hot | schematic |
+| startup | at most 200 us | 50 us | 150 us, slow_cold | schematic |
+| model | at most 1 % | not built | | model |
+| logic_bench, logic_reset | 0 | not built | | |
+| flow_routing, flow_setup, flow_hold | 0 violations, 0 ns | not built | | |
+
+The gain bench also prints the supply at 0 V input common mode with the inputs at zero and at full
+scale (idd_zero_ua and idd_fs_ua), 18.36 uA and 18.22 uA at tt in the same run. The noise figure is an estimate from .noise with the choppers
+held in one phase, because ngspice has no periodic noise analysis and its devices are silent in
+transient.
 
 The worst figures over the three corners of that run are in the same report
 (build/signoff/pewtersense/report.json after `make test`).
