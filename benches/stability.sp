@@ -4,9 +4,7 @@
 * ==============================================================================
 
 * The amplifier is wired here from its blocks, as in amp.spice and core.spice,
-* because each loop is opened at a node inside them. Each break is at a gate,
-* driven from a low impedance, where a series voltage source gives the loop
-* gain directly.
+* because each loop is opened at a node inside them.
 
 * ------------------------------------------------------------------------------
 * Supply, bias, reference and static controls

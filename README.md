@@ -110,7 +110,7 @@ The project needs these tools on PATH, and the kit ihp-sg13g2 under `$PDK_ROOT`:
 Set-up takes two commands:
 
 ```
-export PDK_ROOT=/opt/pdk      # the folder that holds ihp-sg13g2
+export PDK_ROOT=<pdk folder>  # the folder that holds ihp-sg13g2
 make build                    # netlists from xschem and the controller for d_cosim
 ```
 
