@@ -20,5 +20,6 @@ a 0.15 V output, so the feedback network caps the stage near 22 dB.
 Fix
 ---
 
-The gain is taken in the first stage instead. Its sense and cascode resistances were raised, and
-together with the wider input pair of the noise fix the dcgain bench reads 73.6 dB at fast_hot.
+The gain is taken in the first stage instead. The cmfb1 sense resistors were raised to 40 MOhm a
+side, and together with the wider input pair of the noise fix the dcgain bench reads 73.6 dB at
+fast_hot.
