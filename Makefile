@@ -8,8 +8,9 @@ LEAVES     := bias chop_in fc_stage chop_out cmfb1 chop_driver stage2 cmfb2 fbne
 NETLISTS   := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS      := xschem ngspice iverilog signoff python3
+PYTHON     ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all build netlists cosim test tools clean
+.PHONY: all build netlists cosim test unit layout-rules tools clean
 
 all: build
 	signoff sim signoff/pewtersense.toml main --corner tt
@@ -48,8 +49,19 @@ build/cosim/controller_cosim.vvp: rtl/controller.sv rtl/controller_cosim.sv | to
 # ------------------------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------
+# Own tests and layout rules
+# ------------------------------------------------------------------------------
+unit: tools
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+layout-rules: build
+	$(PYTHON) scripts/layout_rules.py $(CORE_GDS) --cell core --report build/layout/rules.txt
+
 test: build
 	@status=0; \
+	$(MAKE) --no-print-directory unit || status=1; \
+	$(MAKE) --no-print-directory layout-rules || status=1; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
 	  code=$${PIPESTATUS[0]}; \

@@ -107,18 +107,18 @@ The project needs these tools on PATH, and the kit ihp-sg13g2 under `$PDK_ROOT`:
 | Icarus Verilog | The controller, co-simulated through ngspice's d_cosim |
 | GNU make, Python 3 | Build |
 
-Set-up takes two commands:
+The kit must be installed first, with `PDK_ROOT` naming the folder that holds ihp-sg13g2
+(`export PDK_ROOT=/path/to/pdks`). Two commands then build and check the design:
 
 ```
-export PDK_ROOT=<pdk folder>  # the folder that holds ihp-sg13g2
-make build                    # netlists from xschem and the controller for d_cosim
+make        # builds everything and runs the main bench at the typical corner
+make test   # everything that CI runs: the build, the own tests, the layout rules and signoff run
 ```
 
-`make` builds and runs the main bench at the typical corner. `make test` builds everything, runs
-`signoff run` on every configuration in signoff/ and prints signoff/pending last. `bash .ci/run`
-installs the Debian packages that the build uses and calls `make test`. It fails when a
-configuration ends in SIGNOFF FAIL or cannot be read. SIGNOFF OPEN means that everything that failed
-is on the pending list, which is not a sign-off.
+`make test` runs `signoff run` on every configuration in signoff/ and prints signoff/pending last.
+`bash .ci/run` installs the Debian packages that the build uses and calls `make test`. It fails when
+a configuration ends in SIGNOFF FAIL or cannot be read. SIGNOFF OPEN means that everything that
+failed is on the pending list, which is not a sign-off.
 
 All benches run with the simulator options `method=gear reltol=1e-4 rshunt=1e12`, set in
 signoff/pewtersense.toml. The 1 TOhm shunt on every node keeps the mismatch runs of the offset
