@@ -42,15 +42,6 @@ while vin < 0.06
   let vout_dc_mv = (v(outp) - v(outn))*1e3
   print vout_dc_mv
 
-  * saturation margins of the folded cascode, |vds| - |vdss| in mV
-  foreach device xmt xm1 xm2 xmqp xmqn xmbp xmbn
-    let sat_{$device}_mv = (abs(@n.xdut.xcore.xfc.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xfc.{$device}.nsg13_lv_pmos[vdss]))*1e3
-    print sat_{$device}_mv
-  end
-  foreach device xmsp xmsn xmcp xmcn xmkp xmkn
-    let sat_{$device}_mv = (abs(@n.xdut.xcore.xfc.{$device}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xfc.{$device}.nsg13_lv_nmos[vdss]))*1e3
-    print sat_{$device}_mv
-  end
   ac lin 1 1 1
   let aol = mag(v(outp,outn)/(v(xdut.sn) - v(xdut.sp)))
   let aol_db = db(aol)
