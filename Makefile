@@ -9,7 +9,11 @@ NETLISTS   := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS      := xschem ngspice iverilog signoff python3
 
-.PHONY: all build netlists cosim test tools clean
+CROSSINGS_CONFIG  := signoff/records/crossings.toml
+CROSSINGS_BENCHES := dcgain stability noise gain offset main step
+CROSSINGS         := slow_cold:temp=85 fast_hot_low:
+
+.PHONY: all build netlists cosim test crossings tools clean
 
 all: build
 	signoff sim signoff/pewtersense.toml main --corner tt
@@ -58,6 +62,30 @@ test: build
 	  [ $$code -eq 0 ] || status=1; \
 	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+# ------------------------------------------------------------------------------
+# Corner crossings, outside CI
+# ------------------------------------------------------------------------------
+# Runs every bench at each crossing one after another (runs of one bench share a
+# folder) and keeps going after a failed run, so that misses are recorded too.
+crossings: build
+	@mkdir -p build/crossings
+	@status=0; \
+	echo "crossings run $$(date -u '+%Y-%m-%d %H:%M UTC') at $$(git rev-parse --short HEAD)" > build/crossings.txt; \
+	for bench in $(CROSSINGS_BENCHES); do \
+	  for crossing in $(CROSSINGS); do \
+	    corner=$${crossing%%:*}; at=$${crossing#*:}; \
+	    args="--corner $$corner"; [ -z "$$at" ] || args="$$args --at $$at"; \
+	    [ $$bench != offset ] || args="$$args --samples 0"; \
+	    log=build/crossings/$$bench.$$corner$${at:+.$$at}.log; \
+	    echo "signoff sim $(CROSSINGS_CONFIG) $$bench $$args"; \
+	    signoff sim $(CROSSINGS_CONFIG) $$bench $$args > $$log 2>&1; code=$$?; \
+	    [ $$code -eq 0 ] || status=1; \
+	    { echo; echo "## $$bench $$args (exit $$code)"; grep -v '^Not a sign-off' $$log; } >> build/crossings.txt; \
+	  done; \
+	done; \
+	cat build/crossings.txt; \
 	exit $$status
 
 clean:
