@@ -6,44 +6,62 @@ S {}
 E {}
 T {--------------------------------------------
 chop_in.sch  input chopper
---------------------------------------------} -400 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MA1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 70 0 1 {name=l1 lab=XP}
-C {lab_pin.sym} 220 130 0 1 {name=l2 lab=SP}
-C {lab_pin.sym} 220 100 0 1 {name=l3 lab=VSS}
-C {lab_pin.sym} 180 100 0 0 {name=l4 lab=PHA}
-T {small switch, low injection} 240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 100 0 0 {name=MA2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 70 0 1 {name=l5 lab=XN}
-C {lab_pin.sym} 480 130 0 1 {name=l6 lab=SN}
-C {lab_pin.sym} 480 100 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} 440 100 0 0 {name=l8 lab=PHA}
-T {matched to MA1} 500 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 100 0 0 {name=MB1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 70 0 1 {name=l9 lab=XN}
-C {lab_pin.sym} 740 130 0 1 {name=l10 lab=SP}
-C {lab_pin.sym} 740 100 0 1 {name=l11 lab=VSS}
-C {lab_pin.sym} 700 100 0 0 {name=l12 lab=PHB}
-T {matched to MA1} 760 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 100 0 0 {name=MB2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 70 0 1 {name=l13 lab=XP}
-C {lab_pin.sym} 1000 130 0 1 {name=l14 lab=SN}
-C {lab_pin.sym} 1000 100 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 960 100 0 0 {name=l16 lab=PHB}
-T {matched to MA1} 1020 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1240 100 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1240 70 0 1 {name=l17 lab=SP}
-C {lab_pin.sym} 1240 130 0 1 {name=l18 lab=VSS}
-T {summing node route} 1270 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 100 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1500 70 0 1 {name=l19 lab=SN}
-C {lab_pin.sym} 1500 130 0 1 {name=l20 lab=VSS}
-T {summing node route} 1530 40 0 0 0.2 0.2 {}
-C {iopin.sym} -400 -200 0 0 {name=p1 lab=SP}
-C {iopin.sym} -400 -160 0 0 {name=p2 lab=SN}
-C {iopin.sym} -400 -120 0 0 {name=p3 lab=XP}
-C {iopin.sym} -400 -80 0 0 {name=p4 lab=XN}
-C {ipin.sym} -400 -40 0 0 {name=p5 lab=PHA}
-C {ipin.sym} -400 0 0 0 {name=p6 lab=PHB}
-C {iopin.sym} -400 40 0 0 {name=p7 lab=VDD}
-C {iopin.sym} -400 80 0 0 {name=p8 lab=VSS}
+--------------------------------------------} -260 -100 0 0 0.2 0.2 {}
+N 0 200 10 200 {lab=VSS}
+N 10 200 10 150 {lab=VSS}
+N 300 200 310 200 {lab=VSS}
+N 310 200 310 150 {lab=VSS}
+N 700 200 690 200 {lab=VSS}
+N 690 200 690 150 {lab=VSS}
+N 1000 200 990 200 {lab=VSS}
+N 990 200 990 150 {lab=VSS}
+N -200 100 0 100 {lab=SP}
+N 0 100 300 100 {lab=SP}
+N 0 100 0 170 {lab=SP}
+N 300 100 300 170 {lab=SP}
+N -200 60 700 60 {lab=SN}
+N 700 60 1000 60 {lab=SN}
+N 700 60 700 170 {lab=SN}
+N 1000 60 1000 170 {lab=SN}
+N 0 230 0 330 {lab=XP}
+N 0 330 0 380 {lab=XP}
+N 1000 230 1000 310 {lab=XN}
+N 1000 310 1000 340 {lab=XN}
+N 300 230 300 250 {lab=XN}
+N 300 250 1000 310 {lab=XN}
+N 700 230 700 250 {lab=XP}
+N 700 250 0 330 {lab=XP}
+N 0 380 1200 380 {lab=XP}
+N 1000 340 1200 340 {lab=XN}
+N -200 480 -160 480 {lab=PHA}
+N -200 520 -160 520 {lab=PHB}
+N -200 580 -160 580 {lab=VDD}
+N -200 620 -160 620 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 200 2 1 {name=MA1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 10 150 0 1 {name=l1 sig_type=std_logic lab=VSS}
+T {small switch, low
+injection} 95 172 0 0 0.2 0.2 {}
+C {lab_pin.sym} -40 200 0 0 {name=l2 sig_type=std_logic lab=PHA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 200 2 1 {name=MB1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 310 150 0 1 {name=l3 sig_type=std_logic lab=VSS}
+T {matched to MA1} 395 172 0 0 0.2 0.2 {}
+C {lab_pin.sym} 260 200 0 0 {name=l4 sig_type=std_logic lab=PHB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 200 2 0 {name=MB2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 690 150 0 0 {name=l5 sig_type=std_logic lab=VSS}
+T {matched to MA1} 605 172 0 1 0.2 0.2 {}
+C {lab_pin.sym} 740 200 0 1 {name=l6 sig_type=std_logic lab=PHB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 200 2 0 {name=MA2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 990 150 0 0 {name=l7 sig_type=std_logic lab=VSS}
+T {matched to MA1} 905 172 0 1 0.2 0.2 {}
+C {lab_pin.sym} 1040 200 0 1 {name=l8 sig_type=std_logic lab=PHA}
+C {lab_pin.sym} -160 480 0 1 {name=l9 sig_type=std_logic lab=PHA}
+C {lab_pin.sym} -160 520 0 1 {name=l10 sig_type=std_logic lab=PHB}
+C {lab_pin.sym} -160 620 0 1 {name=l11 sig_type=std_logic lab=VSS}
+C {iopin.sym} -200 100 0 1 {name=p1 lab=SP}
+C {iopin.sym} -200 60 0 1 {name=p2 lab=SN}
+C {iopin.sym} 1200 380 0 0 {name=p3 lab=XP}
+C {iopin.sym} 1200 340 0 0 {name=p4 lab=XN}
+C {ipin.sym} -200 480 0 0 {name=p5 lab=PHA}
+C {ipin.sym} -200 520 0 0 {name=p6 lab=PHB}
+C {iopin.sym} -200 580 0 1 {name=p7 lab=VDD}
+C {iopin.sym} -200 620 0 1 {name=p8 lab=VSS}

@@ -6,135 +6,226 @@ S {}
 E {}
 T {--------------------------------------------
 chop_out.sch  output chopper and level shift
---------------------------------------------} -400 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 100 0 0 {name=MA1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 70 0 1 {name=l1 lab=FP}
-C {lab_pin.sym} 220 130 0 1 {name=l2 lab=HP}
-C {lab_pin.sym} 220 100 0 1 {name=l3 lab=VDD}
-C {lab_pin.sym} 180 100 0 0 {name=l4 lab=PHA_N}
-T {PMOS switch, node at 0.4 to 0.7 V} 240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 100 0 0 {name=MA2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 70 0 1 {name=l5 lab=FN}
-C {lab_pin.sym} 480 130 0 1 {name=l6 lab=HN}
-C {lab_pin.sym} 480 100 0 1 {name=l7 lab=VDD}
-C {lab_pin.sym} 440 100 0 0 {name=l8 lab=PHA_N}
-T {matched to MA1} 500 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 100 0 0 {name=MB1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 70 0 1 {name=l9 lab=FP}
-C {lab_pin.sym} 740 130 0 1 {name=l10 lab=HN}
-C {lab_pin.sym} 740 100 0 1 {name=l11 lab=VDD}
-C {lab_pin.sym} 700 100 0 0 {name=l12 lab=PHB_N}
-T {matched to MA1} 760 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 100 0 0 {name=MB2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1000 70 0 1 {name=l13 lab=FN}
-C {lab_pin.sym} 1000 130 0 1 {name=l14 lab=HP}
-C {lab_pin.sym} 1000 100 0 1 {name=l15 lab=VDD}
-C {lab_pin.sym} 960 100 0 0 {name=l16 lab=PHB_N}
-T {matched to MA1} 1020 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 320 0 0 {name=RLP w=0.5e-6 l=8000e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 290 0 1 {name=l17 lab=HP}
-C {lab_pin.sym} 200 350 0 1 {name=l18 lab=G2P}
-T {level shift, 4.2 MOhm, 0.25 V at 60 nA} 230 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 460 320 0 0 {name=RLN w=0.5e-6 l=8000e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 460 290 0 1 {name=l19 lab=HN}
-C {lab_pin.sym} 460 350 0 1 {name=l20 lab=G2N}
-T {level shift, matched to RLP} 490 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 720 320 0 0 {name=CLP model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 720 290 0 1 {name=l21 lab=HP}
-C {lab_pin.sym} 720 350 0 1 {name=l22 lab=G2P}
-T {shift bypass, 2 pF} 750 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 980 320 0 0 {name=CLN model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 980 290 0 1 {name=l23 lab=HN}
-C {lab_pin.sym} 980 350 0 1 {name=l24 lab=G2N}
-T {shift bypass, 2 pF} 1010 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 540 0 0 {name=MDP1 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 510 0 1 {name=l25 lab=SKP}
-C {lab_pin.sym} 220 570 0 1 {name=l26 lab=SKP1}
-C {lab_pin.sym} 220 540 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 180 540 0 0 {name=l28 lab=NBIAS}
-T {shift sink, 4 stacked units, 60 nA} 240 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 540 0 0 {name=MDP2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 510 0 1 {name=l29 lab=SKP1}
-C {lab_pin.sym} 480 570 0 1 {name=l30 lab=SKP2}
-C {lab_pin.sym} 480 540 0 1 {name=l31 lab=VSS}
-C {lab_pin.sym} 440 540 0 0 {name=l32 lab=NBIAS}
-T {shift sink, 4 stacked units, 60 nA} 500 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 540 0 0 {name=MDP3 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 510 0 1 {name=l33 lab=SKP2}
-C {lab_pin.sym} 740 570 0 1 {name=l34 lab=SKP3}
-C {lab_pin.sym} 740 540 0 1 {name=l35 lab=VSS}
-C {lab_pin.sym} 700 540 0 0 {name=l36 lab=NBIAS}
-T {shift sink, 4 stacked units, 60 nA} 760 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 540 0 0 {name=MDP4 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 510 0 1 {name=l37 lab=SKP3}
-C {lab_pin.sym} 1000 570 0 1 {name=l38 lab=VSS}
-C {lab_pin.sym} 1000 540 0 1 {name=l39 lab=VSS}
-C {lab_pin.sym} 960 540 0 0 {name=l40 lab=NBIAS}
-T {shift sink, 4 stacked units, 60 nA} 1020 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 760 0 0 {name=MDN1 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 730 0 1 {name=l41 lab=SKN}
-C {lab_pin.sym} 220 790 0 1 {name=l42 lab=SKN1}
-C {lab_pin.sym} 220 760 0 1 {name=l43 lab=VSS}
-C {lab_pin.sym} 180 760 0 0 {name=l44 lab=NBIAS}
-T {shift sink, 4 stacked units, 60 nA} 240 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 760 0 0 {name=MDN2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 730 0 1 {name=l45 lab=SKN1}
-C {lab_pin.sym} 480 790 0 1 {name=l46 lab=SKN2}
-C {lab_pin.sym} 480 760 0 1 {name=l47 lab=VSS}
-C {lab_pin.sym} 440 760 0 0 {name=l48 lab=NBIAS}
-T {shift sink, 4 stacked units, 60 nA} 500 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 760 0 0 {name=MDN3 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 730 0 1 {name=l49 lab=SKN2}
-C {lab_pin.sym} 740 790 0 1 {name=l50 lab=SKN3}
-C {lab_pin.sym} 740 760 0 1 {name=l51 lab=VSS}
-C {lab_pin.sym} 700 760 0 0 {name=l52 lab=NBIAS}
-T {shift sink, 4 stacked units, 60 nA} 760 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 760 0 0 {name=MDN4 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 730 0 1 {name=l53 lab=SKN3}
-C {lab_pin.sym} 1000 790 0 1 {name=l54 lab=VSS}
-C {lab_pin.sym} 1000 760 0 1 {name=l55 lab=VSS}
-C {lab_pin.sym} 960 760 0 0 {name=l56 lab=NBIAS}
-T {shift sink, 4 stacked units, 60 nA} 1020 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 980 0 0 {name=MC1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 950 0 1 {name=l57 lab=G2P}
-C {lab_pin.sym} 220 1010 0 1 {name=l58 lab=SKP}
-C {lab_pin.sym} 220 980 0 1 {name=l59 lab=VSS}
-C {lab_pin.sym} 180 980 0 0 {name=l60 lab=PHA}
-T {sink chopper, swaps the sink mismatch} 240 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 980 0 0 {name=MC2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 950 0 1 {name=l61 lab=G2N}
-C {lab_pin.sym} 480 1010 0 1 {name=l62 lab=SKN}
-C {lab_pin.sym} 480 980 0 1 {name=l63 lab=VSS}
-C {lab_pin.sym} 440 980 0 0 {name=l64 lab=PHA}
-T {matched to MC1} 500 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 980 0 0 {name=MC3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 950 0 1 {name=l65 lab=G2N}
-C {lab_pin.sym} 740 1010 0 1 {name=l66 lab=SKP}
-C {lab_pin.sym} 740 980 0 1 {name=l67 lab=VSS}
-C {lab_pin.sym} 700 980 0 0 {name=l68 lab=PHB}
-T {matched to MC1} 760 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 980 0 0 {name=MC4 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 950 0 1 {name=l69 lab=G2P}
-C {lab_pin.sym} 1000 1010 0 1 {name=l70 lab=SKN}
-C {lab_pin.sym} 1000 980 0 1 {name=l71 lab=VSS}
-C {lab_pin.sym} 960 980 0 0 {name=l72 lab=PHB}
-T {matched to MC1} 1020 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 1200 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 200 1170 0 1 {name=l73 lab=G2P}
-C {lab_pin.sym} 200 1230 0 1 {name=l74 lab=VSS}
-T {route to stage2 gate} 230 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 460 1200 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 460 1170 0 1 {name=l75 lab=G2N}
-C {lab_pin.sym} 460 1230 0 1 {name=l76 lab=VSS}
-T {route to stage2 gate} 490 1140 0 0 0.2 0.2 {}
-C {iopin.sym} -400 -200 0 0 {name=p1 lab=FP}
-C {iopin.sym} -400 -160 0 0 {name=p2 lab=FN}
-C {iopin.sym} -400 -120 0 0 {name=p3 lab=G2P}
-C {iopin.sym} -400 -80 0 0 {name=p4 lab=G2N}
-C {ipin.sym} -400 -40 0 0 {name=p5 lab=PHA}
-C {ipin.sym} -400 0 0 0 {name=p6 lab=PHB}
-C {ipin.sym} -400 40 0 0 {name=p7 lab=PHA_N}
-C {ipin.sym} -400 80 0 0 {name=p8 lab=PHB_N}
-C {ipin.sym} -400 120 0 0 {name=p9 lab=NBIAS}
-C {iopin.sym} -400 160 0 0 {name=p10 lab=VDD}
-C {iopin.sym} -400 200 0 0 {name=p11 lab=VSS}
+--------------------------------------------} -260 -100 0 0 0.2 0.2 {}
+N 0 200 10 200 {lab=VDD}
+N 10 200 10 150 {lab=VDD}
+N 300 200 310 200 {lab=VDD}
+N 310 200 310 150 {lab=VDD}
+N 700 200 690 200 {lab=VDD}
+N 690 200 690 150 {lab=VDD}
+N 1000 200 990 200 {lab=VDD}
+N 990 200 990 150 {lab=VDD}
+N -200 100 0 100 {lab=FP}
+N 0 100 300 100 {lab=FP}
+N 0 100 0 170 {lab=FP}
+N 300 100 300 170 {lab=FP}
+N -200 60 700 60 {lab=FN}
+N 700 60 1000 60 {lab=FN}
+N 700 60 700 170 {lab=FN}
+N 1000 60 1000 170 {lab=FN}
+N 0 230 0 330 {lab=HP}
+N 0 330 0 560 {lab=HP}
+N 1000 230 1000 310 {lab=HN}
+N 1000 310 1000 340 {lab=HN}
+N 300 230 300 250 {lab=HN}
+N 300 250 1000 310 {lab=HN}
+N 700 230 700 250 {lab=HP}
+N 700 250 0 330 {lab=HP}
+N 0 560 1180 560 {lab=HP}
+N 1180 560 1700 560 {lab=HP}
+N 1700 560 1950 560 {lab=HP}
+N 1000 340 1180 340 {lab=HN}
+N 1180 340 1300 340 {lab=HN}
+N 1300 340 1550 340 {lab=HN}
+N 1300 340 1300 370 {lab=HN}
+N 1550 340 1550 370 {lab=HN}
+N 1300 430 1300 470 {lab=G2N}
+N 1300 470 1550 470 {lab=G2N}
+N 1550 470 1550 430 {lab=G2N}
+N 1700 560 1700 590 {lab=HP}
+N 1950 560 1950 590 {lab=HP}
+N 1700 650 1700 690 {lab=G2P}
+N 1700 690 1950 690 {lab=G2P}
+N 1950 690 2150 690 {lab=G2P}
+N 2150 690 2150 750 {lab=G2P}
+N 1950 650 1950 690 {lab=G2P}
+N 2300 850 2310 850 {lab=VSS}
+N 2310 850 2310 800 {lab=VSS}
+N 2600 850 2610 850 {lab=VSS}
+N 2610 850 2610 800 {lab=VSS}
+N 3000 850 2990 850 {lab=VSS}
+N 2990 850 2990 800 {lab=VSS}
+N 3300 850 3290 850 {lab=VSS}
+N 3290 850 3290 800 {lab=VSS}
+N 2150 750 2300 750 {lab=G2P}
+N 2300 750 2600 750 {lab=G2P}
+N 2300 750 2300 820 {lab=G2P}
+N 2600 750 2600 820 {lab=G2P}
+N 1550 470 3000 470 {lab=G2N}
+N 3000 470 3300 470 {lab=G2N}
+N 3000 470 3000 820 {lab=G2N}
+N 3300 470 3300 820 {lab=G2N}
+N 2300 880 2300 980 {lab=SKP}
+N 2300 980 2300 1020 {lab=SKP}
+N 2300 1020 2300 1030 {lab=SKP}
+N 3300 880 3300 960 {lab=SKN}
+N 3300 960 3300 990 {lab=SKN}
+N 2600 880 2600 900 {lab=SKN}
+N 2600 900 3300 960 {lab=SKN}
+N 3000 880 3000 900 {lab=SKP}
+N 3000 900 2300 980 {lab=SKP}
+N 2300 1030 2300 1050 {lab=SKP}
+N 3300 990 3300 1020 {lab=SKN}
+N 3300 1020 3300 1050 {lab=SKN}
+N 2300 1080 2310 1080 {lab=VSS}
+N 2300 1110 2300 1128 {lab=SKP1}
+N 2300 1128 2300 1140 {lab=SKP1}
+N 2300 1170 2310 1170 {lab=VSS}
+N 2300 1200 2300 1218 {lab=SKP2}
+N 2300 1218 2300 1230 {lab=SKP2}
+N 2300 1260 2310 1260 {lab=VSS}
+N 2300 1290 2300 1308 {lab=SKP3}
+N 2300 1308 2300 1320 {lab=SKP3}
+N 2300 1350 2310 1350 {lab=VSS}
+N 2300 1380 2300 1450 {lab=VSS}
+N 2310 1080 2310 1170 {lab=VSS}
+N 2310 1170 2310 1260 {lab=VSS}
+N 2310 1260 2310 1350 {lab=VSS}
+N 2310 1350 2310 1450 {lab=VSS}
+N 3300 1080 3290 1080 {lab=VSS}
+N 3300 1110 3300 1128 {lab=SKN1}
+N 3300 1128 3300 1140 {lab=SKN1}
+N 3300 1170 3290 1170 {lab=VSS}
+N 3300 1200 3300 1218 {lab=SKN2}
+N 3300 1218 3300 1230 {lab=SKN2}
+N 3300 1260 3290 1260 {lab=VSS}
+N 3300 1290 3300 1308 {lab=SKN3}
+N 3300 1308 3300 1320 {lab=SKN3}
+N 3300 1350 3290 1350 {lab=VSS}
+N 3300 1380 3300 1450 {lab=VSS}
+N 3290 1080 3290 1170 {lab=VSS}
+N 3290 1170 3290 1260 {lab=VSS}
+N 3290 1260 3290 1350 {lab=VSS}
+N 3290 1350 3290 1450 {lab=VSS}
+N -200 1450 2300 1450 {lab=VSS}
+N 2300 1450 2310 1450 {lab=VSS}
+N 2310 1450 3290 1450 {lab=VSS}
+N 3290 1450 3300 1450 {lab=VSS}
+N 3300 1450 3400 1450 {lab=VSS}
+N 3300 470 3600 470 {lab=G2N}
+N 3600 530 3560 530 {lab=G2P}
+N -200 700 -160 700 {lab=PHA}
+N -200 740 -160 740 {lab=PHB}
+N -200 780 -160 780 {lab=PHA_N}
+N -200 820 -160 820 {lab=PHB_N}
+N -200 860 -160 860 {lab=NBIAS}
+N -200 920 -160 920 {lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 200 0 0 {name=MA1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 10 150 0 1 {name=l1 sig_type=std_logic lab=VDD}
+T {PMOS switch, node
+at 0.4 to 0.7 V} 95 172 0 0 0.2 0.2 {}
+C {lab_pin.sym} -40 200 0 0 {name=l2 sig_type=std_logic lab=PHA_N}
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 200 0 0 {name=MB1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 310 150 0 1 {name=l3 sig_type=std_logic lab=VDD}
+T {matched to MA1} 395 172 0 0 0.2 0.2 {}
+C {lab_pin.sym} 260 200 0 0 {name=l4 sig_type=std_logic lab=PHB_N}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 200 0 1 {name=MB2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 690 150 0 0 {name=l5 sig_type=std_logic lab=VDD}
+T {matched to MA1} 605 172 0 1 0.2 0.2 {}
+C {lab_pin.sym} 740 200 0 1 {name=l6 sig_type=std_logic lab=PHB_N}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 200 0 1 {name=MA2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 990 150 0 0 {name=l7 sig_type=std_logic lab=VDD}
+T {matched to MA1} 905 172 0 1 0.2 0.2 {}
+C {lab_pin.sym} 1040 200 0 1 {name=l8 sig_type=std_logic lab=PHA_N}
+C {lab_wire.sym} 1180 340 0 0 {name=l9 sig_type=std_logic lab=HN}
+C {lab_wire.sym} 1180 560 0 0 {name=l10 sig_type=std_logic lab=HP}
+C {sg13g2_pr/rppd.sym} 1300 400 0 0 {name=RLN w=0.5e-6 l=8000e-6 body=VSS spiceprefix=X b=0 m=1 value=4.11M}
+T {level shift,
+matched to RLP} 1285 372 0 1 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1550 400 0 0 {name=CLN model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+T {shift bypass,
+2 pF} 1655 372 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1700 620 0 0 {name=RLP w=0.5e-6 l=8000e-6 body=VSS spiceprefix=X b=0 m=1 value=4.11M}
+T {level shift, 4.2
+MOhm, 0.25 V at
+60 nA} 1685 592 0 1 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1950 620 0 0 {name=CLP model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+T {shift
+bypass, 2 pF} 2055 592 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2150 690 0 1 {name=l11 sig_type=std_logic lab=G2P}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 850 0 0 {name=MC1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2310 800 0 1 {name=l12 sig_type=std_logic lab=VSS}
+T {sink chopper,
+swaps the sink
+mismatch} 2395 822 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2260 850 0 0 {name=l13 sig_type=std_logic lab=PHA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2580 850 0 0 {name=MC4 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2610 800 0 1 {name=l14 sig_type=std_logic lab=VSS}
+T {matched to MC1} 2695 822 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2560 850 0 0 {name=l15 sig_type=std_logic lab=PHB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3020 850 0 1 {name=MC3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2990 800 0 0 {name=l16 sig_type=std_logic lab=VSS}
+T {matched to MC1} 2905 822 0 1 0.2 0.2 {}
+C {lab_pin.sym} 3040 850 0 1 {name=l17 sig_type=std_logic lab=PHB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3320 850 0 1 {name=MC2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3290 800 0 0 {name=l18 sig_type=std_logic lab=VSS}
+T {matched to MC1} 3205 822 0 1 0.2 0.2 {}
+C {lab_pin.sym} 3340 850 0 1 {name=l19 sig_type=std_logic lab=PHA}
+C {lab_wire.sym} 2300 1020 0 0 {name=l20 sig_type=std_logic lab=SKP}
+C {lab_wire.sym} 3300 1020 0 1 {name=l21 sig_type=std_logic lab=SKN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 1080 0 0 {name=MDP1 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {shift sink, 4
+stacked units, 60 nA} 2395 1052 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2260 1080 0 0 {name=l22 sig_type=std_logic lab=NBIAS}
+C {lab_wire.sym} 2300 1128 0 0 {name=l23 sig_type=std_logic lab=SKP1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 1170 0 0 {name=MDP2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {shift sink, 4
+stacked units, 60 nA} 2395 1142 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2260 1170 0 0 {name=l24 sig_type=std_logic lab=NBIAS}
+C {lab_wire.sym} 2300 1218 0 0 {name=l25 sig_type=std_logic lab=SKP2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 1260 0 0 {name=MDP3 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {shift sink, 4
+stacked units, 60 nA} 2395 1232 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2260 1260 0 0 {name=l26 sig_type=std_logic lab=NBIAS}
+C {lab_wire.sym} 2300 1308 0 0 {name=l27 sig_type=std_logic lab=SKP3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 1350 0 0 {name=MDP4 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {shift sink, 4
+stacked units, 60 nA} 2395 1322 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2260 1350 0 0 {name=l28 sig_type=std_logic lab=NBIAS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3320 1080 0 1 {name=MDN1 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {shift sink, 4
+stacked units, 60 nA} 3205 1052 0 1 0.2 0.2 {}
+C {lab_pin.sym} 3340 1080 0 1 {name=l29 sig_type=std_logic lab=NBIAS}
+C {lab_wire.sym} 3300 1128 0 1 {name=l30 sig_type=std_logic lab=SKN1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3320 1170 0 1 {name=MDN2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {shift sink, 4
+stacked units, 60 nA} 3205 1142 0 1 0.2 0.2 {}
+C {lab_pin.sym} 3340 1170 0 1 {name=l31 sig_type=std_logic lab=NBIAS}
+C {lab_wire.sym} 3300 1218 0 1 {name=l32 sig_type=std_logic lab=SKN2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3320 1260 0 1 {name=MDN3 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {shift sink, 4
+stacked units, 60 nA} 3205 1232 0 1 0.2 0.2 {}
+C {lab_pin.sym} 3340 1260 0 1 {name=l33 sig_type=std_logic lab=NBIAS}
+C {lab_wire.sym} 3300 1308 0 1 {name=l34 sig_type=std_logic lab=SKN3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3320 1350 0 1 {name=MDN4 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {shift sink, 4
+stacked units, 60 nA} 3205 1322 0 1 0.2 0.2 {}
+C {lab_pin.sym} 3340 1350 0 1 {name=l35 sig_type=std_logic lab=NBIAS}
+C {lab_pin.sym} 3560 530 0 0 {name=l36 sig_type=std_logic lab=G2P}
+C {lab_pin.sym} -160 700 0 1 {name=l37 sig_type=std_logic lab=PHA}
+C {lab_pin.sym} -160 740 0 1 {name=l38 sig_type=std_logic lab=PHB}
+C {lab_pin.sym} -160 780 0 1 {name=l39 sig_type=std_logic lab=PHA_N}
+C {lab_pin.sym} -160 820 0 1 {name=l40 sig_type=std_logic lab=PHB_N}
+C {lab_pin.sym} -160 860 0 1 {name=l41 sig_type=std_logic lab=NBIAS}
+C {lab_pin.sym} -160 920 0 1 {name=l42 sig_type=std_logic lab=VDD}
+C {iopin.sym} -200 100 0 1 {name=p1 lab=FP}
+C {iopin.sym} -200 60 0 1 {name=p2 lab=FN}
+C {iopin.sym} 3600 530 0 0 {name=p3 lab=G2P}
+C {iopin.sym} 3600 470 0 0 {name=p4 lab=G2N}
+C {ipin.sym} -200 700 0 0 {name=p5 lab=PHA}
+C {ipin.sym} -200 740 0 0 {name=p6 lab=PHB}
+C {ipin.sym} -200 780 0 0 {name=p7 lab=PHA_N}
+C {ipin.sym} -200 820 0 0 {name=p8 lab=PHB_N}
+C {ipin.sym} -200 860 0 0 {name=p9 lab=NBIAS}
+C {iopin.sym} -200 920 0 1 {name=p10 lab=VDD}
+C {iopin.sym} -200 1450 0 1 {name=p11 lab=VSS}
