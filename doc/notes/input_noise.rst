@@ -47,7 +47,9 @@ sinks must grow with the tail, because the cmfb1-controlled sinks cannot take th
 With the tail alone at 24 units the supply at tt rose to 27 uA. The case is kept as the row
 noise_hot_low (slow_cold corner at 85 C).
 
-The table below gives the figures printed by `signoff sim` on the schematic after the change.
+The table below gives the figures printed by `signoff sim` on the schematic after the change,
+still with the estimated wire loads in the core leaves. With the wire loads removed the noise at
+ss, 1.08 V and 85 C reads 57.7 nV/rtHz as well.
 
 ======================================  =========  =========  ==========  ==================
 Figure                                  tt         slow_cold  fast_hot    ss, 1.08 V, 85 C
