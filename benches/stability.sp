@@ -3,8 +3,11 @@
 * stability.sp  series voltage injection, choppers static
 * ==============================================================================
 
-* The amplifier is wired here from its blocks, as in amp.spice and core.spice,
-* because each loop is opened at a node inside them.
+.include $ROOT/spice/core.spice
+
+* The amplifier is wired here from its blocks, as in amp.spice, because each
+* loop is opened between them. The core stays one block, so every break sits
+* on its pins or outside it and holds for the extracted core as well.
 
 * ------------------------------------------------------------------------------
 * Supply, bias, reference and static controls
@@ -31,25 +34,21 @@ Cloadn outn    0     2p
 * ------------------------------------------------------------------------------
 * Amplifier with its three loops opened
 * ------------------------------------------------------------------------------
-xbias    ibias nbias pbias ncas pcas vdd 0                      bias
-xdriver  clk chop_en pha phb pha_n phb_n vdd 0                  chop_driver
-xchopin  vip vim xp xn pha phb vdd 0                            chop_in
-xfc      xp xn fp fn cmc_in nbias pbias ncas pcas vdd 0         fc_stage
-xchopout fp fn g2p g2n pha phb pha_n phb_n nbias vdd 0          chop_out
-xcmfb1   g2p g2n cmc pbias nbias vdd 0                          cmfb1
-xstage2  g2p g2n outp outn plg_in vdd 0                         stage2
-xcmfb2   outp outn vref plg pbias nbias vdd 0                   cmfb2
-xfbnet   inp inn sp sn outp outn 0                              fbnet
-xstep    sp sn vref step_on vdd 0                               stepgen
+xbias    ibias nbias pbias ncas pcas vdd 0                                  bias
+xcore    vip vim g2p g2n cmc cmc_fb clk chop_en nbias pbias ncas pcas vdd 0 core
+xstage2  g2p g2n outp outn plg_in vdd 0                                     stage2
+xcmfb2   outp outn vref plg pbias nbias vdd 0                               cmfb2
+xfbnet   inp inn sp sn outp outn 0                                          fbnet
+xstep    sp sn vref step_on vdd 0                                           stepgen
 
 * differential loop at the opamp inputs
 Vdiffp vip     sn    dc 0 ac 0
 Vdiffn vim     sp    dc 0 ac 0
 Idiffp 0       vip   dc 0 ac 0
 Idiffn 0       vim   dc 0 ac 0
-* first-stage common-mode loop at the folded-cascode control gates
-Vcm1   cmc_in  cmc   dc 0 ac 0
-Icm1   0       cmc_in dc 0 ac 0
+* first-stage common-mode loop between the core pins CMC and CMC_FB
+Vcm1   cmc_fb  cmc   dc 0 ac 0
+Icm1   0       cmc_fb dc 0 ac 0
 * output common-mode loop at the stage2 load gates
 Vcm2   plg_in  plg   dc 0 ac 0
 Icm2   0       plg_in dc 0 ac 0
@@ -87,7 +86,7 @@ alter idiffn acmag = 0
 * first-stage common-mode loop
 alter vcm1 acmag = 1
 ac dec 20 10 100meg
-let tv = -v(cmc)/v(cmc_in)
+let tv = -v(cmc)/v(cmc_fb)
 alter vcm1 acmag = 0
 alter icm1 acmag = 1
 ac dec 20 10 100meg

@@ -2,7 +2,9 @@
 * core.spice  chopped first stage with its CMFB
 * ------------------------------------------------------------
 
-.subckt core VIP VIM G2P G2N CLK CHOP_EN NBIAS PBIAS NCAS PCAS VDD VSS
+* CMC and CMC_FB are joined one level up, so that a testbench can open the
+* cmfb1 loop between them once the core is extracted.
+.subckt core VIP VIM G2P G2N CMC CMC_FB CLK CHOP_EN NBIAS PBIAS NCAS PCAS VDD VSS
 
 * phases
 xdriver  CLK CHOP_EN PHA PHB PHA_N PHB_N VDD VSS     chop_driver
@@ -11,7 +13,7 @@ xdriver  CLK CHOP_EN PHA PHB PHA_N PHB_N VDD VSS     chop_driver
 xchopin  VIP VIM XP XN PHA PHB VDD VSS               chop_in
 
 * folded cascode
-xfc      XP XN FP FN CMC NBIAS PBIAS NCAS PCAS VDD VSS fc_stage
+xfc      XP XN FP FN CMC_FB NBIAS PBIAS NCAS PCAS VDD VSS fc_stage
 
 * output chopper and level shift
 xchopout FP FN G2P G2N PHA PHB PHA_N PHB_N NBIAS VDD VSS chop_out

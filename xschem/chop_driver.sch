@@ -163,14 +163,6 @@ C {lab_pin.sym} 1000 1230 0 1 {name=l102 lab=VSS}
 C {lab_pin.sym} 1000 1200 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 960 1200 0 0 {name=l104 lab=PHB}
 T {complement for PMOS switches} 1020 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 1420 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 200 1390 0 1 {name=l105 lab=PHA}
-C {lab_pin.sym} 200 1450 0 1 {name=l106 lab=VSS}
-T {phase route to both choppers} 230 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 460 1420 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 460 1390 0 1 {name=l107 lab=PHB}
-C {lab_pin.sym} 460 1450 0 1 {name=l108 lab=VSS}
-T {phase route to both choppers} 490 1360 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=CLK}
 C {ipin.sym} -400 -160 0 0 {name=p2 lab=CHOP_EN}
 C {opin.sym} -400 -120 0 0 {name=p3 lab=PHA}

@@ -31,14 +31,6 @@ C {lab_pin.sym} 1000 130 0 1 {name=l14 lab=SN}
 C {lab_pin.sym} 1000 100 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 960 100 0 0 {name=l16 lab=PHB}
 T {matched to MA1} 1020 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1240 100 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1240 70 0 1 {name=l17 lab=SP}
-C {lab_pin.sym} 1240 130 0 1 {name=l18 lab=VSS}
-T {summing node route} 1270 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 100 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1500 70 0 1 {name=l19 lab=SN}
-C {lab_pin.sym} 1500 130 0 1 {name=l20 lab=VSS}
-T {summing node route} 1530 40 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=SP}
 C {iopin.sym} -400 -160 0 0 {name=p2 lab=SN}
 C {iopin.sym} -400 -120 0 0 {name=p3 lab=XP}

@@ -119,14 +119,6 @@ C {lab_pin.sym} 1000 1010 0 1 {name=l70 lab=SKN}
 C {lab_pin.sym} 1000 980 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 960 980 0 0 {name=l72 lab=PHB}
 T {matched to MC1} 1020 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 1200 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 200 1170 0 1 {name=l73 lab=G2P}
-C {lab_pin.sym} 200 1230 0 1 {name=l74 lab=VSS}
-T {route to stage2 gate} 230 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 460 1200 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 460 1170 0 1 {name=l75 lab=G2N}
-C {lab_pin.sym} 460 1230 0 1 {name=l76 lab=VSS}
-T {route to stage2 gate} 490 1140 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=FP}
 C {iopin.sym} -400 -160 0 0 {name=p2 lab=FN}
 C {iopin.sym} -400 -120 0 0 {name=p3 lab=G2P}

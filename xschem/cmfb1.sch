@@ -65,14 +65,6 @@ C {lab_pin.sym} 480 570 0 1 {name=l34 lab=VSS}
 C {lab_pin.sym} 480 540 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 440 540 0 0 {name=l36 lab=CMC}
 T {CMC diode, 1 unit, mirrors 1:3 a side} 500 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 720 540 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 720 510 0 1 {name=l37 lab=CMS}
-C {lab_pin.sym} 720 570 0 1 {name=l38 lab=VSS}
-T {sense midpoint} 750 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 980 540 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 980 510 0 1 {name=l39 lab=CMC}
-C {lab_pin.sym} 980 570 0 1 {name=l40 lab=VSS}
-T {CMC route to sinks} 1010 480 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=G2P}
 C {ipin.sym} -400 -160 0 0 {name=p2 lab=G2N}
 C {opin.sym} -400 -120 0 0 {name=p3 lab=CMC}

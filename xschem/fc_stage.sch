@@ -7,30 +7,30 @@ E {}
 T {--------------------------------------------
 fc_stage.sch  PMOS-input folded cascode
 --------------------------------------------} -400 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 100 0 0 {name=MT l=4u w=20u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 100 0 0 {name=MT l=4u w=24u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 70 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 220 130 0 1 {name=l2 lab=TAIL}
 C {lab_pin.sym} 220 100 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 180 100 0 0 {name=l4 lab=PBIAS}
-T {tail, 20 units, 5 uA for input gm (noise)} 240 40 0 0 0.2 0.2 {}
+T {tail, 24 units, 6 uA for input gm (noise)} 240 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 100 0 0 {name=M1 l=1u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 70 0 1 {name=l5 lab=TAIL}
 C {lab_pin.sym} 480 130 0 1 {name=l6 lab=FOLDN}
 C {lab_pin.sym} 480 100 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 440 100 0 0 {name=l8 lab=XP}
-T {input, 2.5 uA deep weak inversion, 128 um2 for offset} 500 40 0 0 0.2 0.2 {}
+T {input, 3 uA deep weak inversion, 128 um2 for offset} 500 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 100 0 0 {name=M2 l=1u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 70 0 1 {name=l9 lab=TAIL}
 C {lab_pin.sym} 740 130 0 1 {name=l10 lab=FOLDP}
 C {lab_pin.sym} 740 100 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 700 100 0 0 {name=l12 lab=XN}
 T {input, matched to M1} 760 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 320 0 0 {name=MSP l=4u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 320 0 0 {name=MSP l=4u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 290 0 1 {name=l13 lab=FOLDP}
 C {lab_pin.sym} 220 350 0 1 {name=l14 lab=VSS}
 C {lab_pin.sym} 220 320 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 180 320 0 0 {name=l16 lab=NBIAS}
-T {sink, 10 units, 2.5 uA} 240 260 0 0 0.2 0.2 {}
+T {sink, 12 units, 3 uA} 240 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 320 0 0 {name=MCP l=4u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 290 0 1 {name=l17 lab=FOLDP}
 C {lab_pin.sym} 480 350 0 1 {name=l18 lab=VSS}
@@ -79,12 +79,12 @@ C {lab_pin.sym} 740 570 0 1 {name=l46 lab=FP}
 C {lab_pin.sym} 740 540 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 700 540 0 0 {name=l48 lab=PBIAS}
 T {level-shift source, 4 stacked units, 60 nA} 760 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 760 0 0 {name=MSN l=4u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 760 0 0 {name=MSN l=4u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 730 0 1 {name=l49 lab=FOLDN}
 C {lab_pin.sym} 220 790 0 1 {name=l50 lab=VSS}
 C {lab_pin.sym} 220 760 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 180 760 0 0 {name=l52 lab=NBIAS}
-T {sink, 10 units, 2.5 uA} 240 700 0 0 0.2 0.2 {}
+T {sink, 12 units, 3 uA} 240 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 760 0 0 {name=MCN l=4u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 730 0 1 {name=l53 lab=FOLDN}
 C {lab_pin.sym} 480 790 0 1 {name=l54 lab=VSS}
@@ -133,30 +133,6 @@ C {lab_pin.sym} 740 1010 0 1 {name=l82 lab=FN}
 C {lab_pin.sym} 740 980 0 1 {name=l83 lab=VDD}
 C {lab_pin.sym} 700 980 0 0 {name=l84 lab=PBIAS}
 T {level-shift source, 4 stacked units, 60 nA} 760 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 1200 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 200 1170 0 1 {name=l85 lab=XP}
-C {lab_pin.sym} 200 1230 0 1 {name=l86 lab=VSS}
-T {gate route} 230 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 460 1200 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 460 1170 0 1 {name=l87 lab=XN}
-C {lab_pin.sym} 460 1230 0 1 {name=l88 lab=VSS}
-T {gate route} 490 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 720 1200 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 720 1170 0 1 {name=l89 lab=FP}
-C {lab_pin.sym} 720 1230 0 1 {name=l90 lab=VSS}
-T {output route} 750 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 980 1200 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 980 1170 0 1 {name=l91 lab=FN}
-C {lab_pin.sym} 980 1230 0 1 {name=l92 lab=VSS}
-T {output route} 1010 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1240 1200 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1240 1170 0 1 {name=l93 lab=FOLDP}
-C {lab_pin.sym} 1240 1230 0 1 {name=l94 lab=VSS}
-T {fold node} 1270 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 1200 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1500 1170 0 1 {name=l95 lab=FOLDN}
-C {lab_pin.sym} 1500 1230 0 1 {name=l96 lab=VSS}
-T {fold node} 1530 1140 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=XP}
 C {ipin.sym} -400 -160 0 0 {name=p2 lab=XN}
 C {opin.sym} -400 -120 0 0 {name=p3 lab=FP}
