@@ -7,14 +7,17 @@ XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES     := bias chop_in fc_stage chop_out cmfb1 chop_driver stage2 cmfb2 fbnet stepgen
 NETLISTS   := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TOOLS      := xschem ngspice iverilog signoff python3
+TOOLS      := xschem ngspice iverilog signoff python3 magic
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_LEAVES := chop_in fc_stage chop_out cmfb1 chop_driver
+KLAYOUT_PY := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all build netlists cosim test tools clean
+.PHONY: all build netlists cosim layout picture test tools clean
 
 all: build
 	signoff sim signoff/pewtersense.toml main --corner tt
 
-build: tools netlists cosim
+build: tools netlists cosim layout build/netlist/core_lvs.spice
 
 # ------------------------------------------------------------------------------
 # Tools and kit
@@ -35,6 +38,30 @@ build/netlist/%.spice: xschem/%.sch | tools
 	  -o build/netlist $< > build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/netlist/$*.log)"; exit 1; }
 	@! grep -nE '\bnet[0-9]+\b' $@ || { echo "$@ has an unnamed net (a pin off its label)"; exit 1; }
+
+# Schematic of the drawn core for LVS: its five leaves under spice/core.spice
+build/netlist/core_lvs.spice: $(CORE_LEAVES:%=build/netlist/%.spice) spice/core.spice
+	cat $^ > $@
+
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl layout/resistor_layers.py | tools
+	@mkdir -p build/layout
+	@rm -f build/layout/core_magic.gds
+	CORE_GDS=build/layout/core_magic.gds magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl \
+	  > build/layout/magic.log 2>&1
+	@! grep -n 'Error' build/layout/magic.log || { echo "layout/core.tcl failed (see build/layout/magic.log)"; exit 1; }
+	@[ -s build/layout/core_magic.gds ] || { echo "magic wrote no GDS (see build/layout/magic.log)"; exit 1; }
+	$(KLAYOUT_PY) layout/resistor_layers.py build/layout/core_magic.gds $@
+
+# Picture of the drawn core for the documents (not part of CI)
+picture: doc/core_layout.png
+
+doc/core_layout.png: build/layout/core.gds layout/picture.py
+	$(KLAYOUT_PY) layout/picture.py $< $@
 
 # ------------------------------------------------------------------------------
 # Controller for d_cosim

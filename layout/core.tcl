@@ -1,0 +1,455 @@
+# ==============================================================================
+# core.tcl  chopped first stage drawn from the kit generators
+# ==============================================================================
+
+# Every device comes from the kit's Magic generators. Rows of finger arrays sit
+# in one column, each finger's gate and diffusion strip tapped by a straight
+# stub onto a horizontal bus of its net (gates Metal2 above, strips Metal3
+# below). Buses run left onto one vertical Metal4 trunk per net, which also
+# takes the resistor and capacitor terminals from the passive block further
+# left.
+
+set output build/layout/core.gds
+if {[info exists ::env(CORE_GDS)]} {set output $::env(CORE_GDS)}
+
+drc off
+load core -silent
+snap internal
+box 0 0 0 0
+
+# ------------------------------------------------------------------------------
+# Drawing primitives
+# ------------------------------------------------------------------------------
+proc f {v} {format %.3f $v}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [f $x1]um [f $y1]um [f $x2]um [f $y2]um
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 {w 0.3}} {
+    if {$x1 > $x2} {set t $x1; set x1 $x2; set x2 $t}
+    rect $layer [expr {$x1 - $w/2}] [expr {$y - $w/2}] [expr {$x2 + $w/2}] [expr {$y + $w/2}]
+}
+
+proc vwire {layer x y1 y2 {w 0.3}} {
+    if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}
+    rect $layer [expr {$x - $w/2}] [expr {$y1 - $w/2}] [expr {$x + $w/2}] [expr {$y2 + $w/2}]
+}
+
+# via cuts from metal $from up to metal $to, with 0.38 um pads between
+proc stack {x y from to} {
+    for {set k $from} {$k < $to} {incr k} {
+        rect via$k [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+    for {set k $from} {$k <= $to} {incr k} {
+        rect m$k [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Trunks
+# ------------------------------------------------------------------------------
+set trunk_pitch 1.0
+set trunks {}
+array set span {}
+
+proc trunk_x {net} {
+    global trunks trunk_pitch
+    set i [lsearch -exact $trunks $net]
+    if {$i < 0} {lappend trunks $net; set i [expr {[llength $trunks] - 1}]}
+    return [expr {0.5 + $i * $trunk_pitch}]
+}
+
+proc tap_trunk {net y} {
+    global span
+    if {[info exists span($net)]} {
+        lassign $span($net) lo hi
+        if {$y < $lo} {set lo $y}
+        if {$y > $hi} {set hi $y}
+        set span($net) [list $lo $hi]
+    } else {
+        set span($net) [list $y $y]
+    }
+    return [trunk_x $net]
+}
+
+# ------------------------------------------------------------------------------
+# Rows of finger arrays
+# ------------------------------------------------------------------------------
+set column_x 60.0
+set cursor 230.0
+set cell_gap 1.2
+
+# Each item is {w l strips gates}: strips lists the net of each diffusion strip
+# from left to right ("-" for an inner node of a stack), gates the net of each
+# finger. Cells share their bottom edge. Returns the row's extent.
+proc row {type items} {
+    global column_x cursor cell_gap rowcount
+    incr rowcount
+    if {$type eq "p"} {set well 0.13} else {set well 0.0}
+
+    set gatenets {}
+    set stripnets {}
+    set height 0.0
+    foreach item $items {
+        lassign $item w l strips gates
+        foreach n $gates {if {$n ne "-" && [lsearch -exact $gatenets $n] < 0} {lappend gatenets $n}}
+        foreach n $strips {if {$n ne "-" && [lsearch -exact $stripnets $n] < 0} {lappend stripnets $n}}
+        set h [expr {$w + 0.55 + $well}]
+        if {$h > $height} {set height $h}
+    }
+
+    set top [expr {$cursor - 0.5 - [llength $gatenets] * 0.6}]
+    set y0 [expr {$top - $height}]
+    set bottom [expr {$y0 - 0.5 - [llength $stripnets] * 0.6}]
+    set tie_y [expr {$bottom - 0.3}]
+
+    array set gate_tap {}
+    array set strip_tap {}
+    set x $column_x
+    set index 0
+    foreach item $items {
+        lassign $item w l strips gates
+        set nf [llength $gates]
+        set name "r${rowcount}c$index"
+        incr index
+        box values [f $x]um [f $y0]um [f $x]um [f $y0]um
+        if {$type eq "p"} {set device sg13g2::sg13_lv_pmos} else {set device sg13g2::sg13_lv_nmos}
+        magic::gencell $device $name w $w l $l nf $nf topc 1 botc 0 conn_gates 0 \
+            viasrc 0 viadrn 0 viagate 0 guard 0 doports 0
+        select cell $name
+        lassign [box values] bx1 by1 bx2 by2
+        select clear
+        set cx [expr {($bx1 + $bx2) / 2.0}]
+        set pitch [expr {$l + 0.38}]
+        set strip_bottom [expr {$by1 + 0.25 + $well}]
+        set gate_y [expr {$by1 + $w + 0.40 + $well}]
+
+        for {set k 0} {$k < $nf} {incr k} {
+            set net [lindex $gates $k]
+            if {$net eq "-"} continue
+            set gx [expr {$cx + ($k - ($nf - 1) / 2.0) * $pitch}]
+            set by [expr {$top + 0.5 + [lsearch -exact $gatenets $net] * 0.6}]
+            vwire m1 $gx $gate_y $by 0.2
+            rect via1 [expr {$gx - 0.1}] [expr {$by - 0.1}] [expr {$gx + 0.1}] [expr {$by + 0.1}]
+            rect m1 [expr {$gx - 0.13}] [expr {$by - 0.2}] [expr {$gx + 0.13}] [expr {$by + 0.2}]
+            lappend gate_tap($net) $gx
+        }
+        for {set k 0} {$k <= $nf} {incr k} {
+            set net [lindex $strips $k]
+            if {$net eq "-"} continue
+            set sx [expr {$cx + ($k - $nf / 2.0) * $pitch}]
+            set sy [expr {$strip_bottom + 0.2}]
+            set by [expr {$y0 - 0.5 - [lsearch -exact $stripnets $net] * 0.6}]
+            rect via1 [expr {$sx - 0.1}] [expr {$sy - 0.1}] [expr {$sx + 0.1}] [expr {$sy + 0.1}]
+            rect m2 [expr {$sx - 0.1}] [expr {$by - 0.15}] [expr {$sx + 0.1}] [expr {$sy + 0.16}]
+            rect via2 [expr {$sx - 0.1}] [expr {$by - 0.1}] [expr {$sx + 0.1}] [expr {$by + 0.1}]
+            lappend strip_tap($net) $sx
+        }
+        set x [expr {$bx2 + $cell_gap}]
+    }
+    set right [expr {$x - $cell_gap}]
+
+    # buses onto their trunks
+    foreach net $gatenets {
+        set by [expr {$top + 0.5 + [lsearch -exact $gatenets $net] * 0.6}]
+        set tx [tap_trunk $net $by]
+        set far [tcl::mathfunc::max {*}$gate_tap($net)]
+        hwire m2 $by $tx $far
+        stack $tx $by 2 4
+    }
+    foreach net $stripnets {
+        set by [expr {$y0 - 0.5 - [lsearch -exact $stripnets $net] * 0.6}]
+        set tx [tap_trunk $net $by]
+        set far [tcl::mathfunc::max {*}$strip_tap($net)]
+        hwire m3 $by $tx $far
+        stack $tx $by 3 4
+    }
+
+    # well tie below the row, on its rail's trunk
+    if {$type eq "p"} {
+        set rail VDD; set diff nsd; set cont nsc
+    } else {
+        set rail VSS; set diff psd; set cont psc
+    }
+    rect $diff [expr {$column_x - 0.5}] [expr {$tie_y - 0.25}] [expr {$right + 0.5}] [expr {$tie_y + 0.25}]
+    rect $cont [expr {$column_x - 0.4}] [expr {$tie_y - 0.1}] [expr {$right + 0.4}] [expr {$tie_y + 0.1}]
+    set tx [tap_trunk $rail $tie_y]
+    hwire m1 $tie_y $tx [expr {$right + 0.4}]
+    stack $tx $tie_y 1 4
+
+    global row_right
+    if {$right > $row_right} {set row_right $right}
+    set cursor [expr {$tie_y - 0.6}]
+    return [list $right [expr {$cursor + 0.6 - 0.25}]]
+}
+
+proc repeat {n args} {
+    set out {}
+    for {set i 0} {$i < $n} {incr i} {lappend out {*}$args}
+    return $out
+}
+
+set rowcount 0
+
+# ------------------------------------------------------------------------------
+# PMOS rows
+# ------------------------------------------------------------------------------
+set pmos_top $cursor
+set row_right 0
+
+# tail, 24 fingers
+row p [list [list 1 4 [concat [repeat 12 VDD TAIL] VDD] [repeat 24 PBIAS]]]
+
+# input pair, units of two fingers ABBA ABBA ABBA ABBA with a dummy unit at each end
+set units {D A B B A A B B A A B B A A B B A D}
+set strips TAIL
+set gates {}
+foreach u $units {
+    switch $u {
+        A {lappend strips FOLDN TAIL; lappend gates XP XP}
+        B {lappend strips FOLDP TAIL; lappend gates XN XN}
+        D {lappend strips TAIL TAIL; lappend gates TAIL TAIL}
+    }
+}
+row p [list [list 8 1 $strips $gates]]
+
+# branch sources, cascodes, level-shift stacks and the cmfb1 sources
+row p [list \
+    [list 1 4 {SRCP VDD SRCN VDD SRCP VDD SRCN} [repeat 6 PBIAS]] \
+    {1 4 {SRCP FP} {PCAS}} {1 4 {SRCN FN} {PCAS}} \
+    {1 4 {SRCP FP} {PCAS}} {1 4 {SRCN FN} {PCAS}} \
+    {1 4 {SRCP FP} {PCAS}} {1 4 {SRCN FN} {PCAS}} \
+    [list 1 4 {FP - - - VDD - - - FN} [repeat 8 PBIAS]] \
+    [list 1 4 {VREP VDD CTAIL VDD} [repeat 3 PBIAS]]]
+
+# cmfb1 pair and the output chopper
+row p {
+    {4 2 {DUMA CTAIL CMC CTAIL DUMA} {CMS VREP VREP CMS}}
+    {1 0.5 {HP FP HN FN HP} {PHA_N PHB_N PHA_N PHB_N}}
+}
+
+# phase driver
+row p {
+    {1 0.13 {VDD WANT_A VDD} {CLK CHOP_EN}}
+    {1 0.13 {WANT_B VDD - PRE_A} {WANT_A WANT_B PHB}}
+    {1 0.13 {VDD - PRE_B} {WANT_A PHA}}
+    {1 2 {DLY_A VDD DLY_B} {PRE_A PRE_B}}
+    {1 0.13 {PHA VDD PHB} {DLY_A DLY_B}}
+    {1 0.13 {PHA_N VDD PHB_N} {PHA PHB}}
+}
+set pmos_bottom [expr {$cursor + 0.3}]
+rect nwell [expr {$column_x - 1.5}] [expr {$pmos_bottom - 0.2}] [expr {$row_right + 1.5}] [expr {$pmos_top + 0.5}]
+set cursor [expr {$cursor - 2.0}]
+
+# ------------------------------------------------------------------------------
+# NMOS rows
+# ------------------------------------------------------------------------------
+set cursor_top $cursor
+rect psd [expr {$column_x - 0.5}] [expr {$cursor - 0.25}] [expr {$column_x + 133}] [expr {$cursor + 0.25}]
+rect psc [expr {$column_x - 0.4}] [expr {$cursor - 0.1}] [expr {$column_x + 132.9}] [expr {$cursor + 0.1}]
+set tx [tap_trunk VSS $cursor]
+hwire m1 $cursor $tx [expr {$column_x + 132.9}]
+stack $tx $cursor 1 4
+set cursor [expr {$cursor - 0.6}]
+
+# NMOS cascodes interleaved by side
+row n {
+    {2 8 {FOLDP FP} {NCAS}} {2 8 {FOLDN FN} {NCAS}}
+    {2 8 {FOLDP FP} {NCAS}} {2 8 {FOLDN FN} {NCAS}}
+    {2 8 {FOLDP FP} {NCAS}} {2 8 {FOLDN FN} {NCAS}}
+}
+
+# sinks and CMFB shares on a common VSS, sides interleaved in pairs of fingers
+set strips {}
+for {set k 0} {$k <= 30} {incr k} {
+    if {$k % 2} {lappend strips VSS} elseif {($k / 2) % 2} {lappend strips FOLDN} else {lappend strips FOLDP}
+}
+set gates [repeat 30 NBIAS]
+foreach k {7 15 16 13 14 22} {lset gates $k CMC_FB}
+row n [list [list 1 4 $strips $gates]]
+
+# output chopper sinks and cmfb1 loads
+row n {
+    {1 4 {SKP - - - VSS - - - SKN} {NBIAS NBIAS NBIAS NBIAS NBIAS NBIAS NBIAS NBIAS}}
+    {1 4 {DUMA VSS CMC} {DUMA CMC}}
+    {1 2 {VREP VSS} {VREP}}
+}
+
+# chopper quads
+row n {
+    {0.5 0.5 {G2P SKP G2N SKN G2P} {PHA PHB PHA PHB}}
+    {0.5 0.13 {XP VIP XN VIM XP} {PHA PHB PHA PHB}}
+}
+
+# phase driver
+row n {
+    {0.5 0.13 {WANT_A - VSS} {CLK CHOP_EN}}
+    {0.5 0.13 {WANT_B VSS PRE_A VSS} {WANT_A WANT_B PHB}}
+    {0.5 0.13 {VSS PRE_B VSS} {WANT_A PHA}}
+    {0.5 2 {DLY_A VSS DLY_B} {PRE_A PRE_B}}
+    {0.5 0.13 {PHA VSS PHB} {DLY_A DLY_B}}
+    {0.5 0.13 {PHA_N VSS PHB_N} {PHA PHB}}
+}
+set nmos_bottom $cursor
+
+# ------------------------------------------------------------------------------
+# Resistor arrays
+# ------------------------------------------------------------------------------
+set line_y 0.0
+
+# substrate tie ring, on VSS
+proc tie_ring {x1 y1 x2 y2} {
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.5}] $x1 [expr {$y2 - 0.5}] $x2 $y2 \
+                          $x1 $y1 [expr {$x1 + 0.5}] $y2 [expr {$x2 - 0.5}] $y1 $x2 $y2] {
+        rect psd $a $b $c $d
+        rect psc [expr {$a + 0.15}] [expr {$b + 0.15}] [expr {$c - 0.15}] [expr {$d - 0.15}]
+        rect m1 [expr {$a + 0.1}] [expr {$b + 0.1}] [expr {$c - 0.1}] [expr {$d - 0.1}]
+    }
+    set tx [tap_trunk VSS [expr {$y1 + 0.25}]]
+    hwire m1 [expr {$y1 + 0.25}] $tx $x2
+    stack $tx [expr {$y1 + 0.25}] 1 4
+}
+
+# terminal line from a pad at (x, y) down to its own Metal3 line
+proc terminal {net x y} {
+    global line_y
+    set line_y [expr {$line_y - 0.6}]
+    vwire m2 $x $y $line_y
+    rect via2 [expr {$x - 0.1}] [expr {$line_y - 0.1}] [expr {$x + 0.1}] [expr {$line_y + 0.1}]
+    set tx [tap_trunk $net $line_y]
+    hwire m3 $line_y $tx $x
+    stack $tx $line_y 3 4
+}
+
+# Two resistors of half segments each, interleaved ABBA ABBA with a dummy
+# segment at each end. Series joints alternate top and bottom, on Metal1 between
+# neighbours and on Metal3 where they step over the other resistor. Both ends of
+# each resistor come out at the bottom. nets: A start, A end, B start, B end.
+proc resistor_pair {kind name half l x0 y0 nets} {
+    set nx [expr {2 * $half + 2}]
+    box values [f $x0]um [f $y0]um [f $x0]um [f $y0]um
+    magic::gencell sg13g2::$kind $name w 0.5 l $l nx $nx bar 0 guard 0
+    select cell $name
+    lassign [box values] bx1 by1 bx2 by2
+    select clear
+    set cx [expr {($bx1 + $bx2) / 2.0}]
+    set cy [expr {($by1 + $by2) / 2.0}]
+    set head_top [expr {$cy + $l / 2.0 + 0.24}]
+    set head_bottom [expr {$cy - $l / 2.0 - 0.24}]
+    proc seg_x {j} "expr {$cx + (\$j - ($nx - 1) / 2.0) * 0.98}"
+
+    # The generator's Metal2 head pads fall short of the minimum area.
+    for {set j 0} {$j < $nx} {incr j} {
+        foreach y [list $head_top $head_bottom] {
+            rect m2 [expr {[seg_x $j] - 0.19}] [expr {$y - 0.2}] [expr {[seg_x $j] + 0.19}] [expr {$y + 0.2}]
+        }
+    }
+
+    set order(A) {}
+    set order(B) {}
+    for {set p 0} {$p < 2 * $half} {incr p} {
+        if {$p % 4 == 0 || $p % 4 == 3} {lappend order(A) [expr {$p + 1}]} else {lappend order(B) [expr {$p + 1}]}
+    }
+    foreach r {A B} {
+        set list $order($r)
+        for {set k 0} {$k < $half - 1} {incr k} {
+            set a [lindex $list $k]
+            set b [lindex $list [expr {$k + 1}]]
+            if {$k % 2 == 0} {set y $head_top} else {set y $head_bottom}
+            set xa [seg_x $a]
+            set xb [seg_x $b]
+            if {$b - $a == 1} {
+                rect m1 [expr {$xa - 0.23}] [expr {$y - 0.145}] [expr {$xb + 0.23}] [expr {$y + 0.145}]
+            } else {
+                foreach xv [list $xa $xb] {
+                    rect via2 [expr {$xv - 0.1}] [expr {$y - 0.1}] [expr {$xv + 0.1}] [expr {$y + 0.1}]
+                }
+                hwire m3 $y $xa $xb
+            }
+        }
+    }
+
+    # ring and dummies on VSS
+    set rx1 [expr {$bx1 - 1.5}]
+    set rx2 [expr {$bx2 + 1.5}]
+    set ry1 [expr {$by1 - 1.5}]
+    set ry2 [expr {$by2 + 1.5}]
+    tie_ring $rx1 $ry1 $rx2 $ry2
+    foreach j [list 0 [expr {$nx - 1}]] {
+        vwire m1 [seg_x $j] $head_top [expr {$ry2 - 0.25}]
+        vwire m1 [seg_x $j] $head_bottom [expr {$ry1 + 0.25}]
+    }
+
+    global line_y
+    if {$line_y > $ry1 - 0.6} {set line_y [expr {$ry1 - 0.6}]}
+    lassign $nets a_start a_end b_start b_end
+    terminal $a_start [seg_x [lindex $order(A) 0]] $head_bottom
+    terminal $b_start [seg_x [lindex $order(B) 0]] $head_bottom
+    terminal $b_end [seg_x [lindex $order(B) end]] $head_bottom
+    terminal $a_end [seg_x [lindex $order(A) end]] $head_bottom
+    return [list $rx1 $ry1 $rx2 $ry2]
+}
+
+# cmfb1 sense, 80 segments of 167.5 um each side, and the level shift, 50 of 160 um
+set sense [resistor_pair rhigh sense 80 167.5 -275 30 {G2P CMS G2N CMS}]
+set shift [resistor_pair rppd shift 50 160 -110 30 {HP G2P HN G2N}]
+
+# ------------------------------------------------------------------------------
+# Capacitors
+# ------------------------------------------------------------------------------
+load cmim36 -silent
+box 0 0 0 0
+sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] {w 36 l 36}]
+load core
+
+# Each plate leaves from the bottom edge on its own tab: the bottom plate on
+# Metal5, the top plate on TopMetal1 through TopVia1 onto a separate Metal5 pad.
+proc capacitor {index x0 y0 top bottom} {
+    box values [f $x0]um [f $y0]um [f $x0]um [f $y0]um
+    getcell cmim36
+    set cx [expr {$x0 + 18.6}]
+    set yb [expr {$y0}]
+    global line_y
+    rect m5 [expr {$cx + 8.0}] [expr {$yb - 2.0}] [expr {$cx + 9.0}] $yb
+    rect m6 [expr {$cx - 9.0}] [expr {$yb - 3.5}] [expr {$cx - 7.0}] [expr {$yb + 1.0}]
+    rect via5 [expr {$cx - 8.33}] [expr {$yb - 2.95}] [expr {$cx - 7.67}] [expr {$yb - 2.29}]
+    rect m5 [expr {$cx - 8.4}] [expr {$yb - 4.2}] [expr {$cx - 7.6}] [expr {$yb - 2.2}]
+    foreach {net x y} [list $top [expr {$cx - 8.0}] [expr {$yb - 3.9}] $bottom [expr {$cx + 8.5}] [expr {$yb - 1.7}]] {
+        stack $x $y 4 5
+        set line_y [expr {$line_y - 0.6}]
+        vwire m4 $x $y $line_y
+        stack $x $line_y 3 4
+        set tx [tap_trunk $net $line_y]
+        hwire m3 $line_y $tx $x
+        stack $tx $line_y 3 4
+    }
+}
+
+set line_y [expr {$line_y - 8.0}]
+set cap_y [expr {$line_y - 2.0 - 37.2}]
+set line_y [expr {$cap_y - 4.5}]
+capacitor 0 -275 $cap_y G2P CMS
+capacitor 1 -236 $cap_y G2N CMS
+capacitor 2 -197 $cap_y HP G2P
+capacitor 3 -158 $cap_y HN G2N
+
+# ------------------------------------------------------------------------------
+# Trunks and ports
+# ------------------------------------------------------------------------------
+set ports {VIP VIM G2P G2N CMC CMC_FB CLK CHOP_EN NBIAS PBIAS NCAS PCAS VDD VSS}
+foreach net $trunks {
+    lassign $span($net) lo hi
+    set tx [trunk_x $net]
+    vwire m4 $tx $lo $hi
+    if {[lsearch -exact $ports $net] >= 0} {
+        box values [f [expr {$tx - 0.15}]]um [f [expr {$hi - 0.15}]]um [f [expr {$tx + 0.15}]]um [f [expr {$hi + 0.15}]]um
+        label $net c m4
+        port make
+    }
+}
+
+select top cell
+gds write $output
+quit -noprompt
