@@ -297,7 +297,7 @@ set nmos_bottom $cursor
 # ------------------------------------------------------------------------------
 # Resistor arrays
 # ------------------------------------------------------------------------------
-set line_y 0.0
+set line_y 1.0e6
 
 # substrate tie ring, on VSS
 proc tie_ring {x1 y1 x2 y2} {
@@ -392,9 +392,8 @@ proc resistor_pair {kind name half l x0 y0 nets} {
     return [list $rx1 $ry1 $rx2 $ry2]
 }
 
-# cmfb1 sense, 80 segments of 167.5 um each side, and the level shift, 50 of 160 um
-set sense [resistor_pair rhigh sense 80 167.5 -275 30 {G2P CMS G2N CMS}]
-set shift [resistor_pair rppd shift 50 160 -110 30 {HP G2P HN G2N}]
+# cmfb1 sense, 80 segments of 167.5 um each side, left of the trunks
+set sense [resistor_pair rhigh sense 80 167.5 -165 50 {G2P CMS G2N CMS}]
 
 # ------------------------------------------------------------------------------
 # Capacitors
@@ -427,13 +426,18 @@ proc capacitor {index x0 y0 top bottom} {
     }
 }
 
-set line_y [expr {$line_y - 8.0}]
-set cap_y [expr {$line_y - 2.0 - 37.2}]
+# bypass pairs under the sense resistors
+set cap_y [expr {$line_y - 3.0 - 37.2}]
 set line_y [expr {$cap_y - 4.5}]
-capacitor 0 -275 $cap_y G2P CMS
-capacitor 1 -236 $cap_y G2N CMS
-capacitor 2 -197 $cap_y HP G2P
-capacitor 3 -158 $cap_y HN G2N
+capacitor 0 -165 $cap_y G2P CMS
+capacitor 1 -126 $cap_y G2N CMS
+capacitor 2 -87 $cap_y HP G2P
+capacitor 3 -48 $cap_y HN G2N
+
+# level shift, 80 segments of 100 um each side, under the transistor rows.
+# Its terminal lines run below the capacitor lines, so every line has its own height.
+set shift_y [expr {$nmos_bottom - 4.5 - 100.86}]
+set shift [resistor_pair rppd shift 80 100 $column_x $shift_y {HP G2P HN G2N}]
 
 # ------------------------------------------------------------------------------
 # Trunks and ports

@@ -38,7 +38,7 @@ def main(source, target, width=1000):
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()
-    box = view.box()
+    box = view.cellview(index).layout().top_cell().dbbox()
     height = max(1, int(width * box.height() / box.width()))
     view.save_image(target, width, height)
 
