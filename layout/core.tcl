@@ -83,7 +83,7 @@ set cell_gap 1.2
 
 # Each item is {w l strips gates}: strips lists the net of each diffusion strip
 # from left to right ("-" for an inner node of a stack), gates the net of each
-# finger. Cells share their bottom edge. Returns the row's extent.
+# finger. Cells share their bottom edge.
 proc row {type items} {
     global column_x cursor cell_gap rowcount
     incr rowcount
@@ -167,22 +167,11 @@ proc row {type items} {
         stack $tx $by 3 4
     }
 
-    # well tie below the row, on its rail's trunk
-    if {$type eq "p"} {
-        set rail VDD; set diff nsd; set cont nsc
-    } else {
-        set rail VSS; set diff psd; set cont psc
-    }
-    rect $diff [expr {$column_x - 0.5}] [expr {$tie_y - 0.25}] [expr {$right + 0.5}] [expr {$tie_y + 0.25}]
-    rect $cont [expr {$column_x - 0.4}] [expr {$tie_y - 0.1}] [expr {$right + 0.4}] [expr {$tie_y + 0.1}]
-    set tx [tap_trunk $rail $tie_y]
-    hwire m1 $tie_y $tx [expr {$right + 0.4}]
-    stack $tx $tie_y 1 4
-
-    global row_right
+    # the tie strip under the row is drawn with its region
+    global tie_rows row_right
+    lappend tie_rows $tie_y
     if {$right > $row_right} {set row_right $right}
     set cursor [expr {$tie_y - 0.6}]
-    return [list $right [expr {$cursor + 0.6 - 0.25}]]
 }
 
 proc repeat {n args} {
@@ -191,13 +180,42 @@ proc repeat {n args} {
     return $out
 }
 
+# Tie strips under every row of a region, joined by bars at both ends, so each
+# row sits in a ring of well or substrate contacts on its rail.
+proc region_ties {type right} {
+    global column_x tie_rows
+    if {$type eq "p"} {
+        set rail VDD; set diff nsd; set cont nsc
+    } else {
+        set rail VSS; set diff psd; set cont psc
+    }
+    set x1 [expr {$column_x - 1.25}]
+    set x2 [expr {$right + 1.25}]
+    foreach y $tie_rows {
+        rect $diff $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+        rect $cont [expr {$x1 + 0.1}] [expr {$y - 0.1}] [expr {$x2 - 0.1}] [expr {$y + 0.1}]
+        set tx [tap_trunk $rail $y]
+        hwire m1 $y $tx [expr {$x2 - 0.1}]
+        stack $tx $y 1 4
+    }
+    set top [tcl::mathfunc::max {*}$tie_rows]
+    set bottom [tcl::mathfunc::min {*}$tie_rows]
+    foreach x [list $x1 [expr {$x2 - 0.5}]] {
+        rect $diff $x [expr {$bottom - 0.25}] [expr {$x + 0.5}] [expr {$top + 0.25}]
+        rect $cont [expr {$x + 0.15}] [expr {$bottom - 0.1}] [expr {$x + 0.35}] [expr {$top + 0.1}]
+        rect m1 [expr {$x + 0.1}] [expr {$bottom - 0.1}] [expr {$x + 0.4}] [expr {$top + 0.1}]
+    }
+    return [list $x1 [expr {$bottom - 0.25}] $x2 [expr {$top + 0.25}]]
+}
+
 set rowcount 0
 
 # ------------------------------------------------------------------------------
 # PMOS rows
 # ------------------------------------------------------------------------------
-set pmos_top $cursor
 set row_right 0
+set tie_rows [list $cursor]
+set cursor [expr {$cursor - 0.6}]
 
 # tail, 24 fingers
 row p [list [list 1 4 [concat [repeat 12 VDD TAIL] VDD] [repeat 24 PBIAS]]]
@@ -239,19 +257,15 @@ row p {
     {1 0.13 {PHA VDD PHB} {DLY_A DLY_B}}
     {1 0.13 {PHA_N VDD PHB_N} {PHA PHB}}
 }
-set pmos_bottom [expr {$cursor + 0.3}]
-rect nwell [expr {$column_x - 1.5}] [expr {$pmos_bottom - 0.2}] [expr {$row_right + 1.5}] [expr {$pmos_top + 0.5}]
+lassign [region_ties p $row_right] wx1 wy1 wx2 wy2
+rect nwell [expr {$wx1 - 0.55}] [expr {$wy1 - 0.55}] [expr {$wx2 + 0.55}] [expr {$wy2 + 0.55}]
 set cursor [expr {$cursor - 2.0}]
 
 # ------------------------------------------------------------------------------
 # NMOS rows
 # ------------------------------------------------------------------------------
-set cursor_top $cursor
-rect psd [expr {$column_x - 0.5}] [expr {$cursor - 0.25}] [expr {$column_x + 133}] [expr {$cursor + 0.25}]
-rect psc [expr {$column_x - 0.4}] [expr {$cursor - 0.1}] [expr {$column_x + 132.9}] [expr {$cursor + 0.1}]
-set tx [tap_trunk VSS $cursor]
-hwire m1 $cursor $tx [expr {$column_x + 132.9}]
-stack $tx $cursor 1 4
+set row_right 0
+set tie_rows [list $cursor]
 set cursor [expr {$cursor - 0.6}]
 
 # NMOS cascodes interleaved by side
@@ -261,14 +275,15 @@ row n {
     {2 8 {FOLDP FP} {NCAS}} {2 8 {FOLDN FN} {NCAS}}
 }
 
-# sinks and CMFB shares on a common VSS, sides interleaved in pairs of fingers
+# sinks and CMFB shares on a common VSS, sides interleaved in pairs of fingers,
+# with a dummy at each end
 set strips {}
 for {set k 0} {$k <= 30} {incr k} {
     if {$k % 2} {lappend strips VSS} elseif {($k / 2) % 2} {lappend strips FOLDN} else {lappend strips FOLDP}
 }
 set gates [repeat 30 NBIAS]
 foreach k {7 15 16 13 14 22} {lset gates $k CMC_FB}
-row n [list [list 1 4 $strips $gates]]
+row n [list {1 4 {VSS VSS} {VSS}} [list 1 4 $strips $gates] {1 4 {VSS VSS} {VSS}}]
 
 # output chopper sinks and cmfb1 loads
 row n {
@@ -292,6 +307,7 @@ row n {
     {0.5 0.13 {PHA VSS PHB} {DLY_A DLY_B}}
     {0.5 0.13 {PHA_N VSS PHB_N} {PHA PHB}}
 }
+region_ties n $row_right
 set nmos_bottom $cursor
 
 # ------------------------------------------------------------------------------
