@@ -5,9 +5,8 @@
 # Every device comes from the kit's Magic generators. Rows of finger arrays sit
 # in one column, each finger's gate and diffusion strip tapped by a straight
 # stub onto a horizontal bus of its net (gates Metal2 above, strips Metal3
-# below). Buses run left onto one vertical Metal4 trunk per net, which also
-# takes the resistor and capacitor terminals from the passive block further
-# left.
+# below). Buses run left onto one vertical Metal4 trunk per net. The resistor
+# and capacitor terminals reach the same trunks on Metal3 lines of their own.
 
 set output build/layout/core.gds
 if {[info exists ::env(CORE_GDS)]} {set output $::env(CORE_GDS)}
@@ -405,15 +404,16 @@ proc resistor_pair {kind name half l x0 y0 nets} {
     terminal $b_start [seg_x [lindex $order(B) 0]] $head_bottom
     terminal $b_end [seg_x [lindex $order(B) end]] $head_bottom
     terminal $a_end [seg_x [lindex $order(A) end]] $head_bottom
-    return [list $rx1 $ry1 $rx2 $ry2]
 }
 
 # cmfb1 sense, 80 segments of 167.5 um each side, left of the trunks
-set sense [resistor_pair rhigh sense 80 167.5 -165 50 {G2P CMS G2N CMS}]
+resistor_pair rhigh sense 80 167.5 -165 50 {G2P CMS G2N CMS}
 
 # ------------------------------------------------------------------------------
 # Capacitors
 # ------------------------------------------------------------------------------
+# The generator's dialog check caps a cmim at 30 um a side, while the kit's rules
+# allow 5625 um2, so the 36 um cap is drawn by its draw procedure directly.
 load cmim36 -silent
 box 0 0 0 0
 sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] {w 36 l 36}]
@@ -421,12 +421,11 @@ load core
 
 # Each plate leaves from the bottom edge on its own tab: the bottom plate on
 # Metal5, the top plate on TopMetal1 through TopVia1 onto a separate Metal5 pad.
-proc capacitor {index x0 y0 top bottom} {
-    box values [f $x0]um [f $y0]um [f $x0]um [f $y0]um
+proc capacitor {x0 yb top bottom} {
+    global line_y
+    box values [f $x0]um [f $yb]um [f $x0]um [f $yb]um
     getcell cmim36
     set cx [expr {$x0 + 18.6}]
-    set yb [expr {$y0}]
-    global line_y
     rect m5 [expr {$cx + 8.0}] [expr {$yb - 2.0}] [expr {$cx + 9.0}] $yb
     rect m6 [expr {$cx - 9.0}] [expr {$yb - 3.5}] [expr {$cx - 7.0}] [expr {$yb + 1.0}]
     rect via5 [expr {$cx - 8.33}] [expr {$yb - 2.95}] [expr {$cx - 7.67}] [expr {$yb - 2.29}]
@@ -445,20 +444,21 @@ proc capacitor {index x0 y0 top bottom} {
 # bypass pairs under the sense resistors
 set cap_y [expr {$line_y - 3.0 - 37.2}]
 set line_y [expr {$cap_y - 4.5}]
-capacitor 0 -165 $cap_y G2P CMS
-capacitor 1 -126 $cap_y G2N CMS
-capacitor 2 -87 $cap_y HP G2P
-capacitor 3 -48 $cap_y HN G2N
+capacitor -165 $cap_y G2P CMS
+capacitor -126 $cap_y G2N CMS
+capacitor  -87 $cap_y HP  G2P
+capacitor  -48 $cap_y HN  G2N
 
 # level shift, 80 segments of 100 um each side, under the transistor rows.
 # Its terminal lines run below the capacitor lines, so every line has its own height.
 set shift_y [expr {$nmos_bottom - 4.5 - 100.86}]
-set shift [resistor_pair rppd shift 80 100 $column_x $shift_y {HP G2P HN G2N}]
+resistor_pair rppd shift 80 100 $column_x $shift_y {HP G2P HN G2N}
 
 # ------------------------------------------------------------------------------
 # Trunks and ports
 # ------------------------------------------------------------------------------
 set ports {VIP VIM G2P G2N CMC CMC_FB CLK CHOP_EN NBIAS PBIAS NCAS PCAS VDD VSS}
+if {[trunk_x [lindex $trunks end]] > $column_x - 3.0} {error "trunks run into the transistor column"}
 foreach net $trunks {
     lassign $span($net) lo hi
     set tx [trunk_x $net]
