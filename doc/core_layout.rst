@@ -1,0 +1,179 @@
+.. ==============================================================================
+.. core_layout.rst  drawn chopped first stage
+.. ==============================================================================
+
+Drawn core
+==========
+
+1. Floorplan
+------------
+
+The chopped first stage (chop_in, fc_stage, chop_out, cmfb1 and chop_driver) is drawn as one cell,
+core, by layout/core.tcl from the kit's Magic device generators. The transistors sit in finger
+arrays, one row of arrays above the next, in the order of the schematic: the PMOS rows share one
+n-well at the top (tail over the input pair, then the branch sources, cascodes and level-shift
+stacks, the cmfb1 pair with the output chopper's PMOS quad, and the phase driver), and the NMOS rows
+follow (the NMOS cascodes on their sinks, the chopper sinks and cmfb1 loads, the two NMOS chopper
+quads and the phase driver). The rhigh sense array of cmfb1 is on the left with its four cmim
+capacitors under it, and the rppd level-shift array of chop_out lies under the transistor rows.
+
+Each finger's gate and diffusion strip is tapped by a straight stub onto a bus of its net, gates
+on Metal2 above the row and strips on Metal3 below it. The buses run left onto one vertical Metal4
+trunk per net, between the sense array and the rows, and the resistor and capacitor terminals reach
+the same trunks on Metal3 lines of their own. The cell measures 386.5 by 237.4 um
+(91,742 um2).
+
+.. image:: core_layout.png
+   :width: 100%
+
+The picture is made from build/layout/core.gds by ``make picture``.
+
+2. Device groups
+----------------
+
+The arrangement of each matched group is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Group
+     - Arrangement
+   * - Input pair M1, M2
+     - 16 units of two 8 um fingers in the order ABBA ABBA ABBA ABBA on shared TAIL strips, with a
+       dummy unit at each end (gate, source and drain on TAIL)
+   * - Tail MT
+     - 24 fingers of 1 um on alternating VDD and TAIL strips, in the row above the pair
+   * - Sinks and CMFB shares MSP, MCP, MSN, MCN
+     - 30 fingers of 1 um on shared VSS strips, the sides alternating in pairs of fingers, the three
+       CMC_FB fingers of each side placed in mirror, and a dummy at each end
+   * - NMOS cascodes MKP, MKN
+     - six single 2 um fingers, sides alternating, in the row above the sinks
+   * - Branch sources MBP, MBN
+     - six fingers on shared VDD strips in the order P N N P P N
+   * - PMOS cascodes MQP, MQN
+     - six single fingers, sides alternating
+   * - Level-shift stacks MUP1 to MUP4, MUN1 to MUN4
+     - one diffusion, the two stacks mirrored about a shared VDD strip
+   * - cmfb1 pair MA, MB
+     - four 4 um fingers in the order ABBA on shared CTAIL strips
+   * - Chopper quads of chop_in and chop_out
+     - one diffusion each with strips in the order XP VIP XN VIM XP (and the same order for HP FP HN
+       FN HP and G2P SKP G2N SKN G2P), the phase lines alternating, so both sides reach their phase
+       bus by identical stubs
+   * - Sense resistors RSP, RSN
+     - 80 rhigh segments each (0.5 by 167.5 um), interleaved ABBA, with a dummy segment on VSS at
+       each end
+   * - Level-shift resistors RLP, RLN
+     - 80 rppd segments each (0.5 by 100 um), in the same pattern
+   * - Capacitors CSP, CSN, CLP, CLN
+     - 36 by 36 um cmim each, the two bypass pairs side by side under the sense array
+
+Each transistor row lies in a ring of ties on its rail (p-taps on VSS, n-well taps on VDD): a tie
+strip under every row and a bar at both ends of the rows. Each resistor array has its own p-tap
+ring. Lines on Metal1 to Metal4 are at most 0.3 um wide, with via and resistor head pads of 0.38 um.
+The wider Metal5 shapes (capacitor plates, their tabs and the TopVia1 pads) stand at least 1.8 um
+from any other Metal5.
+
+3. Ports
+--------
+
+Every port is labelled on its Metal4 trunk, at the trunk's top end, in the top cell. The ports are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Port
+     - Function
+   * - VIP, VIM
+     - input chopper inputs, from the summing nodes SN and SP
+   * - G2P, G2N
+     - level-shifted outputs, to the stage2 gates
+   * - CMC
+     - cmfb1 output
+   * - CMC_FB
+     - gate line of the CMFB share devices MCP and MCN; joined with CMC in amp, and opened between
+       the two pins by the stability testbench
+   * - CLK, CHOP_EN
+     - chop clock and chopper enable, into chop_driver
+   * - NBIAS, PBIAS, NCAS, PCAS
+     - bias lines from the bias block
+   * - VDD, VSS
+     - supply; VSS is also the substrate
+
+4. Build
+--------
+
+``make layout`` (part of ``make build``) runs Magic on layout/core.tcl and then
+layout/resistor_layers.py, which adds EXTBlock (111/0) over each rppd and rhigh and nSD (7/0) over
+each rhigh, on the area of the pSD that Magic writes, because Magic leaves both layers out. The
+result is build/layout/core.gds. The LVS schematic build/netlist/core_lvs.spice is the five leaf
+netlists followed by spice/core.spice.
+
+The kit's generator check limits a cmim to 30 um a side, so the 36 um capacitor is drawn by the
+generator's draw procedure directly. The kit's rules allow up to 5625 um2.
+
+5. Results
+----------
+
+The following table gives the checks of signoff/core.toml, each from
+``signoff run signoff/core.toml --only CHECK``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Check
+     - Result
+   * - drc
+     - no violation in the kit's KLayout deck (density and antenna rules not run)
+   * - lvs
+     - match
+   * - pex
+     - passed, capacitance only
+   * - faults
+     - the planted fault tests/faults/core_phase_swap.patch fails LVS
+
+The next table gives the figures printed on the extracted core by ``signoff sim signoff/core.toml
+core --corner C`` and ``signoff sim signoff/pewtersense.toml stability --corner C``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 17 17 16
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - core_gain (dB)
+     - at least 52
+     - 60.09
+     - 62.96
+     - 55.19
+   * - pm_diff (deg)
+     - at least 55
+     - 87.0
+     - 90.6
+     - 83.6
+   * - pm_cmfb1 (deg)
+     - at least 45
+     - 98.2
+     - 100.0
+     - 97.2
+   * - pm_cmfb2 (deg)
+     - at least 45
+     - 120.4
+     - 122.7
+     - 117.6
+
+The core_gain limit follows from the open-loop gain row of 70 dB, because the amplifier's open-loop
+gain in the first cut stood 18 to 21 dB above the first stage's.
+On the schematic core the cmfb1 loop crosses unity at 68 kHz with 90.1 deg at tt, and on the
+extracted core at 84 kHz with 98.2 deg. The cause of that difference was not traced.
+``signoff sim signoff/pewtersense.toml offset --corner tt --samples 0`` runs on the extracted
+core and prints vos_uv = 0.28 uV without mismatch, and ``signoff sim signoff/pewtersense.toml main
+--corner tt`` prints vout_mv = 249.66 mV and idd_ua = 19.54 uA. The 30-sample offset run on the extracted core
+was not made here.
