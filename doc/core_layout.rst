@@ -172,7 +172,10 @@ core --corner C`` and ``signoff sim signoff/pewtersense.toml stability --corner 
 The core_gain limit follows from the open-loop gain row of 70 dB, because the amplifier's open-loop
 gain in the first cut stood 18 to 21 dB above the first stage's.
 On the schematic core the cmfb1 loop crosses unity at 68 kHz with 90.1 deg at tt, and on the
-extracted core at 84 kHz with 98.2 deg. The cause of that difference was not traced.
+extracted core at 84 kHz with 98.2 deg. The likely cause is the kit's rhigh model, which puts half
+of a device's body area, and with it its capacitance, at each end (a1 and a2). The schematic's
+single 13.4 mm device therefore loads G2P, G2N and CMS with the whole body capacitance, while the 80
+drawn segments spread it along the line. No run separated the two effects.
 ``signoff sim signoff/pewtersense.toml offset --corner tt --samples 0`` runs on the extracted
 core and prints vos_uv = 0.28 uV without mismatch, and ``signoff sim signoff/pewtersense.toml main
 --corner tt`` prints vout_mv = 249.66 mV and idd_ua = 19.54 uA. The 30-sample offset run on the extracted core
