@@ -20,7 +20,7 @@ Fix
 The core has two more pins, CMC (the cmfb1 output) and CMC_FB (the gate line of the CMFB share
 devices), which amp joins by name. The stability testbench now instantiates the core as one block
 and breaks the loop between these two pins, and the core testbench joins them. The circuit in use
-is unchanged. pm_diff and pm_cmfb2 are opened, as before, at the core's input pins and outside the core. At tt,
-slow_cold and fast_hot the schematic gave pm_diff 84.6, 86.9 and 82.1 deg, pm_cmfb1 90.1, 93.0 and
-87.2 deg, and pm_cmfb2 126.0, 129.3 and 122.9 deg
-(``signoff sim signoff/pewtersense.toml stability --corner C`` before the core was drawn).
+is unchanged. pm_diff and pm_cmfb2 are opened, as before, at the core's input pins and outside the
+core. At tt, slow_cold and fast_hot the schematic gave pm_diff 84.6, 86.9 and 82.1 deg, pm_cmfb1
+90.1, 93.0 and 87.2 deg, and pm_cmfb2 126.0, 129.3 and 122.9 deg (``signoff sim
+signoff/pewtersense.toml stability --corner C`` before the core was drawn).
