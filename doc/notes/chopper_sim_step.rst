@@ -5,25 +5,80 @@
 Time-step failures at clock edges
 =================================
 
-One or two of the 30 mismatch samples of the offset bench stopped with "Timestep too small" at a
-falling clock edge (375 us and 425 us), reported at the node ibias.
+Four of the 30 mismatch samples of the offset bench at slow_cold (samples 2, 4, 13 and 27) stopped
+with "Timestep too small ... trouble with node ibias", 3 ns into a falling clock edge (25.25 us,
+375.25 us and 625.25 us).
 
 Cause
 -----
 
-Not isolated. Every failure came at a falling clock edge of one particular mismatch draw, and was
-reported at ibias, the pin node between the bench's ideal 1 uA source and the bias block's
-10 kOhm pin resistor. Gear integration with a relative tolerance of 1e-4 was not enough. A
-tighter abstol and vntol only moved the failure to another sample, and a 100 MOhm output
-resistance on the bench's current source did not clear it.
+The node in the message is only the first node of the deck whose Newton update fails the
+convergence test. With the IBIAS source moved below the amplifier instance, the same sample named
+vref. With ngspice's debug output on, the value at that node is NaN.
+
+The bias block's pin resistor is not involved. With XRREF replaced by an ideal resistor and a copy
+of the rppd kept in the netlist on two dummy nodes, all four samples still stopped at the same
+time. Deleting the rppd instance also deletes its three mismatch draws, which shifts the draw of
+every device after it, so a run without the instance simulates a different sample. The same holds
+for mm_ok=0 on any instance.
+
+A floating-point trap around the OSDI model calls found the first invalid operation inside PSP103,
+in the chop_driver (the output inverters of PHA and PHB, or the DLY_B inverter), with terminal
+voltages between -1e7 and -3e8 V. The sequence at the edge is as follows.
+
+#. A 4 ns step across the driver's transition converges with the driver already switched, and is
+   rejected by the truncation-error test.
+#. ngspice restarts the OSDI transistors from the rejected solution, not from the last accepted
+   point, so the 0.47 ns retry starts about 1 V away on the driver's nodes.
+#. PSP103 has no voltage limiting. Newton diverges and the model returns NaN.
+#. Every later retry starts from the NaN, so the step falls to 2.5e-19 s and the run stops.
+
+Changes of tolerance, gmin or the 1 TOhm rshunt only move the steps, so they made some samples
+pass and others stop. Splitting only the 10 ns edge into 1 ns segments still left two
+of 30 samples stopping about 20 ns after a rising edge, where the driver's delayed transitions
+happen with the step grown again.
 
 Fix
 ---
 
-Every bench runs with rshunt = 1e12, a 1 TOhm resistance from each node to ground, set once in
-the simulator options of signoff/pewtersense.toml. It adds at most 1 pA to a node, which is
-0.03 uV of input offset at a summing node. All 30 samples then complete. The bias input also
-carries 1 pF, as a bench current source would.
+The benches that run the clock (offset, gain, main and step) describe it as a PWL source that
+repeats every period, with a breakpoint every 1 ns over each 10 ns edge and the 30 ns after it.
+The ramp is the one of the former pulse source. Each breakpoint restarts the step short, so a
+rejected step across a driver transition stays well under 1 ns and its restart point stays close
+to the accepted solution. The circuit is unchanged.
 
-With the first stage as it is now, the 30 samples also complete without the shunt (offset bench at
-tt, run once without it). The shunt stays so that a new mismatch draw does not stop the run.
+The offset bench was then run with 30 samples at each corner (`signoff sim
+signoff/pewtersense.toml offset --corner C --samples 30 -j 2`, one corner after another, on the
+schematic core). The table below gives the larger end of the mean plus or minus 3 sigma of the 30
+samples, as the offset row takes it, and the CPU time of the 30 runs together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Completed
+     - vos_uv, 3 sigma
+     - vos_high_uv, 3 sigma
+     - CPU time
+   * - tt
+     - 30 of 30
+     - 50.8 uV
+     - 31.5 uV
+     - 482 s
+   * - slow_cold
+     - 30 of 30
+     - 51.1 uV
+     - 31.4 uV
+     - 430 s
+   * - fast_hot
+     - 30 of 30
+     - 50.9 uV
+     - 31.7 uV
+     - 456 s
+
+Backward Euler (maxord=1) with the former pulse clock also completed all 30 samples at slow_cold,
+with a 3-sigma offset within 0.01 uV of the run above, because its steps are short everywhere. It
+took 910 s of CPU time for the 30 samples. The former deck took 346 s, with four runs stopping early.
+
+Note that `signoff sim` runs the samples of a row side by side, as many ngspice processes as its
+-j option allows (by default every processor of the machine). The runs above used -j 2.
