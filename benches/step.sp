@@ -23,22 +23,22 @@ Rref   vref_s  vref  100
 * ------------------------------------------------------------------------------
 * Clock, reset and test request
 * ------------------------------------------------------------------------------
-* Each 10 ns edge and the 30 ns after it carry a breakpoint every 1 ns. The
-* kit's OSDI transistors restart Newton from a rejected solution, and a long
-* rejected step across a chop_driver transition sends that restart to NaN
-* (see the time-step note). The waveform is the same 10 ns ramp as a pulse.
+* Each 10 ns edge and the 30 ns after it carry a breakpoint every 1 ns, so no
+* step spans a chop_driver transition (see the time-step note). The period
+* starts 40 ns after a rising edge because the first step after the repeat
+* point of a PWL is not held to its breakpoints.
 Vclk   clk_s   0     pwl(
-+ 0 0 {1n} {0.1*vdd} {2n} {0.2*vdd} {3n} {0.3*vdd} {4n} {0.4*vdd} {5n} {0.5*vdd} {6n} {0.6*vdd} {7n} {0.7*vdd}
-+ {8n} {0.8*vdd} {9n} {0.9*vdd} {10n} {vdd} {11n} {vdd} {12n} {vdd} {13n} {vdd} {14n} {vdd} {15n} {vdd}
-+ {16n} {vdd} {17n} {vdd} {18n} {vdd} {19n} {vdd} {20n} {vdd} {21n} {vdd} {22n} {vdd} {23n} {vdd}
-+ {24n} {vdd} {25n} {vdd} {26n} {vdd} {27n} {vdd} {28n} {vdd} {29n} {vdd} {30n} {vdd} {31n} {vdd}
-+ {32n} {vdd} {33n} {vdd} {34n} {vdd} {35n} {vdd} {36n} {vdd} {37n} {vdd} {38n} {vdd} {39n} {vdd}
-+ {40n} {vdd} {tper/2+1n} {0.9*vdd} {tper/2+2n} {0.8*vdd} {tper/2+3n} {0.7*vdd} {tper/2+4n} {0.6*vdd} {tper/2+5n} {0.5*vdd} {tper/2+6n} {0.4*vdd} {tper/2+7n} {0.3*vdd}
-+ {tper/2+8n} {0.2*vdd} {tper/2+9n} {0.1*vdd} {tper/2+10n} 0 {tper/2+11n} 0 {tper/2+12n} 0 {tper/2+13n} 0 {tper/2+14n} 0 {tper/2+15n} 0
-+ {tper/2+16n} 0 {tper/2+17n} 0 {tper/2+18n} 0 {tper/2+19n} 0 {tper/2+20n} 0 {tper/2+21n} 0 {tper/2+22n} 0 {tper/2+23n} 0
-+ {tper/2+24n} 0 {tper/2+25n} 0 {tper/2+26n} 0 {tper/2+27n} 0 {tper/2+28n} 0 {tper/2+29n} 0 {tper/2+30n} 0 {tper/2+31n} 0
-+ {tper/2+32n} 0 {tper/2+33n} 0 {tper/2+34n} 0 {tper/2+35n} 0 {tper/2+36n} 0 {tper/2+37n} 0 {tper/2+38n} 0 {tper/2+39n} 0
-+ {tper/2+40n} 0 {tper} 0) r=0
++ 0 {vdd} {tper/2-40n} {vdd} {tper/2-40n+1n} {0.9*vdd} {tper/2-40n+2n} {0.8*vdd} {tper/2-40n+3n} {0.7*vdd} {tper/2-40n+4n} {0.6*vdd} {tper/2-40n+5n} {0.5*vdd} {tper/2-40n+6n} {0.4*vdd}
++ {tper/2-40n+7n} {0.3*vdd} {tper/2-40n+8n} {0.2*vdd} {tper/2-40n+9n} {0.1*vdd} {tper/2-40n+10n} 0 {tper/2-40n+11n} 0 {tper/2-40n+12n} 0 {tper/2-40n+13n} 0 {tper/2-40n+14n} 0
++ {tper/2-40n+15n} 0 {tper/2-40n+16n} 0 {tper/2-40n+17n} 0 {tper/2-40n+18n} 0 {tper/2-40n+19n} 0 {tper/2-40n+20n} 0 {tper/2-40n+21n} 0 {tper/2-40n+22n} 0
++ {tper/2-40n+23n} 0 {tper/2-40n+24n} 0 {tper/2-40n+25n} 0 {tper/2-40n+26n} 0 {tper/2-40n+27n} 0 {tper/2-40n+28n} 0 {tper/2-40n+29n} 0 {tper/2-40n+30n} 0
++ {tper/2-40n+31n} 0 {tper/2-40n+32n} 0 {tper/2-40n+33n} 0 {tper/2-40n+34n} 0 {tper/2-40n+35n} 0 {tper/2-40n+36n} 0 {tper/2-40n+37n} 0 {tper/2-40n+38n} 0
++ {tper/2-40n+39n} 0 {tper/2-40n+40n} 0 {tper-40n} 0 {tper-40n+1n} {0.1*vdd} {tper-40n+2n} {0.2*vdd} {tper-40n+3n} {0.3*vdd} {tper-40n+4n} {0.4*vdd} {tper-40n+5n} {0.5*vdd}
++ {tper-40n+6n} {0.6*vdd} {tper-40n+7n} {0.7*vdd} {tper-40n+8n} {0.8*vdd} {tper-40n+9n} {0.9*vdd} {tper-40n+10n} {vdd} {tper-40n+11n} {vdd} {tper-40n+12n} {vdd} {tper-40n+13n} {vdd}
++ {tper-40n+14n} {vdd} {tper-40n+15n} {vdd} {tper-40n+16n} {vdd} {tper-40n+17n} {vdd} {tper-40n+18n} {vdd} {tper-40n+19n} {vdd} {tper-40n+20n} {vdd} {tper-40n+21n} {vdd}
++ {tper-40n+22n} {vdd} {tper-40n+23n} {vdd} {tper-40n+24n} {vdd} {tper-40n+25n} {vdd} {tper-40n+26n} {vdd} {tper-40n+27n} {vdd} {tper-40n+28n} {vdd} {tper-40n+29n} {vdd}
++ {tper-40n+30n} {vdd} {tper-40n+31n} {vdd} {tper-40n+32n} {vdd} {tper-40n+33n} {vdd} {tper-40n+34n} {vdd} {tper-40n+35n} {vdd} {tper-40n+36n} {vdd} {tper-40n+37n} {vdd}
++ {tper-40n+38n} {vdd} {tper-40n+39n} {vdd} {tper} {vdd}) r=0
 Rclk   clk_s   clk   1k
 Vrst   rst_s   0     pwl(0 0 10u 0 {10u+tedge} {vdd})
 Rrst   rst_s   rst_n 1k
