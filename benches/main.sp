@@ -5,7 +5,7 @@
 
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/amp.spice
-.include $ROOT/spice/controller_cosim.spice
+.include $ROOT/build/controller/controller.spice
 .include $ROOT/spice/pewtersense.spice
 
 .param tramp = 20u

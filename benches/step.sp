@@ -5,7 +5,7 @@
 
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/amp.spice
-.include $ROOT/spice/controller_cosim.spice
+.include $ROOT/build/controller/controller.spice
 .include $ROOT/spice/pewtersense.spice
 
 .param tper  = 50u
@@ -60,7 +60,7 @@ xdut vdd 0 inp inn outp outn vref ibias clk rst_n test read_off read_on pewterse
 .control
 set num_threads=1
 save v(outp) v(outn) v(read_off) v(read_on)
-tran 20n 1320u 0 200n
+tran 20n 1320u 0 1u
 let vstep = v(outn) - v(outp)
 
 * one test sequence at 0 mV, one at 50 mV, each read in the second half of its windows
