@@ -49,8 +49,10 @@ WIDE_RULES = {
     "TopMetal2": [(5.0, 50.0, 5.0)],
 }
 
-# Neighbours are searched a little beyond the largest rule of each layer.
-SEARCH_MARGIN = 0.5
+# Neighbours are searched well beyond the largest rule, so that the smallest
+# space printed is the real one even where it passes.
+SEARCH = {"TopMetal2": 10.0}
+SEARCH_DEFAULT = 5.0
 
 CIRCLE_POINTS = 64
 RESOLUTION    = 0.005
@@ -193,7 +195,8 @@ def wide_spaces(layout, cell, name):
     if metal.is_empty():
         return None, []
 
-    search = max(space for _, _, space in rules) + SEARCH_MARGIN
+    search = SEARCH.get(name, SEARCH_DEFAULT)
+    shortest_run = min(run_above for _, run_above, _ in rules)
     probe = (metal.bbox().width() + metal.bbox().height())
     pairs = metal.space_check(round(search / dbu), False, db.Metrics.Projection)
     polygons = [(polygon.bbox(), polygon) for polygon in metal.each()]
@@ -201,6 +204,8 @@ def wide_spaces(layout, cell, name):
     findings = []
     for pair in pairs.each():
         run = run_length(pair) * dbu
+        if run <= shortest_run:
+            continue
         width = max(width_at(polygons, pair.first, probe), width_at(polygons, pair.second, probe)) * dbu
         needed = required_space(rules, width, run)
         if needed is None:
@@ -247,8 +252,8 @@ def measure(path, cell_name, report_path):
             lines.append(f"{name:10s} no shapes")
             continue
         if not findings:
-            lines.append(f"{name:10s} no wide line with a neighbour within "
-                         f"{max(s for _, _, s in WIDE_RULES[name]) + SEARCH_MARGIN:.2f} um")
+            lines.append(f"{name:10s} no neighbour within {SEARCH.get(name, SEARCH_DEFAULT):.1f} um "
+                         f"of a wide line over a run the rule covers")
             continue
         worst = findings[0]
         bad = [item for item in findings if not item["ok"]]
