@@ -86,3 +86,84 @@ R2.2. The table gives the failing case, its severity, the fix taken, and the row
      - breaks the step row, or hides a clipping step
      - The step stays negative, and step_mv is the signed change of OUTN - OUTP, step on minus step off.
      - step row at 0 and 50 mV input
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and waveforms and run beyond its locked corners, at the crossings
+of process, supply, temperature and passives and with 30 mismatch samples at slow_cold and
+fast_hot. The cases below came out of those runs, with the fix taken and the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3.1
+     - Offset bench at slow_cold with 30 samples: samples 2, 4, 13 and 27 stopped with "Timestep too
+       small" at node ibias at falling clock edges.
+     - blocks DR9 and every extracted offset run
+     - R3.1_FIX
+     - R3.1_COVER
+   * - R3.2
+     - Step bench at ff and at ss, 1.08 V, 85 C: the co-simulated controller printed "time reversal"
+       after ngspice rejected a step, which voids the run.
+     - test mode unproven at two crossings
+     - R3.2_FIX
+     - R3.2_COVER
+   * - R3.3
+     - Noise bench at ss, 1.08 V, 85 C with wcs passives read 60.5 nV/rtHz against 60.
+     - row missed at a crossing
+     - The fc_stage tail goes from 5 to 6 uA (MT 24 units) and the sinks grow with it (MSP, MSN
+       12 units), because the cmfb1 share devices cannot take the extra current. The input pair's
+       gm rises by about 20 %. The supply at tt rises by about 1 uA.
+     - row noise_hot_low (slow_cold at 85 C) in CI, 57.7 nV/rtHz on the schematic
+   * - R3.4
+     - The offset bench held only the 0 V common mode to the row, and printed the 0.2 V figure
+       unjudged.
+     - row half unjudged
+     - A row of the project's own, offset_high, holds vos_high_uv to the same limits with the same
+       30 samples and the 3-sigma statistic.
+     - rows offset and offset_high
+   * - R3.5
+     - Every leaf schematic of the core was a grid of devices joined by labels.
+     - readability, layout floorplan
+     - chop_in, fc_stage, chop_out, cmfb1 and chop_driver are redrawn as wired circuits (tail over
+       the pair, cascodes on their sinks, each switch quad as a cross, the driver in signal order).
+       The netlists hold the same devices and nets.
+     - the schematics, and LVS of the drawn core against them
+   * - R3.6
+     - Output common mode still 2.3 mV off its final value 300 us after the supply ramp at tt.
+     - settling, model
+     - R3.6_FIX
+     - R3.6_COVER
+   * - R3.7
+     - The README set-up named an export and ``make build``.
+     - set-up
+     - The README names ``make`` and ``make test``, with the kit under PDK_ROOT as the prerequisite.
+     - README, section 3
+   * - R3.8
+     - The dcgain bench read device parameters by name, which is an ngspice error once the core is
+       extracted and voids the run.
+     - voids the dc_gain row
+     - The CI deck keeps node and AC figures only. The saturation margins moved to a margins deck
+       that runs on the schematic from the records configuration.
+     - dc_gain row on the extracted core; margins at the three corners in the crossings record
+   * - R3.9
+     - The cmfb1 loop closed wholly inside the core, so no source could break it once extracted.
+     - pm_cmfb1 unmeasurable on the extracted core
+     - The core brings out CMC and CMC_FB as two pins, labelled on Metal4, joined by name in amp. The
+       stability testbench and the core testbench open the loop between them.
+     - pm_cmfb1 row on the extracted core; core_gain row of the core configuration
+   * - R3.11
+     - The layout could start while repairs still moved core sizes and pins, and the core's resistor
+       bodies alone take about 42,000 um2.
+     - rework, area
+     - The core's sizes and pins were frozen after R3.3 and R3.9, and the drawn core has the
+       frozen netlists. Its cell is 386.5 by 237.4 um. The 30-sample records were made on the
+       extracted core.
+     - LVS of signoff/core.toml; OFFSET_RECORDS
