@@ -49,7 +49,7 @@ to the accepted solution. The circuit is unchanged.
 
 The offset bench was then run with 30 samples at each corner (`signoff sim
 signoff/pewtersense.toml offset --corner C --samples 30 -j 2`, one corner after another, on the
-schematic core). The table below gives the larger end of the mean plus or minus 3 sigma of the 30
+schematic core, with the clock as described above). The table below gives the larger end of the mean plus or minus 3 sigma of the 30
 samples, as the offset row takes it, and the CPU time of the 30 runs together.
 
 .. list-table::
@@ -64,17 +64,23 @@ samples, as the offset row takes it, and the CPU time of the 30 runs together.
      - 30 of 30
      - 50.8 uV
      - 31.5 uV
-     - 482 s
+     - 428 s
    * - slow_cold
      - 30 of 30
      - 51.1 uV
      - 31.4 uV
-     - 430 s
+     - 418 s
    * - fast_hot
      - 30 of 30
      - 50.9 uV
      - 31.7 uV
-     - 456 s
+     - 435 s
+
+The period of the PWL source starts 40 ns after a rising edge, at the end of its window. With the
+repeat point at the start of the edge, the first trial step after it was 20 ns long, across the
+whole edge, in spite of the 1 ns breakpoints. In the step bench at tt that trial switched the
+controller's flops, was rejected, and the retry from its solution settled with three flops in a
+wrong state before the clock had risen, so the second test sequence went from STEP back to HOLD.
 
 Backward Euler (maxord=1) with the former pulse clock also completed all 30 samples at slow_cold,
 with a 3-sigma offset within 0.01 uV of the run above, because its steps are short everywhere. It
