@@ -86,5 +86,13 @@ while period < 10
 end
 let startup_us = tstart*1e6
 print startup_us
+
+* output common mode, recorded only: its change from 300-350 us to the last period
+let vocm = (v(outp) + v(outn))/2
+meas tran vocm_mid  avg vocm from=300u to=350u
+meas tran vocm_last avg vocm from=450u to=500u
+let vocm_mv       = vocm_last*1e3
+let vocm_drift_mv = (vocm_mid - vocm_last)*1e3
+print vocm_mv vocm_drift_mv
 .endc
 .end
