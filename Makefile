@@ -108,7 +108,7 @@ build/controller/controller.spice: build/controller/controller.v scripts/verilog
 # Own tests and layout rules
 # ------------------------------------------------------------------------------
 unit: tools
-	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+	$(PYTHON) -m unittest discover -s tests/scripts -p 'test_*.py' -v
 
 layout-rules: build
 	$(PYTHON) scripts/layout_rules.py $(CORE_GDS) --cell core --report build/layout/rules.txt

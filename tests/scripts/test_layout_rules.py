@@ -10,7 +10,7 @@ import unittest
 
 import klayout.db as db
 
-SCRIPT = os.path.join(os.path.dirname(__file__), "..", "scripts", "layout_rules.py")
+SCRIPT = os.path.join(os.path.dirname(__file__), "..", "..", "scripts", "layout_rules.py")
 
 ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
 METAL1, METAL2, TOPMETAL2 = (8, 0), (10, 0), (134, 0)
