@@ -57,6 +57,10 @@ Cloadn outn    0     2p
 
 xdut vdd 0 inp inn outp outn vref ibias clk rst_n test read_off read_on pewtersense
 
+* Backward Euler: the controller's cell outputs switch in well under 1 ns, and a
+* rejected second-order step across them can send the kit's transistor models to NaN.
+.options maxord=1
+
 .control
 set num_threads=1
 save v(outp) v(outn) v(read_off) v(read_on)

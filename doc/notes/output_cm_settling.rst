@@ -55,7 +55,8 @@ output, which every row reads, settles in 50 us. Shortening the tail needs a sma
 cmfb1, which is part of the drawn core. A smaller R costs first-stage gain and with it the dc_gain
 row at fast_hot. A smaller C is possible: with 26 um bypass capacitors the stability bench gives a
 pm_cmfb1 of 88.0, 84.7 and 91.1 degrees at tt, fast_hot and slow_cold (89.9, 86.9 and 92.8 degrees
-with 36 um), against 45. That change has been proposed for the drawn core and is not made here.
+with 36 um), against 45. That change was not made, because the core had already been drawn and frozen and no row needs the
+shorter tail.
 
 The main bench records the tail as vocm_drift_mv, the output common mode over 300 to 350 us minus
 that over the last chop period (450 to 500 us), with the final level as vocm_mv. At tt

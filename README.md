@@ -104,7 +104,10 @@ The project needs these tools on PATH, and the kit ihp-sg13g2 under `$PDK_ROOT`:
 | signoff | The project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. |
 | ngspice 45 | Every bench, with the kit's OSDI models |
 | xschem | Netlists of the leaf cells, in batch |
-| Icarus Verilog | The controller, co-simulated through ngspice's d_cosim |
+| Magic | The drawn core, from the kit's device generators (layout/core.tcl) |
+| Yosys | The controller on the kit's standard cells, for the whole-circuit benches |
+| Icarus Verilog | The controller's co-simulation wrapper, kept for benches of the logic alone |
+| KLayout Python module | Resistor layers of the core's GDS, its picture and the layout rules (`$PYTHON_EXE`) |
 | GNU make, Python 3 | Build |
 
 The kit must be installed first, with `PDK_ROOT` naming the folder that holds ihp-sg13g2
@@ -121,12 +124,20 @@ a configuration ends in SIGNOFF FAIL or cannot be read. SIGNOFF OPEN means that 
 failed is on the pending list, which is not a sign-off.
 
 All benches run with the simulator options `method=gear reltol=1e-4 rshunt=1e12`, set in
-signoff/pewtersense.toml. The 1 TOhm shunt on every node keeps the mismatch runs of the offset
-bench from stopping at clock edges, and adds at most 1 pA to a node.
+signoff/pewtersense.toml. The benches that run the chop clock describe it as a PWL source with a
+breakpoint every 1 ns over each edge, because a long rejected step across a chop_driver transition
+can drive the kit's transistor models to NaN (doc/notes/chopper_sim_step.rst).
 
-The longest single run is the step bench, one 1.32 ms transient of the whole circuit with the
-co-simulated controller. It took 14.7 s of one core at tt when timed on this machine with
-`/usr/bin/time`. The offset bench runs 30 mismatch samples of 9.4 s each.
+`make layout-rules` measures two of the kit's rules on the drawn core with the project's own
+script, scripts/layout_rules.py: the largest distance from any part of an N+ area outside a well
+to a substrate tie (LU.b, 20 um allowed), and the smallest space beside each wide line with its
+width and run (0.22 um on Metal1 wider than 0.3 um and 0.24 um on Metal2 to Metal5 wider than
+0.39 um over a run above 1 um, 0.6 um where width and run pass 10 um, 5 um on TopMetal2 wider than
+5 um over a run above 50 um). `make unit` runs the own tests of the project's scripts. `make test`
+runs both ahead of the sign-off. `make crossings` runs the benches at the two recorded corner
+crossings, outside CI (doc/crossings.rst), and `make picture` redraws doc/core_layout.png.
+
+CPU_TIME_PARAGRAPH
 
 ## 4. Tree
 
@@ -135,14 +146,16 @@ co-simulated controller. It took 14.7 s of one core at tt when timed on this mac
 | xschem/ | Leaf cells as xschem schematics |
 | spice/ | The levels above: core, amp, pewtersense and the controller's co-simulation wrapper |
 | rtl/ | The controller in SystemVerilog, and its vector wrapper for d_cosim |
-| benches/ | ngspice decks, one for each row |
-| signoff/ | The configuration, the locked limits and the pending list |
-| doc/ | The design review and the notes on design failures |
-| tests/faults/ | Planted faults, each a patch applied to a copy |
+| layout/ | The Magic script of the drawn core, its resistor-layer step and its picture script |
+| scripts/ | The controller's netlist converter and the layout rule measurement |
+| benches/ | ngspice decks, one for each row, and the margins deck |
+| signoff/ | The configurations, the locked limits, the pending list and the records configuration |
+| doc/ | The drawn core, the corner crossings, the design review and the notes on design failures |
+| tests/ | Planted faults (each a patch applied to a copy) and the scripts' own tests |
 
 ## 5. Open items
 
 signoff/pending lists what is not met or not built yet. At this commit every row that runs is met
-on the schematic. The real-number model, the controller's bench and flow, the drawn core and the
-datasheet are not built yet, and the offset and phase-margin rows, which the specification judges
-on the extracted core, run on the schematic core until it is drawn.
+at the three corners. The real-number model, the controller's bench and flow, the planted faults
+of the model and the logic, and the datasheet are not built yet. The whole-circuit benches
+simulate the controller from its Yosys synthesis until the routed netlist of the flow exists.
