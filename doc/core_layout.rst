@@ -178,5 +178,5 @@ single 13.4 mm device therefore loads G2P, G2N and CMS with the whole body capac
 drawn segments spread it along the line. No run separated the two effects.
 ``signoff sim signoff/pewtersense.toml offset --corner tt --samples 0`` runs on the extracted
 core and prints vos_uv = 0.28 uV without mismatch, and ``signoff sim signoff/pewtersense.toml main
---corner tt`` prints vout_mv = 249.66 mV and idd_ua = 19.54 uA. The 30-sample offset run on the extracted core
-was not made here.
+--corner tt`` prints vout_mv = 249.66 mV and idd_ua = 19.54 uA. The 30-sample offset runs on the extracted core
+are given in the design review (tt from CI, slow_cold and fast_hot as records).

@@ -36,35 +36,40 @@ at tt only. The target exits non-zero when any run fails or is void, after writi
 ----------
 
 The table below gives the worst figure of each row at each crossing, from `make crossings` run on
-2026-12-25 at 06:29 UTC at commit 472534f (schematic leaves, no estimated wire loads in the core).
+2026-12-25 at 08:10 UTC, with the core drawn and extracted and the other blocks as schematics.
 A bench that prints two values (two input levels) is given by the one nearer its limit.
 
 ==================  ===========================  ===========  ===========  ==================
 Bench               Row and figure               X1           X2           Limit
 ==================  ===========================  ===========  ===========  ==================
-dcgain              dc_gain, aol_db              77.87 dB     72.70 dB     at least 70 dB
-stability           pm_diff, pm_diff_deg         84.6 deg     88.2 deg     at least 55 deg
-stability           pm_cmfb1, pm_cmfb1_deg       91.0 deg     92.0 deg     at least 45 deg
-stability           pm_cmfb2, pm_cmfb2_deg       128.2 deg    127.2 deg    at least 45 deg
-noise               noise, vn_nv                 57.75        57.59        at most 60 nV/rtHz
-gain                gain, gain_vv                9.9859       9.9758       9.9 to 10.1 V/V
-gain                idd_zero_ua (no row)         17.88 uA     19.83 uA     none off tt
-offset, nominal     vos_uv, vos_high_uv          below 1 nV   below 1 nV   none (see below)
-main                main, vout_mv                249.57 mV    249.33 mV    247.5 to 252.5 mV
+dcgain              dc_gain, aol_db              77.87 dB     72.81 dB     at least 70 dB
+stability           pm_diff, pm_diff_deg         86.6 deg     89.9 deg     at least 55 deg
+stability           pm_cmfb1, pm_cmfb1_deg       98.7 deg     99.4 deg     at least 45 deg
+stability           pm_cmfb2, pm_cmfb2_deg       122.3 deg    121.7 deg    at least 45 deg
+noise               noise, vn_nv                 57.87        57.74        at most 60 nV/rtHz
+gain                gain, gain_vv                9.9840       9.9742       9.9 to 10.1 V/V
+gain                idd_zero_ua (no row)         18.04 uA     19.97 uA     none off tt
+offset, nominal     vos_uv, vos_high_uv          0.23 uV      0.31 uV      none (see below)
+main                main, vout_mv                249.53 mV    249.29 mV    247.5 to 252.5 mV
 main                startup, startup_us          50 us        50 us        at most 200 us
-main                idd_ua (row at tt only)      18.02 uA     19.89 uA     20 uA at tt
-step                step, step_mv                void         void         196 to 204 mV
+main                idd_ua (row at tt only)      18.16 uA     20.27 uA     20 uA at tt
+main                vocm_drift_mv (no row)       -3.21 mV     -1.79 mV     none
+step                step, step_mv                199.53 mV    199.39 mV    196 to 204 mV
 ==================  ===========================  ===========  ===========  ==================
 
-Every row that gave a value holds at both crossings. The least margin is the open-loop gain at X2,
-2.7 dB above its row, and the noise at X1, 2.3 nV/rtHz below its row. The noise case at X1 is
-kept in CI as the row noise_hot_low. The nominal offset figures carry no mismatch, so they only
-show that the circuit has no systematic offset at the crossings.
+Every row holds at both crossings. The least margin is the open-loop gain at X2, 2.8 dB above its
+row, and the noise at X1, 2.1 nV/rtHz below its row. The noise case at X1 is kept in CI as the row
+noise_hot_low. The supply row binds at tt alone. The records configuration still judges it at the
+crossings, so the main run at X2 reports 20.27 uA as a miss and `make crossings` exits non-zero for
+that reason alone. The nominal offset figures carry no mismatch, so they only show that the circuit
+has no systematic offset at the crossings.
 
-The step bench is void at both crossings. Its log carries "Error: time reversal ... in Icarus Shim
-VPI" from the co-simulated controller (at 450 us at X1, at 800 us at X2), and any ngspice error
-voids a run, so the step row is not measured there. The main bench completes at both crossings
-with no error.
+In that run the step bench stopped at X1 with "Timestep too small" at 349.97 us, during a clock edge
+that switched the controller's cells (the failure of the time-step note, which the clock's
+breakpoints alone did not prevent for cells that switch in well under 1 ns). The step bench now
+runs on backward Euler (maxord=1), and `signoff sim signoff/records/crossings.toml step --corner
+slow_cold --at temp=85` then gave the 199.53 mV in the table, in 7.4 minutes of one core. The figure
+at X2 is from the `make crossings` run, before that change.
 
 3. Saturation margins
 ---------------------
@@ -109,4 +114,4 @@ The following crossings and runs were not made.
 - The 30-sample offset mismatch runs at X1 and X2. The offset figure at the crossings is one
   nominal sample.
 - The saturation margins at X1 and X2. The margins deck runs at the three locked corners.
-- The step row at X1 and X2 has no figure, because both runs are void (section 2).
+- The step bench at X2 after the change to backward Euler.

@@ -71,7 +71,7 @@ R2.2. The table gives the failing case, its severity, the fix taken, and the row
      - At fast_hot the stage2 term and the chopper residue bring the offset to 91 to 95 uV at 3 sigma.
      - risk to the offset row off the typical corner
      - stage2 drivers of 20 um2 or more and the higher first-stage gain of DR4.
-     - recorded mismatch runs of 30 samples at slow_cold and fast_hot, not yet made
+     - recorded mismatch runs of 30 samples at slow_cold and fast_hot on the extracted core (table below)
    * - R2.1
      - The chopped offset appears at the output as a square wave of about 24 mV at 3 sigma. A clock duty error
        of d turns 2 d of it into DC, 96 uV at the input for a 52/48 clock, while the offset bench used an exact
@@ -107,14 +107,23 @@ fast_hot. The cases below came out of those runs, with the fix taken and the run
      - Offset bench at slow_cold with 30 samples: samples 2, 4, 13 and 27 stopped with "Timestep too
        small" at node ibias at falling clock edges.
      - blocks DR9 and every extracted offset run
-     - R3.1_FIX
-     - R3.1_COVER
+     - The rppd is not the cause. The named node is only the first whose update fails, and a copy with
+       the rppd kept on dummy nodes and an ideal resistor in its place still stopped. A step rejected
+       across a chop_driver transition restarts the kit's transistor models from the rejected solution,
+       and Newton diverges to NaN. The chop clock is a PWL source with a breakpoint every 1 ns over each
+       edge and the 30 ns after it, and the step bench, whose controller cells switch faster, runs on
+       backward Euler. The circuit is unchanged.
+     - offset rows in CI (30 of 30 samples at tt, extracted core); recorded 30-sample runs at slow_cold
+       and fast_hot on the extracted core, 30 of 30 each
    * - R3.2
      - Step bench at ff and at ss, 1.08 V, 85 C: the co-simulated controller printed "time reversal"
        after ngspice rejected a step, which voids the run.
      - test mode unproven at two crossings
-     - R3.2_FIX
-     - R3.2_COVER
+     - The whole-circuit benches simulate the controller at transistor level on the kit's standard
+       cells, synthesised by Yosys and converted by scripts/verilog_to_spice.py. The d_cosim wrapper
+       stays for benches of the logic alone.
+     - step and main rows at the three corners in CI; step and main at the crossings X1 and X2 in the
+       crossings record, with no error in any log
    * - R3.3
      - Noise bench at ss, 1.08 V, 85 C with wcs passives read 60.5 nV/rtHz against 60.
      - row missed at a crossing
@@ -139,8 +148,11 @@ fast_hot. The cases below came out of those runs, with the fix taken and the run
    * - R3.6
      - Output common mode still 2.3 mV off its final value 300 us after the supply ramp at tt.
      - settling, model
-     - R3.6_FIX
-     - R3.6_COVER
+     - The tail is the cmfb1 sense, about 40 MOhm of rhigh and its 1.95 pF bypass a side, whose charge
+       decays open loop with 84 us. It stays, because no row binds the output common mode and the
+       differential output settles in 50 us. A 26 um bypass halves the time constant and is noted for
+       a later revision of the drawn core.
+     - vocm_drift_mv printed by the main bench; the output common-mode note
    * - R3.7
      - The README set-up named an export and ``make build``.
      - set-up
@@ -166,4 +178,32 @@ fast_hot. The cases below came out of those runs, with the fix taken and the run
      - The core's sizes and pins were frozen after R3.3 and R3.9, and the drawn core has the
        frozen netlists. Its cell is 386.5 by 237.4 um. The 30-sample records were made on the
        extracted core.
-     - LVS of signoff/core.toml; OFFSET_RECORDS
+     - LVS of signoff/core.toml; 30-sample offset records at slow_cold and fast_hot on the extracted core
+
+The 30-sample offset records on the extracted core, made with ``signoff sim signoff/pewtersense.toml
+offset --corner CORNER --samples 30`` on 2026-12-25, close DR9 and show R3.1 fixed there. Every
+sample completed. The figures are given in the table below, beside the tt figures of the CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples completed
+     - vos_uv, 3 sigma
+     - vos_high_uv, 3 sigma
+     - cmrr_db, worst sample
+   * - tt (CI run)
+     - TT_DONE
+     - TT_VOS
+     - TT_VOSH
+     - TT_CMRR
+   * - slow_cold
+     - 30 of 30
+     - 56.8 uV
+     - 30.3 uV
+     - 76.7 dB
+   * - fast_hot
+     - 30 of 30
+     - 59.2 uV
+     - 33.3 uV
+     - 76.7 dB

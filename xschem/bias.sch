@@ -31,30 +31,18 @@ C {lab_pin.sym} 1000 130 0 1 {name=l14 lab=PBIAS}
 C {lab_pin.sym} 1000 100 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 960 100 0 0 {name=l16 lab=PBIAS}
 T {PMOS unit diode} 1020 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 100 0 0 {name=MPN l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1260 70 0 1 {name=l17 lab=VDD}
-C {lab_pin.sym} 1260 130 0 1 {name=l18 lab=NCAS}
-C {lab_pin.sym} 1260 100 0 1 {name=l19 lab=VDD}
-C {lab_pin.sym} 1220 100 0 0 {name=l20 lab=PBIAS}
-T {NCAS branch, 1 unit} 1280 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=MND l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 70 0 1 {name=l21 lab=NDIO}
-C {lab_pin.sym} 1520 130 0 1 {name=l22 lab=VSS}
-C {lab_pin.sym} 1520 100 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 1480 100 0 0 {name=l24 lab=NDIO}
-T {NCAS diode, 1 unit} 1540 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 320 0 0 {name=RREF w=0.5e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 290 0 1 {name=l25 lab=IBIAS}
-C {lab_pin.sym} 200 350 0 1 {name=l26 lab=NBIAS}
-T {pin isolation, 10 kOhm} 230 260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 200 350 0 1 {name=l26 lab=NCAS}
+T {NCAS gate line off the pin, 10 kOhm, no DC current} 230 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 460 320 0 0 {name=RPC w=0.5e-6 l=2500e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 460 290 0 1 {name=l27 lab=PBIAS}
 C {lab_pin.sym} 460 350 0 1 {name=l28 lab=PCAS}
 T {PCAS drop, 1.3 MOhm, 0.32 V} 490 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 320 0 0 {name=RNC w=0.5e-6 l=1900e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 720 290 0 1 {name=l29 lab=NCAS}
-C {lab_pin.sym} 720 350 0 1 {name=l30 lab=NDIO}
-T {NCAS lift, 1.0 MOhm, 0.25 V} 750 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 720 320 0 0 {name=RNC w=0.5e-6 l=480e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 290 0 1 {name=l29 lab=IBIAS}
+C {lab_pin.sym} 720 350 0 1 {name=l30 lab=NBIAS}
+T {NCAS lift, 240 kOhm at IBIAS, 0.24 V. Taken from the reference current, not from PBIAS, so NCAS and PBIAS form no loop that can sit off at start-up} 750 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 980 320 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 980 290 0 1 {name=l31 lab=NBIAS}
 C {lab_pin.sym} 980 350 0 1 {name=l32 lab=VSS}
