@@ -136,8 +136,8 @@ The following table gives the checks of signoff/core.toml, each from
    * - faults
      - the planted fault tests/faults/core_phase_swap.patch fails LVS
 
-The next table gives the figures printed on the extracted core by ``signoff sim signoff/core.toml
-core --corner C`` and ``signoff sim signoff/pewtersense.toml stability --corner C``.
+The next table gives the figures printed on the extracted core by the benches core (in
+signoff/core.toml) and stability (in signoff/pewtersense.toml), in the CI run at commit 6f65b33.
 
 .. list-table::
    :header-rows: 1
@@ -150,33 +150,33 @@ core --corner C`` and ``signoff sim signoff/pewtersense.toml stability --corner 
      - fast_hot
    * - core_gain (dB)
      - at least 52
-     - 60.09
-     - 62.96
-     - 55.19
+     - 60.06
+     - 62.84
+     - 55.20
    * - pm_diff (deg)
      - at least 55
      - 87.0
-     - 90.6
+     - 89.7
      - 83.6
    * - pm_cmfb1 (deg)
      - at least 45
-     - 98.2
-     - 100.0
-     - 97.2
+     - 98.4
+     - 100.6
+     - 97.3
    * - pm_cmfb2 (deg)
      - at least 45
-     - 120.4
-     - 122.7
-     - 117.6
+     - 119.7
+     - 120.9
+     - 116.9
 
 The core_gain limit follows from the open-loop gain row of 70 dB, because the amplifier's open-loop
 gain in the first cut stood 18 to 21 dB above the first stage's.
 On the schematic core the cmfb1 loop crosses unity at 68 kHz with 90.1 deg at tt, and on the
-extracted core at 84 kHz with 98.2 deg. The likely cause is the kit's rhigh model, which puts half
+extracted core at 84 kHz with 98.2 deg (runs before the bias change of the start-up note). The likely cause is the kit's rhigh model, which puts half
 of a device's body area, and with it its capacitance, at each end (a1 and a2). The schematic's
 single 13.4 mm device therefore loads G2P, G2N and CMS with the whole body capacitance, while the 80
 drawn segments spread it along the line. No run separated the two effects.
 ``signoff sim signoff/pewtersense.toml offset --corner tt --samples 0`` runs on the extracted
 core and prints vos_uv = 0.28 uV without mismatch, and ``signoff sim signoff/pewtersense.toml main
---corner tt`` prints vout_mv = 249.66 mV and idd_ua = 19.54 uA. The 30-sample offset runs on the extracted core
+--corner tt`` prints vout_mv = 249.66 mV and idd_ua = 19.54 uA (19.33 uA after the bias change). The 30-sample offset runs on the extracted core
 are given in the design review (tt from CI, slow_cold and fast_hot as records).

@@ -36,40 +36,38 @@ at tt only. The target exits non-zero when any run fails or is void, after writi
 ----------
 
 The table below gives the worst figure of each row at each crossing, from `make crossings` run on
-2026-12-25 at 08:10 UTC, with the core drawn and extracted and the other blocks as schematics.
+2026-12-25 at commit 6f65b33, with the core drawn and extracted and the other blocks as schematics.
 A bench that prints two values (two input levels) is given by the one nearer its limit.
 
 ==================  ===========================  ===========  ===========  ==================
 Bench               Row and figure               X1           X2           Limit
 ==================  ===========================  ===========  ===========  ==================
-dcgain              dc_gain, aol_db              77.87 dB     72.81 dB     at least 70 dB
-stability           pm_diff, pm_diff_deg         86.6 deg     89.9 deg     at least 55 deg
-stability           pm_cmfb1, pm_cmfb1_deg       98.7 deg     99.4 deg     at least 45 deg
-stability           pm_cmfb2, pm_cmfb2_deg       122.3 deg    121.7 deg    at least 45 deg
-noise               noise, vn_nv                 57.87        57.74        at most 60 nV/rtHz
-gain                gain, gain_vv                9.9840       9.9742       9.9 to 10.1 V/V
-gain                idd_zero_ua (no row)         18.04 uA     19.97 uA     none off tt
-offset, nominal     vos_uv, vos_high_uv          0.23 uV      0.31 uV      none (see below)
-main                main, vout_mv                249.53 mV    249.29 mV    247.5 to 252.5 mV
+dcgain              dc_gain, aol_db              77.68 dB     73.37 dB     at least 70 dB
+stability           pm_diff, pm_diff_deg         86.4 deg     89.7 deg     at least 55 deg
+stability           pm_cmfb1, pm_cmfb1_deg       99.1 deg     99.7 deg     at least 45 deg
+stability           pm_cmfb2, pm_cmfb2_deg       121.5 deg    121.2 deg    at least 45 deg
+noise               noise, vn_nv                 57.89        57.60        at most 60 nV/rtHz
+gain                gain, gain_vv                9.9836       9.9755       9.9 to 10.1 V/V
+gain                idd_zero_ua (no row)         17.65 uA     19.73 uA     none off tt
+offset, nominal     vos_uv, vos_high_uv          0.24 uV      0.30 uV      none (see below)
+main                main, vout_mv                249.52 mV    249.32 mV    247.5 to 252.5 mV
 main                startup, startup_us          50 us        50 us        at most 200 us
-main                idd_ua (row at tt only)      18.16 uA     20.27 uA     20 uA at tt
-main                vocm_drift_mv (no row)       -3.21 mV     -1.79 mV     none
-step                step, step_mv                199.53 mV    199.39 mV    196 to 204 mV
+main                idd_ua (row at tt only)      17.73 uA     20.01 uA     20 uA at tt
+main                vocm_drift_mv (no row)       -2.47 mV     -1.66 mV     none
+step                step, step_mv                199.52 mV    199.42 mV    196 to 204 mV
 ==================  ===========================  ===========  ===========  ==================
 
-Every row holds at both crossings. The least margin is the open-loop gain at X2, 2.8 dB above its
-row, and the noise at X1, 2.1 nV/rtHz below its row. The noise case at X1 is kept in CI as the row
-noise_hot_low. The supply row binds at tt alone. The records configuration still judges it at the
-crossings, so the main run at X2 reports 20.27 uA as a miss and `make crossings` exits non-zero for
-that reason alone. The nominal offset figures carry no mismatch, so they only show that the circuit
-has no systematic offset at the crossings.
+Every row holds at both crossings, and no log carries an ngspice error. The least margin is the
+open-loop gain at X2, 3.4 dB above its row, and the noise at X1, 2.1 nV/rtHz below its row. The
+noise case at X1 is kept in CI as the row noise_hot_low. The supply row binds at tt alone. The
+records configuration still judges it at the crossings, so the main run at X2 reports 20.01 uA as
+a miss and `make crossings` exits non-zero for that reason alone. The nominal offset figures carry
+no mismatch, so they only show that the circuit has no systematic offset at the crossings.
 
-In that run the step bench stopped at X1 with "Timestep too small" at 349.97 us, during a clock edge
-that switched the controller's cells (the failure of the time-step note, which the clock's
-breakpoints alone did not prevent for cells that switch in well under 1 ns). The step bench now
-runs on backward Euler (maxord=1), and `signoff sim signoff/records/crossings.toml step --corner
-slow_cold --at temp=85` then gave the 199.53 mV in the table, in 7.4 minutes of one core. The figure
-at X2 is from the `make crossings` run, before that change.
+An earlier run of the target, before the step bench moved to backward Euler, stopped the step bench
+at X1 with "Timestep too small" at 349.97 us, during a clock edge that switched the controller's
+cells. That is the failure of the time-step note, which the clock's breakpoints alone do not
+prevent for cells that switch in well under 1 ns.
 
 3. Saturation margins
 ---------------------
@@ -114,4 +112,3 @@ The following crossings and runs were not made.
 - The 30-sample offset mismatch runs at X1 and X2. The offset figure at the crossings is one
   nominal sample.
 - The saturation margins at X1 and X2. The margins deck runs at the three locked corners.
-- The step bench at X2 after the change to backward Euler.

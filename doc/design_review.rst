@@ -130,7 +130,7 @@ fast_hot. The cases below came out of those runs, with the fix taken and the run
      - The fc_stage tail goes from 5 to 6 uA (MT 24 units) and the sinks grow with it (MSP, MSN
        12 units), because the cmfb1 share devices cannot take the extra current. The input pair's
        gm rises by about 20 %. The supply at tt rises by about 1 uA.
-     - row noise_hot_low (slow_cold at 85 C) in CI, 57.7 nV/rtHz on the schematic
+     - row noise_hot_low (slow_cold at 85 C) in CI, 57.9 nV/rtHz with the extracted core
    * - R3.4
      - The offset bench held only the 0 V common mode to the row, and printed the 0.2 V figure
        unjudged.
@@ -181,7 +181,7 @@ fast_hot. The cases below came out of those runs, with the fix taken and the run
      - LVS of signoff/core.toml; 30-sample offset records at slow_cold and fast_hot on the extracted core
 
 The 30-sample offset records on the extracted core, made with ``signoff sim signoff/pewtersense.toml
-offset --corner CORNER --samples 30`` on 2026-12-25, close DR9 and show R3.1 fixed there. Every
+offset --corner CORNER --samples 30`` on 2026-12-25 at commit 6f65b33, close DR9 and show R3.1 fixed there. Every
 sample completed. The figures are given in the table below, beside the tt figures of the CI run.
 
 .. list-table::
@@ -193,17 +193,17 @@ sample completed. The figures are given in the table below, beside the tt figure
      - vos_high_uv, 3 sigma
      - cmrr_db, worst sample
    * - tt (CI run)
-     - TT_DONE
-     - TT_VOS
-     - TT_VOSH
-     - TT_CMRR
+     - 30 of 30
+     - 63.5 uV
+     - 28.9 uV
+     - 77.8 dB
    * - slow_cold
      - 30 of 30
-     - 56.8 uV
-     - 30.3 uV
-     - 76.7 dB
+     - 63.8 uV
+     - 28.7 uV
+     - 77.8 dB
    * - fast_hot
      - 30 of 30
-     - 59.2 uV
-     - 33.3 uV
-     - 76.7 dB
+     - 63.6 uV
+     - 29.5 uV
+     - 77.7 dB

@@ -36,41 +36,56 @@ ratio, sequenced by a small SystemVerilog controller.
 
 ## 1. Results
 
-The table below gives each row of the specification with its limit and its figure at the typical
-corner (tt, 1.2 V, 27 C). Every figure comes from the schematic netlists of the leaf cells, with
-the kit's junction areas and the estimated wire loads drawn in the schematics, and was printed by
-`signoff run signoff/pewtersense.toml` in the CI run of this commit (`bash .ci/run` on a clean
-clone). No figure comes from an extracted layout or from the model yet.
-
-The next table gives each row with its limit, its figure at tt, and its worst figure over the three
-corners (tt, slow_cold at ss, 1.08 V, -40 C, and fast_hot at ff, 1.32 V, 85 C).
+The chopped first stage (chop_in, fc_stage, chop_out, cmfb1 and chop_driver) is drawn in Magic
+and simulated from its extracted netlist (capacitance only). The bias block, stage2, cmfb2, fbnet,
+stepgen and the controller's standard cells are simulated from their schematic netlists, with the
+kit's junction areas and the estimated wire loads drawn in the schematics. The table below gives
+each row with its limit, its figure at tt (1.2 V, 27 C) and its worst figure over the three
+corners (slow_cold at ss, 1.08 V, -40 C with wcs passives, and fast_hot at ff, 1.32 V, 85 C with
+bcs passives). Every figure was printed by `signoff run signoff/pewtersense.toml` in the CI run
+of this design (`bash .ci/run` on a clean clone, 18.5 minutes on 8 cores). No figure comes from
+the model yet.
 
 | Row | Limit | At tt | Worst over corners | Source |
 |---|---|---|---|---|
-| offset, 3 sigma, 30 samples | -100 to 100 uV | -50.8 to 50.7 uV | (runs at tt only) | schematic core |
-| gain, 0 to 0.5 V output | 9.9 to 10.1 V/V | 9.990 V/V | 9.978 V/V, fast_hot | schematic |
-| dc_gain, 0 and 0.5 V output | at least 70 dB | 81.1 dB | 73.6 dB, fast_hot | schematic |
-| supply, INN at 0 V | at most 20 uA | 18.4 uA | (tt only) | schematic |
-| pm_diff | at least 55 deg | 85.4 deg | 82.9 deg, fast_hot | schematic core |
-| pm_cmfb1 | at least 45 deg | 89.9 deg | 86.9 deg, fast_hot | schematic core |
-| pm_cmfb2 | at least 45 deg | 125.9 deg | 122.8 deg, fast_hot | schematic core |
-| noise at 100 kHz, .noise estimate | at most 60 nV/rtHz | 51.0 nV/rtHz | 56.4 nV/rtHz, fast_hot | schematic |
-| step, 0 and 50 mV input | 196 to 204 mV | 199.7 mV | 199.5 mV, fast_hot | schematic |
-| cmrr (stretch), 30 samples | at least 66 dB | 77.9 dB worst sample | (runs at tt only) | schematic |
-| main_typical | 247.5 to 252.5 mV | 249.7 mV | (tt only) | schematic |
-| main | 247.5 to 252.5 mV | 249.7 mV | 249.4 mV, fast_hot | schematic |
-| startup | at most 200 us | 50 us | 150 us, slow_cold | schematic |
+| offset, 0 V common mode, 3 sigma, 30 samples | -100 to 100 uV | -57.5 to 63.5 uV | (runs at tt only) | extracted core |
+| offset_high, 0.2 V common mode, 3 sigma, 30 samples | -100 to 100 uV | -28.7 to 28.9 uV | (runs at tt only) | extracted core |
+| gain, 0 to 0.5 V output | 9.9 to 10.1 V/V | 9.989 V/V | 9.979 V/V, fast_hot | extracted core |
+| dc_gain, 0 and 0.5 V output | at least 70 dB | 81.8 dB | 74.5 dB, fast_hot | extracted core |
+| supply, INN at 0 V | at most 20 uA | 19.33 uA | (tt only) | extracted core |
+| pm_diff | at least 55 deg | 87.0 deg | 83.6 deg, fast_hot | extracted core |
+| pm_cmfb1 | at least 45 deg | 98.4 deg | 97.3 deg, fast_hot | extracted core |
+| pm_cmfb2 | at least 45 deg | 119.7 deg | 116.9 deg, fast_hot | extracted core |
+| noise at 100 kHz, .noise estimate | at most 60 nV/rtHz | 48.8 nV/rtHz | 53.8 nV/rtHz, fast_hot | extracted core |
+| noise_hot_low, slow_cold at 85 C | at most 60 nV/rtHz | | 57.9 nV/rtHz | extracted core |
+| step, 0 and 50 mV input | 196 to 204 mV | 199.70 mV | 199.50 mV, fast_hot | extracted core |
+| cmrr (stretch), 30 samples | at least 66 dB | 77.8 dB worst sample | (runs at tt only) | extracted core |
+| main_typical | 247.5 to 252.5 mV | 249.66 mV | (tt only) | extracted core |
+| main | 247.5 to 252.5 mV | 249.66 mV | 249.41 mV, fast_hot | extracted core |
+| startup | at most 200 us | 50 us | 50 us | extracted core |
 | model | at most 1 % | not built | | model |
 | logic_bench, logic_reset | 0 | not built | | |
 | flow_routing, flow_setup, flow_hold | 0 violations, 0 ns | not built | | |
 
-The gain bench also prints the supply at 0 V input common mode with the inputs at zero and at full
-scale (idd_zero_ua and idd_fs_ua), 18.36 uA and 18.22 uA at tt in the same run. The noise figure is an estimate from .noise with the choppers
-held in one phase, because ngspice has no periodic noise analysis and its devices are silent in
-transient.
+The rows noise_hot_low and offset_high are the project's own. The noise figures are estimates
+from .noise with the choppers held in one phase, because ngspice has no periodic noise analysis
+and its devices are silent in transient. The core's own configuration, signoff/core.toml, ends in
+SIGNOFF PASS in the same run: no DRC error in the kit's deck, an LVS match, the core_gain row
+(first-stage DC gain, at least 52 dB) at 60.1 dB at tt and 55.2 dB at fast_hot, and its planted
+layout fault caught by LVS. The project's own measurement of the kit's rules on the drawn core
+gives a largest N+ to substrate tie distance of 7.5 um (LU.b allows 20 um) and no neighbour within
+5 um of a wide line on Metal1 to Metal4. The smallest space beside a wide Metal5 line is 1.8 um
+(the capacitor plates, 37.2 um wide over a 37.2 um run, against 0.6 um).
 
-The worst figures over the three corners of that run are in the same report
-(build/signoff/pewtersense/report.json after `make test`).
+The 30-sample offset records on the extracted core at slow_cold and fast_hot, and the runs at the
+two recorded corner crossings, are given in the design review and in doc/crossings.rst. The drawn
+core is described in doc/core_layout.rst.
+
+![Drawn core](doc/core_layout.png)
+
+The output common mode settles more slowly than the differential output. Its change from
+300-350 us to the last chop period of the main bench (vocm_drift_mv, recorded, no row) is
+-1.6 mV at tt, -8.2 mV at slow_cold and -0.06 mV at fast_hot (doc/notes/output_cm_settling.rst).
 
 ## 2. Ports
 
@@ -137,7 +152,12 @@ width and run (0.22 um on Metal1 wider than 0.3 um and 0.24 um on Metal2 to Meta
 runs both ahead of the sign-off. `make crossings` runs the benches at the two recorded corner
 crossings, outside CI (doc/crossings.rst), and `make picture` redraws doc/core_layout.png.
 
-CPU_TIME_PARAGRAPH
+The longest single run is the step bench, one 1.32 ms transient of the whole circuit on backward
+Euler with the controller's standard cells at transistor level. At tt it took 12.0 minutes of one
+core (717 s, `/usr/bin/time` on `signoff sim signoff/pewtersense.toml step --corner tt`, timed while
+other runs shared the machine), and 7.4 minutes at X1 on a lighter load. Both exceed the plan's
+bound of 2 minutes of one core and 700 us of simulated time for a transient, which the bench misses.
+The offset bench runs 30 mismatch samples of about 70 s of one core each on the extracted core.
 
 ## 4. Tree
 
@@ -159,3 +179,9 @@ signoff/pending lists what is not met or not built yet. At this commit every row
 at the three corners. The real-number model, the controller's bench and flow, the planted faults
 of the model and the logic, and the datasheet are not built yet. The whole-circuit benches
 simulate the controller from its Yosys synthesis until the routed netlist of the flow exists.
+
+Two weak spots are known and recorded, outside the pending list because no row binds them. The
+step bench exceeds the plan's CPU bound (section 3). The output common mode keeps a tail with the
+84 us time constant of the cmfb1 sense resistors and their bypass capacitors after start-up, and
+halving it needs smaller bypass capacitors in the drawn core (doc/notes/output_cm_settling.rst).
+The supply at tt stands 0.67 uA under its 20 uA row.
