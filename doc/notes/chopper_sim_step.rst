@@ -88,3 +88,9 @@ took 910 s of CPU time for the 30 samples. The former deck took 346 s, with four
 
 Note that `signoff sim` runs the samples of a row side by side, as many ngspice processes as its
 -j option allows (by default every processor of the machine). The runs above used -j 2.
+
+The step bench runs on backward Euler (maxord=1) as well. With the drawn core, its run at ss,
+1.08 V, 85 C stopped in the same way at 349.97 us, at a rising clock edge that switched the
+controller's standard cells, whose outputs move in well under 1 ns, so the clock's breakpoints
+alone cannot keep the step short across them. On backward Euler the same run completed (199.53 mV)
+and took 7.4 minutes of one core instead of about 3.

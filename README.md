@@ -97,7 +97,7 @@ The top cell pewtersense has the following ports.
 | INP, INN | input | 0 to 0.2 V common mode, 0 to 50 mV differential | Shunt sense |
 | OUTP, OUTN | output | VREF common mode, 0 to 0.5 V differential | OUTP minus OUTN equals 10 (INP minus INN) |
 | VREF | input | 0.40 V | Output common-mode reference and test-step source |
-| IBIAS | input | 1.0 uA pushed in from VDD | Bias reference, counted in the supply current |
+| IBIAS | input | 1.0 uA pushed in from VDD, pin near 0.6 V | Bias reference, counted in the supply current |
 | CLK | input | 20 kHz CMOS clock, duty 50 % within 0.5 % | Chop clock and controller clock |
 | RST_N | input | CMOS, active low | Controller reset, normal mode after reset |
 | TEST | input | CMOS | Production test request |
