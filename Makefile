@@ -102,9 +102,6 @@ build/controller/controller.spice: build/controller/controller.v scripts/verilog
 	  --ports "$(CTRL_PORTS)" -o $@
 
 # ------------------------------------------------------------------------------
-# Sign-off
-# ------------------------------------------------------------------------------
-# ------------------------------------------------------------------------------
 # Own tests and layout rules
 # ------------------------------------------------------------------------------
 unit: tools
@@ -113,6 +110,9 @@ unit: tools
 layout-rules: build
 	$(PYTHON) scripts/layout_rules.py $(CORE_GDS) --cell core --report build/layout/rules.txt
 
+# ------------------------------------------------------------------------------
+# Sign-off
+# ------------------------------------------------------------------------------
 test: build
 	@status=0; \
 	$(MAKE) --no-print-directory unit || status=1; \
