@@ -3,24 +3,25 @@
 // =============================================================================
 `timescale 1ns / 1ps
 
+// Defaults are the tt figures of the model bench.
 module pewtersense_model #(
     // feedback network
-    parameter real k_vv                = 10.0,
-    parameter real beta_vv             = 0.08696,
-    parameter real step_ratio_vv       = 0.5,
+    parameter real k_vv                = 10.0000,
+    parameter real beta_vv             = 0.086958,
+    parameter real step_ratio_vv       = 0.49976,
 
     // opamp loop
-    parameter real aol_db              = 81.8,
-    parameter real crossover_khz       = 180.0,
+    parameter real aol_db              = 82.58,
+    parameter real crossover_khz       = 179.7,
 
     // offsets, input-referred
-    parameter real offset_uv           = 0.3,
+    parameter real offset_uv           = 0.28,
     parameter real offset_unchopped_uv = 0.0,
 
     // output levels
-    parameter real vocm_offset_mv      = 0.0,
-    parameter real vout_low_v          = 0.05,
-    parameter real vout_high_v         = 0.80,
+    parameter real vocm_offset_mv      = -3.59,
+    parameter real vout_low_v          = 0.0022,
+    parameter real vout_high_v         = 0.862,
 
     // integration step
     parameter real time_step_ns        = 100.0
