@@ -22,7 +22,11 @@ CROSSINGS_CONFIG  := signoff/records/crossings.toml
 CROSSINGS_BENCHES := dcgain stability noise gain offset main step
 CROSSINGS         := slow_cold:temp=85 fast_hot_low:
 
-.PHONY: all build netlists cosim controller layout picture test unit layout-rules crossings tools clean
+MODEL_CORNERS := tt slow_cold fast_hot
+MODEL_RUNS    := build/signoff/pewtersense.sim.model/spec/model
+MODEL_RECORD  := signoff/records/model_gain_error.csv
+
+.PHONY: all build netlists cosim controller layout picture test unit layout-rules crossings model-sweep tools clean
 
 all: build
 	signoff sim signoff/pewtersense.toml main --corner tt
@@ -150,6 +154,24 @@ crossings: build
 	done; \
 	cat build/crossings.txt; \
 	exit $$status
+
+# ------------------------------------------------------------------------------
+# Gain error of the model over the input range, outside CI
+# ------------------------------------------------------------------------------
+# Runs of one bench share a folder, so each corner's parameters are copied out
+# before the next corner runs.
+model-sweep: build
+	@mkdir -p build/model_sweep
+	@for corner in $(MODEL_CORNERS); do \
+	  echo "signoff sim signoff/pewtersense.toml model --corner $$corner"; \
+	  signoff sim signoff/pewtersense.toml model --corner $$corner > build/model_sweep/$$corner.log 2>&1 \
+	    || { cat build/model_sweep/$$corner.log; exit 1; }; \
+	  head -n 2 build/model_sweep/$$corner.log; \
+	  cp $(MODEL_RUNS)/$$corner/model_params.txt build/model_sweep/$$corner.params; \
+	done
+	$(PYTHON) scripts/model_sweep.py --work build/model_sweep -o $(MODEL_RECORD) \
+	  --source "signoff sim signoff/pewtersense.toml model at each corner, $$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD)" \
+	  $(foreach corner,$(MODEL_CORNERS),$(corner)=build/model_sweep/$(corner).params)
 
 clean:
 	rm -rf build

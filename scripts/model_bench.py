@@ -212,25 +212,29 @@ def run_spice(name, figures, folder, header, netlist):
     return read_figures(log, figures, log_path.name)
 
 
-def run_model(parameters, folder):
+def compile_model(parameters, folder):
     overrides = [f"-Pstep_tb.{name}={value:.9g}" for name, value in parameters.items()]
     binary = folder / "model_step.vvp"
-    compile_run = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *overrides,
-                                  *map(str, MODEL_SOURCES)],
-                                 capture_output=True, text=True)
-    (folder / "model_compile.log").write_text(compile_run.stdout + compile_run.stderr)
-    if compile_run.returncode != 0:
-        raise BenchError(f"iverilog exit {compile_run.returncode} (see model_compile.log)")
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *overrides,
+                             *map(str, MODEL_SOURCES)],
+                            capture_output=True, text=True)
+    (folder / "model_compile.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog exit {result.returncode} (see model_compile.log)")
+    return binary
 
+
+def simulate_model(binary, folder, vin=STEP_V):
+    """Return the model's gain and its settled output for an input step of vin."""
     sample_path = folder / "model_step.txt"
     sample_path.unlink(missing_ok=True)
-    sim = subprocess.run(["vvp", "-n", binary.name, f"+vin={STEP_V}",
-                          f"+step_ns={STEP_NS}", f"+stop_ns={STOP_NS}"],
-                         cwd=folder, capture_output=True, text=True)
-    log = sim.stdout + sim.stderr
+    result = subprocess.run(["vvp", "-n", binary.name, f"+vin={vin!r}",
+                             f"+step_ns={STEP_NS}", f"+stop_ns={STOP_NS}"],
+                            cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
     (folder / "model_step.log").write_text(log)
-    if sim.returncode != 0 or "step_tb done" not in log:
-        raise BenchError(f"vvp exit {sim.returncode} (see model_step.log)")
+    if result.returncode != 0 or "step_tb done" not in log:
+        raise BenchError(f"vvp exit {result.returncode} (see model_step.log)")
     gain = read_figures(log, ["model_gain_vv"], "model_step.log")["model_gain_vv"]
     samples = read_samples(sample_path.read_text(), sample_path.name)
     settled = whole_period_mean(samples, WINDOW_START_NS, CHOP_PERIOD_NS, WINDOW_PERIODS)
@@ -260,8 +264,8 @@ def main(argv=None):
         parameters = model_parameters(figures)
         write_parameters(folder / "model_params.txt", parameters, corner)
 
-        model_gain, model_settled = run_model(read_parameters(folder / "model_params.txt"),
-                                              folder)
+        binary = compile_model(read_parameters(folder / "model_params.txt"), folder)
+        model_gain, model_settled = simulate_model(binary, folder)
         spice_settled = run_spice(*STEP_RUN, folder, header, netlist)["vout_step_v"]
         error = error_pct(model_settled, spice_settled)
     except (BenchError, OSError) as failure:
