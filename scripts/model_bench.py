@@ -2,12 +2,7 @@
 # ==============================================================================
 # model_bench.py  model parameters from block runs, step comparison
 # ==============================================================================
-"""Model bench of pewtersense, run by signoff once for each corner.
-
-Block decks under benches/model give the model's parameters at this corner,
-the model then runs the 10 mV step in Icarus, and the same step runs on
-transistors. The figures are printed as "name = number".
-"""
+"""Model bench of pewtersense, run by signoff once for each corner."""
 
 import argparse
 import math
@@ -99,22 +94,24 @@ def read_samples(text, source):
 def whole_period_mean(samples, start, period, periods):
     """Mean of a sample-and-hold waveform over whole periods from start.
 
-    Each sample holds until the next one. The window must be covered, with at
-    least two samples in every period.
+    Each sample holds until the next one, and the last for one more step. The
+    window must be covered, with at least two samples in every period.
     """
     if period <= 0 or periods < 1:
         raise BenchError("window of no whole period")
+    if len(samples) < 2:
+        raise BenchError("fewer than two samples")
     stop = start + period * periods
     times = [time for time, _ in samples]
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise BenchError("sample times do not rise")
-    if times[0] > start or times[-1] < stop - (times[-1] - times[-2] if len(times) > 1 else 0):
+    ends = times[1:] + [2 * times[-1] - times[-2]]
+    if times[0] > start or ends[-1] < stop:
         raise BenchError("samples do not cover the window")
 
     area = 0.0
     inside = 0
-    for index, (time, value) in enumerate(samples):
-        held_to = times[index + 1] if index + 1 < len(samples) else math.inf
+    for (time, value), held_to in zip(samples, ends):
         low = max(time, start)
         high = min(held_to, stop)
         if high > low:

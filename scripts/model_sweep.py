@@ -2,9 +2,7 @@
 # ==============================================================================
 # model_sweep.py  gain error of the model over the input range
 # ==============================================================================
-"""Runs the real-number model from 0 to 50 mV in 1 mV steps at each corner,
-with the parameters that a model bench run wrote, and writes the gain error
-against output as CSV."""
+"""Gain error of the real-number model from 0 to 50 mV, as CSV."""
 
 import argparse
 import sys
