@@ -94,8 +94,8 @@ output is the mean over two whole chop periods from 150 us to 250 us. The figure
 |Vo,model - Vo,transistor| / |Vo,transistor| in percent, and the specification's limit is 1 %.
 
 The table below gives the figures printed by ``make model-sweep`` (``signoff sim
-signoff/pewtersense.toml model --corner C`` at each corner in turn, commit 52b5213). Earlier runs
-of the same bench at commit 7480f95 printed the same figures.
+signoff/pewtersense.toml model --corner C`` at each corner in turn, commit b7d936d). Earlier runs
+of the same bench at commits 7480f95 and 52b5213 printed the same figures.
 
 =====================  ===========  ===========  ===========
 Figure                 tt           slow_cold    fast_hot
@@ -119,8 +119,9 @@ error_pct              0.053        0.046        0.066
 
 The row is met at every corner. Most of the remaining difference is the 10 Ohm source resistance
 of each input, which takes about 0.03 % of the input across R1 and is not in the model. The offsets
-are for nominal devices, so they are the systematic part only. Each bench run took 78 s (tt),
-82 s (slow_cold) and 101 s (fast_hot) of one core, including the extraction of the core.
+are for nominal devices, so they are the systematic part only. The single-corner runs at commit
+7480f95 took 78 s (tt), 82 s (slow_cold) and 101 s (fast_hot) of one core, including the
+extraction of the core.
 
 4. Gain-error record
 --------------------
@@ -131,7 +132,7 @@ then runs the model with each corner's parameters from 0 to 50 mV in 1 mV steps
 signoff/records/model_gain_error.csv, 51 rows a corner, whose header names the run. The target is
 not part of CI.
 
-The table below gives a few points of the record made at commit 52b5213.
+The table below gives a few points of the record made at commit b7d936d.
 
 =====================  ===========  ===========  ===========
 Input                  tt           slow_cold    fast_hot
