@@ -2,6 +2,7 @@
 # test_model_bench.py  model bench parsing and comparison
 # ==============================================================================
 import math
+import os
 import sys
 import tempfile
 import unittest
@@ -190,6 +191,16 @@ class ParameterFile(unittest.TestCase):
             path.write_text("# header only\n")
             with self.assertRaises(bench.BenchError):
                 bench.read_parameters(path)
+
+
+class Environment(unittest.TestCase):
+    def test_no_run_folder(self):
+        saved = {name: os.environ.pop(name) for name in list(os.environ)
+                 if name.startswith("SIGNOFF_")}
+        try:
+            self.assertNotEqual(bench.main([]), 0)
+        finally:
+            os.environ.update(saved)
 
 
 if __name__ == "__main__":
