@@ -429,6 +429,16 @@ module logic_tb;
     // -------------------------------------------------------------------------
     // Run
     // -------------------------------------------------------------------------
+    // Checks and failures per part, counting the monitors that ran meanwhile
+    int part_checks   = 0;
+    int part_failures = 0;
+
+    function automatic void part_done(input string name);
+        $display("NOTE %s: %0d checks, %0d failed", name, checks - part_checks, failures - part_failures);
+        part_checks   = checks;
+        part_failures = failures;
+    endfunction
+
     initial begin
         state_t state;
 
@@ -440,21 +450,25 @@ module logic_tb;
 
         run_sequence(0.0);
         run_sequence(50.0);
+        part_done("whole sequences");
 
         inp = 0.025;
-        for (int clock = 0; clock < 2; clock++) release_in(RUN, clock);
-        for (int clock = 0; clock < 2; clock++) release_in(HOLD, clock);
-        for (int clock = 0; clock < 2; clock++) release_in(READ_OFF, clock);
-        for (int clock = 0; clock < 2; clock++) release_in(STEP, clock);
-        for (int clock = 0; clock < 2; clock++) release_in(READ_ON, clock);
+        state = RUN;
+        repeat (5) begin
+            for (int clock = 0; clock < 2; clock++) release_in(state, clock);
+            state = state.next();
+        end
+        part_done("TEST releases");
 
         state = RUN;
         repeat (5) begin
             reset_in(state);
             state = state.next();
         end
+        part_done("resets");
 
         short_pulses();
+        part_done("short TEST pulses");
 
         scoring = 1'b0;
         $display("checks run: %0d, failed: %0d", checks, failures);
