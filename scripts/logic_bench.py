@@ -122,24 +122,33 @@ def echo(what, text, markers):
             print(f"{what}: {line}")
 
 
-def bench_run(folder):
-    sources = [project_file(BENCH), project_file(MODEL), project_file(RTL)]
-    run(["iverilog", "-g2012", "-o", "logic_tb.vvp"] + sources, folder, "logic_tb.compile.log")
-    text = run(["vvp", "-n", "logic_tb.vvp"], folder, "logic_tb.log")
-    echo("logic_tb", text, ("FAIL", "NOTE"))
-    total, failed = read_bench(text)
-    print(f"logic_tb: {total} checks run, {failed} failed")
-    return failed
-
-
-def reset_runs(folder, pdk_root):
+def designs(folder, pdk_root):
+    """Sources of the controller as RTL and as the PDK's standard cells."""
     gates = synthesise(folder, pdk_root)
-    designs = {
+    return {
         "rtl": [project_file(RTL)],
         "gates": [gates] + [kit_file(pdk_root, name) for name in CELL_VERILOG],
     }
+
+
+def bench_runs(folder, controllers):
+    failed = 0
+    for design, sources in controllers.items():
+        what = f"logic_tb {design}"
+        image = f"logic_{design}.vvp"
+        run(["iverilog", "-g2012", "-o", image, project_file(BENCH), project_file(MODEL)] + sources,
+            folder, f"logic_{design}.compile.log")
+        text = run(["vvp", "-n", image], folder, f"logic_{design}.log")
+        echo(what, text, ("FAIL", "NOTE"))
+        total, count = read_bench(text, what)
+        print(f"{what}: {total} checks run, {count} failed")
+        failed += count
+    return failed
+
+
+def reset_runs(folder, controllers):
     unknown = 0
-    for design, sources in designs.items():
+    for design, sources in controllers.items():
         image = f"reset_{design}.vvp"
         run(["iverilog", "-g2012", "-o", image, project_file(RESET)] + sources, folder, f"reset_{design}.compile.log")
         for late in (False, True):
@@ -165,8 +174,9 @@ def main():
     try:
         if not pdk_root:
             raise BenchError("PDK_ROOT is not set")
-        failed = bench_run(folder)
-        unknown = reset_runs(folder, pdk_root)
+        controllers = designs(folder, pdk_root)
+        failed = bench_runs(folder, controllers)
+        unknown = reset_runs(folder, controllers)
     except (BenchError, OSError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
