@@ -62,8 +62,7 @@ E + 6, and for READ_ON to last N clocks the tester releases TEST so that F falls
 The tester averages OUTN minus OUTP over the READ_OFF window and over the READ_ON window, and takes
 the difference. The READ_OFF window opens 1.5 clocks (75 us) after chopping stops, and the READ_ON
 window 1.5 clocks after the step is applied. The differential loop settles in about 1 us, so both
-windows open settled. Averaging over whole windows also removes the chop ripple, since neither
-window is chopped. The difference is 200 mV within 2 %, with the inputs shorted and with 50 mV
+windows open settled. Neither window is chopped, so neither carries the chop ripple. The difference is 200 mV within 2 %, with the inputs shorted and with 50 mV
 across them.
 
 4. Release and reset
@@ -103,15 +102,17 @@ the unchopped offset.
 ---------------
 
 The sequence above is checked by a self-checking testbench (verif/logic_tb.sv) around the
-real-number model of the amplifier, which contains the RTL controller, and the outputs after reset
-by a reset test (verif/reset_tb.sv) on the RTL and on the controller synthesised to the PDK's
-standard cells. Both run in Icarus Verilog 13 as the logic bench of the sign-off configuration.
+real-number model of the amplifier, and the outputs after reset by a reset test
+(verif/reset_tb.sv). Each runs twice, on the RTL controller and on the controller synthesised to
+the PDK's standard cells by Yosys, all in Icarus Verilog 13 as the logic bench of the sign-off
+configuration.
 The testbench compares the outputs with a reference of the state table a quarter clock before every
 rising edge, checks that chop_en and step_on move only while CLK is low and that the flags never
 overlap, and times every edge of each sequence against the table in section 2.
 
-The results of `signoff sim signoff/pewtersense.toml logic --corner tt` at commit 1c14e47, with
-the model's typical parameters, are given in the table below. The counts include the checks of the
+The results of `signoff sim signoff/pewtersense.toml logic --corner tt` at commit 4e6e751, with
+the model's typical parameters, are given in the table below. The testbench gave the same counts on
+the RTL and on the standard cells, so each row holds for both. The counts include the checks of the
 output monitors that ran during each part.
 
 ===================================================  ======  ========
@@ -121,7 +122,7 @@ Whole sequences at 0 and 50 mV input                 85      0
 TEST released in each state, first and second clock  251     0
 Reset in each state, then a whole sequence           253     0
 Short TEST pulses                                    25      0
-Total (logic.failures)                               614     0
+Total, each controller                               614     0
 ===================================================  ======  ========
 
 The reset test ran four times, as given in the next table.
@@ -138,4 +139,5 @@ Standard cells   unknown until after the release       24      0
 The step difference from the model was 199.81 mV in every sequence (0, 25 and 50 mV input), within
 2 % of 200 mV. The reset test counts an output once for each clock at which it is neither 0 nor 1,
 from the first clock after RST_N falls, over 24 clocks that include a whole test sequence. Its four
-counts add up to logic.unknown_outputs, 0.
+counts add up to logic.unknown_outputs (0), and the failed checks of the two testbench runs to
+logic.failures (0).
