@@ -9,12 +9,12 @@
 
 module logic_tb;
 
-    localparam real PERIOD    = 50000.0;   // ns, 20 kHz
-    localparam real HALF      = PERIOD / 2.0;
-    localparam real TOLERANCE = 1.0;       // ns, on edge times
-    localparam real STEP_MV   = 200.0;
-    localparam real STEP_SPAN = 0.02;
-    localparam int  MAX_CLOCKS = 2000;
+    localparam real PERIOD     = 50000.0;   // ns, 20 kHz
+    localparam real HALF       = PERIOD / 2.0;
+    localparam real TOLERANCE  = 1.0;       // ns, on edge times
+    localparam real STEP_MV    = 200.0;
+    localparam real STEP_SPAN  = 0.02;
+    localparam int  MAX_CLOCKS = 2000;      // bound on the whole run
 
     typedef enum {RUN, HOLD, READ_OFF, STEP, READ_ON, MALFORMED} state_t;
 
@@ -111,7 +111,7 @@ module logic_tb;
                 if (seen) next = HOLD;
             end else if (!seen) begin
                 next = RUN;
-            end else if (expected != READ_ON && expected_clocks + 1 == 2) begin
+            end else if (expected != READ_ON && expected_clocks == 1) begin
                 next = successor(expected);
             end
             expected_clocks <= (next == expected) ? expected_clocks + 1 : 0;
