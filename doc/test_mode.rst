@@ -110,8 +110,8 @@ The testbench compares the outputs with a reference of the state table a quarter
 rising edge, checks that chop_en and step_on move only while CLK is low and that the flags never
 overlap, and times every edge of each sequence against the table in section 2.
 
-The results of `signoff sim signoff/pewtersense.toml logic --corner tt` at commit 0209d36, with
-the model's typical parameters, are given in the table below. The testbench gave the same counts on
+The results of `signoff sim signoff/pewtersense.toml logic --corner tt` at commit f4ed07f, with
+the model's default parameters (its tt figures), are given in the table below. The testbench gave the same counts on
 the RTL and on the standard cells, so each row holds for both. The counts include the checks of the
 output monitors that ran during each part.
 
@@ -136,7 +136,7 @@ Standard cells   driven low from the reset             24      0
 Standard cells   unknown until after the release       24      0
 ===============  ====================================  ======  ===============
 
-The step difference from the model was 199.81 mV in every sequence (0, 25 and 50 mV input), within
+The step difference from the model was 199.73 mV in every sequence (0, 25 and 50 mV input), within
 2 % of 200 mV. The reset test counts an output once for each clock at which it is neither 0 nor 1,
 from the first clock after RST_N falls, over 24 clocks that include a whole test sequence. Its four
 counts add up to logic.unknown_outputs (0), and the failed checks of the two testbench runs to
