@@ -110,10 +110,10 @@ The testbench compares the outputs with a reference of the state table a quarter
 rising edge, checks that chop_en and step_on move only while CLK is low and that the flags never
 overlap, and times every edge of each sequence against the table in section 2.
 
-The results of `signoff sim signoff/pewtersense.toml logic --corner tt` at commit f4ed07f, with
-the model's default parameters (its tt figures), are given in the table below. The testbench gave the same counts on
-the RTL and on the standard cells, so each row holds for both. The counts include the checks of the
-output monitors that ran during each part.
+The results of `signoff sim signoff/pewtersense.toml logic --corner tt` at commit f4ed07f, with the
+model's default parameters (its tt figures), are given in the table below. The testbench gave the
+same counts on the RTL and on the standard cells, so each row holds for both. The counts include the
+checks of the output monitors that ran during each part.
 
 ===================================================  ======  ========
 Part of the testbench                                Checks  Failed
