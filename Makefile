@@ -25,8 +25,9 @@ CROSSINGS         := slow_cold:temp=85 fast_hot_low:
 MODEL_CORNERS := tt slow_cold fast_hot
 MODEL_RUNS    := build/signoff/pewtersense.sim.model/spec/model
 MODEL_RECORD  := signoff/records/model_gain_error.csv
+PLOT_ENV      := build/plotenv
 
-.PHONY: all build netlists cosim controller layout picture test unit layout-rules crossings model-sweep tools clean
+.PHONY: all build netlists cosim controller layout picture test unit layout-rules crossings model-sweep plots tools clean
 
 all: build
 	signoff sim signoff/pewtersense.toml main --corner tt
@@ -172,6 +173,15 @@ model-sweep: build
 	$(PYTHON) scripts/model_sweep.py --work build/model_sweep -o $(MODEL_RECORD) \
 	  --source "signoff sim signoff/pewtersense.toml model at each corner, $$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD)" \
 	  $(foreach corner,$(MODEL_CORNERS),$(corner)=build/model_sweep/$(corner).params)
+
+# ------------------------------------------------------------------------------
+# Datasheet curves, outside CI
+# ------------------------------------------------------------------------------
+# matplotlib comes from PyPI into a virtual environment of its own, because the
+# kit's Python does not carry it.
+plots: build
+	@[ -x $(PLOT_ENV)/bin/python ] || { $(PYTHON) -m venv $(PLOT_ENV) && $(PLOT_ENV)/bin/pip install -q matplotlib; }
+	$(PLOT_ENV)/bin/python scripts/datasheet_plots.py --doc doc/plots --work build/plots --sweep $(MODEL_RECORD)
 
 clean:
 	rm -rf build
