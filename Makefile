@@ -7,7 +7,7 @@ XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES     := bias chop_in fc_stage chop_out cmfb1 chop_driver stage2 cmfb2 fbnet stepgen
 NETLISTS   := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TOOLS      := xschem ngspice iverilog yosys signoff python3 magic
+TOOLS      := xschem ngspice iverilog yosys openroad klayout signoff python3 magic
 PYTHON     := $(or $(PYTHON_EXE),python3)
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_LEAVES := chop_in fc_stage chop_out cmfb1 chop_driver
@@ -15,8 +15,8 @@ CORE_GDS   := build/layout/core.gds
 CELLS      := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CELL_LIB   := $(CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_SPICE := $(CELLS)/spice/sg13g2_stdcell.spice
-DONT_USE   := sg13g2_lgcp_1 sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2
 CTRL_PORTS := CLK RST_N TEST CHOP_EN STEP_ON READ_OFF READ_ON
+FLOW_FILES := $(wildcard flow/*.sh flow/*.mk flow/*.sdc flow/*.tcl flow/*.py)
 
 CROSSINGS_CONFIG  := signoff/records/crossings.toml
 CROSSINGS_BENCHES := dcgain stability noise gain offset main step
@@ -83,22 +83,16 @@ build/cosim/controller_cosim.vvp: rtl/controller.sv rtl/controller_cosim.sv | to
 	iverilog -g2012 -o $@ rtl/controller_cosim.sv rtl/controller.sv
 
 # ------------------------------------------------------------------------------
-# Controller on the kit's standard cells, for the whole-circuit benches
+# Controller routed by the stock OpenROAD flow, for the whole-circuit benches
 # ------------------------------------------------------------------------------
 controller: build/controller/controller.spice
 
-build/controller/controller.v: rtl/controller.sv | tools
-	@mkdir -p build/controller
-	yosys -q -l build/controller/synth.log -p "read_liberty -lib $(CELL_LIB); read_slang $< --top controller; \
-	  synth -top controller -flatten; \
-	  dfflibmap -liberty $(CELL_LIB) $(DONT_USE:%=-dont_use %); \
-	  abc -liberty $(CELL_LIB) $(DONT_USE:%=-dont_use %); \
-	  hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
-	  opt_clean -purge; check -assert; \
-	  write_verilog -noattr -noexpr $@"
+build/flow/controller.v: rtl/controller.sv $(FLOW_FILES) scripts/verilog_to_spice.py | tools
+	flow/run.sh build/flow
 
-build/controller/controller.spice: build/controller/controller.v scripts/verilog_to_spice.py
-	python3 scripts/verilog_to_spice.py $< --top controller --cells $(CELL_SPICE) \
+build/controller/controller.spice: build/flow/controller.v scripts/verilog_to_spice.py
+	@mkdir -p build/controller
+	$(PYTHON) scripts/verilog_to_spice.py $< --top controller --cells $(CELL_SPICE) --liberty $(CELL_LIB) \
 	  --ports "$(CTRL_PORTS)" -o $@
 
 # ------------------------------------------------------------------------------

@@ -37,6 +37,23 @@ def read_cell_pins(paths):
     return pins, empty
 
 
+def read_outputs(paths):
+    """The output pins of every cell in Liberty files."""
+    outputs = {}
+    for path in paths:
+        text = Path(path).read_text(errors="replace")
+        for block in re.split(r"\n\s*cell\s*\(", text)[1:]:
+            name = re.match(r'\s*"?([\w$]+)"?\s*\)', block)
+            if not name:
+                raise NetlistError(f"cannot read a cell name in {path}")
+            pins = re.finditer(r'\bpin\s*\(\s*"?(\w+)"?\s*\)\s*\{[^{}]*?\bdirection\s*:\s*"?(\w+)', block)
+            outputs[name.group(1).lower()] = {pin.upper() for pin, direction in
+                                              (match.groups() for match in pins) if direction == "output"}
+    if not outputs:
+        raise NetlistError("no cell found in " + ", ".join(map(str, paths)))
+    return outputs
+
+
 # ------------------------------------------------------------------------------
 # Verilog
 # ------------------------------------------------------------------------------
@@ -148,7 +165,7 @@ def spice_node(name):
 # ------------------------------------------------------------------------------
 # Subcircuit
 # ------------------------------------------------------------------------------
-def convert(verilog, top, kit, ports, supplies, subckt, source):
+def convert(verilog, top, kit, ports, supplies, subckt, source, outputs=None):
     cell_pins, empty = kit
     module_ports, buses, instances, assigns = read_module(verilog, top)
     wanted = {port.lower(): port for port in ports}
@@ -183,7 +200,7 @@ def convert(verilog, top, kit, ports, supplies, subckt, source):
         found = find(name)
         return wanted.get(found.lower(), spice_node(found))
 
-    lines, dropped, used = [], {}, set()
+    lines, dropped, used, open_outputs = [], {}, set(), []
     for cell, name, pins in instances:
         key = cell.lower()
         if key not in cell_pins:
@@ -205,6 +222,10 @@ def convert(verilog, top, kit, ports, supplies, subckt, source):
                 nodes.append(pin.upper())
                 continue
             net = net_name(given.get(pin.upper(), []), buses)
+            if net is None and outputs is not None and pin.upper() in outputs.get(key, set()):
+                # An output left open (a clock tree's dummy load) gets a node of its own.
+                net = f"{name.lstrip(chr(92))}_{pin}_open"
+                open_outputs.append(f"{name.lstrip(chr(92))}/{pin}")
             if net is None:
                 raise NetlistError(f"instance {name} of {cell}: pin {pin} is not connected")
             nodes.append(node_of(net))
@@ -224,6 +245,8 @@ def convert(verilog, top, kit, ports, supplies, subckt, source):
     ]
     if dropped:
         header.append("* Dropped physical-only cells: " + ", ".join(f"{cell} x{count}" for cell, count in sorted(dropped.items())))
+    if open_outputs:
+        header.append("* Open outputs: " + ", ".join(open_outputs))
     return header, lines
 
 
@@ -232,6 +255,7 @@ def main(argv=None):
     parser.add_argument("verilog", help="gate netlist")
     parser.add_argument("--top", required=True, help="module to convert")
     parser.add_argument("--cells", required=True, nargs="+", help="the kit's cell SPICE files")
+    parser.add_argument("--liberty", nargs="+", help="Liberty files giving pin directions, so that open outputs pass")
     parser.add_argument("--ports", required=True, help="subcircuit port order, signals only")
     parser.add_argument("--supplies", default="VDD VSS", help="supply pins, appended to the ports")
     parser.add_argument("--name", help="subcircuit name (default: the module's)")
@@ -241,8 +265,9 @@ def main(argv=None):
     ports, supplies = args.ports.split(), args.supplies.split()
     subckt = args.name or args.top
     try:
+        outputs = read_outputs(args.liberty) if args.liberty else None
         header, lines = convert(Path(args.verilog).read_text(), args.top, read_cell_pins(args.cells),
-                                ports, supplies, subckt, args.verilog)
+                                ports, supplies, subckt, args.verilog, outputs)
     except (NetlistError, OSError, ValueError, IndexError) as error:
         print(f"verilog_to_spice: {error}", file=sys.stderr)
         return 1

@@ -19,6 +19,28 @@ XN0 Q D VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 .ends
 .subckt sg13g2_fill_1 VDD VSS
 .ends
+.subckt sg13g2_decap_4 VDD VSS
+XN0 VSS VDD VSS VSS sg13_lv_nmos w=420.00n l=1.000u
+.ends
+.subckt sg13g2_antennanp A VDD VSS
+XD1 VSS A dantenna l=780n w=780n
+.ends
+"""
+
+LIBERTY = """
+library (cells) {
+  cell (sg13g2_inv_1) {
+    area : 5.4;
+    pin (A) { direction : input; capacitance : 0.003; }
+    pin (Y) { direction : output; function : "!A"; }
+  }
+  cell ("sg13g2_dfrbpq_1") {
+    pin ("CLK") { clock : true; direction : input; }
+    pin (D) { direction : input; }
+    pin (Q) { direction : output; }
+    pin (RESET_B) { direction : input; }
+  }
+}
 """
 
 NETLIST = r"""
@@ -40,12 +62,16 @@ endmodule
 """
 
 
-def run(netlist, ports="CLK RST_N Q QN"):
+def run(netlist, ports="CLK RST_N Q QN", liberty=False):
     with tempfile.TemporaryDirectory() as folder:
         cells = Path(folder, "cells.spice")
         cells.write_text(CELLS)
         kit = converter.read_cell_pins([cells])
-        return converter.convert(netlist, "top", kit, ports.split(), ["VDD", "VSS"], "top", "top.v")
+        outputs = None
+        if liberty:
+            Path(folder, "cells.lib").write_text(LIBERTY)
+            outputs = converter.read_outputs([Path(folder, "cells.lib")])
+        return converter.convert(netlist, "top", kit, ports.split(), ["VDD", "VSS"], "top", "top.v", outputs)
 
 
 class Convert(unittest.TestCase):
@@ -75,6 +101,35 @@ class Convert(unittest.TestCase):
     def test_missing_port_fails(self):
         with self.assertRaisesRegex(converter.NetlistError, "ports differ"):
             run(NETLIST, "CLK RST_N Q")
+
+    def test_liberty_directions(self):
+        with tempfile.TemporaryDirectory() as folder:
+            Path(folder, "cells.lib").write_text(LIBERTY)
+            outputs = converter.read_outputs([Path(folder, "cells.lib")])
+        self.assertEqual(outputs, {"sg13g2_inv_1": {"Y"}, "sg13g2_dfrbpq_1": {"Q"}})
+
+    def test_open_output_gets_own_node(self):
+        netlist = NETLIST.replace("endmodule", "  sg13g2_inv_1 clkload0 (.A(clk));\nendmodule")
+        header, lines = run(netlist, liberty=True)
+        self.assertEqual(lines[-1], "Xclkload0 clkload0_Y_open CLK VDD VSS sg13g2_inv_1")
+        self.assertIn("Open outputs: clkload0/Y", header[-1])
+
+    def test_open_output_without_liberty_fails(self):
+        netlist = NETLIST.replace("endmodule", "  sg13g2_inv_1 clkload0 (.A(clk));\nendmodule")
+        with self.assertRaisesRegex(converter.NetlistError, "pin Y is not connected"):
+            run(netlist)
+
+    def test_open_input_fails_with_liberty(self):
+        with self.assertRaisesRegex(converter.NetlistError, "pin A is not connected"):
+            run(NETLIST.replace(".A(1'b0), ", ""), liberty=True)
+
+    def test_routed_physical_cells(self):
+        netlist = NETLIST.replace("endmodule", "  sg13g2_decap_4 DECAP_0 ();\n"
+                                  "  sg13g2_antennanp ANTENNA_1 (.A(rst_n));\nendmodule")
+        header, lines = run(netlist)
+        self.assertIn("XDECAP_0 VDD VSS sg13g2_decap_4", lines)
+        self.assertIn("XANTENNA_1 RST_N VDD VSS sg13g2_antennanp", lines)
+        self.assertIn("sg13g2_fill_1 x1", header[-1])
 
     def test_garbled_text_fails(self):
         with self.assertRaises(converter.NetlistError):
