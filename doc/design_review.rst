@@ -171,6 +171,16 @@ fast_hot. The cases below came out of those runs, with the fix taken and the run
      - The core brings out CMC and CMC_FB as two pins, labelled on Metal4, joined by name in amp. The
        stability testbench and the core testbench open the loop between them.
      - pm_cmfb1 row on the extracted core; core_gain row of the core configuration
+   * - R3.10
+     - A netlist made only inside the flow bench could not reach the whole-circuit benches, which share
+       no results, and a synthesis netlist is not the routed and timed one.
+     - timed logic differs from simulated logic
+     - ``make build`` runs flow/run.sh in build/flow and converts the flow's routed netlist, with its
+       port, clock-tree and repair buffers and its fill, into the controller subcircuit of the
+       whole-circuit benches. The Yosys-only synthesis is gone. The flow bench runs the same script in
+       its own folder.
+     - rows flow_routing, flow_setup and flow_hold; main at tt (249.66 mV, 19.33 uA) and step at tt
+       (199.70 mV twice) on the routed netlist, signoff sim on 2026-12-25 at commit cfebf7c
    * - R3.11
      - The layout could start while repairs still moved core sizes and pins, and the core's resistor
        bodies alone take about 42,000 um2.

@@ -45,5 +45,14 @@ export CONTROLLER_SDC         = $(SDC_FILE)
 # ------------------------------------------------------------------------------
 # Fill
 # ------------------------------------------------------------------------------
-# Fill cells only: a decap cell would add capacitance the schematic lacks.
+# No decap cells: fill goes in after detailed routing, where a decap cell's
+# Metal1 could meet a via that the router left over an empty site.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# ------------------------------------------------------------------------------
+# Bounds
+# ------------------------------------------------------------------------------
+# Counts, not times: an unfinished repair or route shows as slack or violations.
+export DETAILED_ROUTE_END_ITERATION = 64
+export MAX_REPAIR_ANTENNAS_ITER_DRT = 5
+export MAX_REPAIR_TIMING_ITER       = 20
