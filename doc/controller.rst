@@ -144,53 +144,62 @@ move before CLK has fallen.
 ----------
 
 The routed controller is timed by OpenSTA on the flow's final database and extracted parasitics,
-under the committed SDC, in one session for each Liberty corner. Its figures are given in the
-following table. They were printed by ``signoff sim signoff/pewtersense.toml flow --corner tt``
-on 2026-12-25 at commit cfebf7c.
+under the committed SDC, in one session for each Liberty corner. The figures below were printed by
+``signoff sim signoff/pewtersense.toml flow --corner tt`` on 2026-12-25 at commit 595f43c.
+
+The worst slacks at each corner are given in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 40 30 30
 
-   * - Figure
-     - slow
-     - fast
-   * - Worst setup slack
+   * - Slack
+     - slow (1.08 V, 125 C)
+     - fast (1.32 V, -40 C)
+   * - Setup
      - 4.241 ns
      - 4.689 ns
-   * - Worst hold slack
+   * - Hold
      - 0.247 ns
      - 0.076 ns
-   * - Detailed-route violations
-     - 0
-     -
-   * - Antenna violations
-     - 0
-     -
-   * - Slew, capacitance and fanout violations
-     - 0
-     -
-   * - Cells, fill excluded
-     - 52
-     -
-   * - Fill cells
-     - 293
-     -
-   * - Cell area
-     - 829.2 um2
-     -
-   * - Block area (die)
-     - 6,394 um2
-     -
-   * - Supply current at 20 kHz, tt, 1.2 V, 27 C, RUN
-     - 0.016 uA
-     -
 
 The worst setup slack is that of the 5 ns bound on RST_N, at a register's recovery check. Every
 path between clock edges has more than 23 us of setup slack. The worst hold path runs from the
-first to the second synchroniser flop at the fast corner. The supply current is the mean over
-four chop periods of an ngspice transient of the routed netlist at the typical corner, with the
-whole-circuit benches' clock edges and the SDC's loads. In RUN only the clock tree, the registers
-and the count toggle, and the controller adds less than 0.1 % to the IP's supply current.
+first to the second synchroniser flop at the fast corner. chop_en and step_on change 0.24 ns or
+more after the falling edge of CLK at the pin at the fast corner, after uncertainty and derate.
 
-The flow adds about 65 s of one to two cores to ``make build``.
+The routed block's other figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - Detailed-route violations
+     - 0
+   * - Antenna violations
+     - 0
+   * - Slew, capacitance and fanout violations
+     - 0
+   * - Cells, fill excluded
+     - 52
+   * - Fill cells
+     - 293
+   * - Cell area
+     - 829.2 um2
+   * - Block size
+     - 79.97 by 79.97 um (6,394 um2)
+   * - Supply current at 20 kHz in RUN (tt, 1.2 V, 27 C)
+     - 0.016 uA
+
+The 52 cells hold the 9 registers, 30 logic gates and inverters, 7 port and repair buffers, and
+the clock tree of 3 buffers and 3 inverters. The supply ring takes 17.5 um on each side of the
+45 um core. The supply current is the mean over four chop periods of an ngspice transient of the
+routed netlist at the typical corner, with the whole-circuit benches' clock edges and the SDC's
+loads. In RUN only the clock tree, the registers and count toggle, so the controller adds less
+than 0.1 % to the IP's supply current.
+
+``make controller`` took 63 s on this machine with NUM_CORES = 2, of which the flow took 60 s and
+the two timing sessions and the conversion about 3 s. This is the time the flow adds to
+``make build``.
