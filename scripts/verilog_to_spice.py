@@ -224,8 +224,9 @@ def convert(verilog, top, kit, ports, supplies, subckt, source, outputs=None):
             net = net_name(given.get(pin.upper(), []), buses)
             if net is None and outputs is not None and pin.upper() in outputs.get(key, set()):
                 # An output left open (a clock tree's dummy load) gets a node of its own.
-                net = f"{name.lstrip(chr(92))}_{pin}_open"
-                open_outputs.append(f"{name.lstrip(chr(92))}/{pin}")
+                bare = name.lstrip("\\")
+                net = f"{bare}_{pin}_open"
+                open_outputs.append(f"{bare}/{pin}")
             if net is None:
                 raise NetlistError(f"instance {name} of {cell}: pin {pin} is not connected")
             nodes.append(node_of(net))
