@@ -88,7 +88,7 @@ build/cosim/controller_cosim.vvp: rtl/controller.sv rtl/controller_cosim.sv | to
 controller: build/controller/controller.spice
 
 build/flow/controller.v: rtl/controller.sv $(FLOW_FILES) scripts/verilog_to_spice.py | tools
-	flow/run.sh build/flow
+	flow/run.sh build/flow || { rm -f $@; exit 1; }
 
 build/controller/controller.spice: build/flow/controller.v scripts/verilog_to_spice.py
 	@mkdir -p build/controller
