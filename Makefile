@@ -27,12 +27,12 @@ MODEL_RUNS    := build/signoff/pewtersense.sim.model/spec/model
 MODEL_RECORD  := signoff/records/model_gain_error.csv
 PLOT_ENV      := build/plotenv
 
-.PHONY: all build netlists cosim controller layout picture test unit layout-rules crossings model-sweep plots tools clean
+.PHONY: all build netlists controller layout picture test unit layout-rules crossings model-sweep plots tools clean
 
 all: build
 	signoff sim signoff/pewtersense.toml main --corner tt
 
-build: tools netlists cosim controller layout build/netlist/core_lvs.spice
+build: tools netlists controller layout build/netlist/core_lvs.spice
 
 # ------------------------------------------------------------------------------
 # Tools and kit
@@ -77,15 +77,6 @@ picture: doc/core_layout.png
 
 doc/core_layout.png: build/layout/core.gds layout/picture.py
 	$(PYTHON) layout/picture.py $< $@
-
-# ------------------------------------------------------------------------------
-# Controller for d_cosim
-# ------------------------------------------------------------------------------
-cosim: build/cosim/controller_cosim.vvp
-
-build/cosim/controller_cosim.vvp: rtl/controller.sv rtl/controller_cosim.sv | tools
-	@mkdir -p build/cosim
-	iverilog -g2012 -o $@ rtl/controller_cosim.sv rtl/controller.sv
 
 # ------------------------------------------------------------------------------
 # Controller routed by the stock OpenROAD flow, for the whole-circuit benches

@@ -120,8 +120,8 @@ fast_hot. The cases below came out of those runs, with the fix taken and the run
        after ngspice rejected a step, which voids the run.
      - test mode unproven at two crossings
      - The whole-circuit benches simulate the controller at transistor level on the kit's standard
-       cells, synthesised by Yosys and converted by scripts/verilog_to_spice.py. The d_cosim wrapper
-       stays for benches of the logic alone.
+       cells, converted by scripts/verilog_to_spice.py (from the routed netlist since R3.10). The
+       d_cosim wrapper was removed once the logic bench ran the controller in Icarus directly.
      - step and main rows at the three corners in CI; step and main at the crossings X1 and X2 in the
        crossings record, with no error in any log
    * - R3.3
@@ -176,8 +176,8 @@ fast_hot. The cases below came out of those runs, with the fix taken and the run
        no results, and a synthesis netlist is not the routed and timed one.
      - timed logic differs from simulated logic
      - ``make build`` runs flow/run.sh in build/flow and converts the flow's routed netlist, with its
-       port, clock-tree and repair buffers and its fill, into the controller subcircuit of the
-       whole-circuit benches. The Yosys-only synthesis is gone. The flow bench runs the same script in
+       port, clock-tree and repair buffers, into the controller subcircuit of the whole-circuit
+       benches (the fill cells hold no device and are left out). The Yosys-only synthesis is gone. The flow bench runs the same script in
        its own folder.
      - rows flow_routing, flow_setup and flow_hold; on the routed netlist of commit cfebf7c, main at
        tt (249.66 mV, 19.33 uA) and step at tt (199.70 mV twice), fast_hot (199.51 and 199.53 mV)

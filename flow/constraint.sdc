@@ -49,7 +49,8 @@ set_false_path -hold -from [get_ports test]
 
 # RST_N clears every register at once and is released at any time. At release
 # each register's D equals its reset value except count, which RUN never reads,
-# so recovery needs only a bound and removal no check.
+# and the first synchroniser flop, whose D is the asynchronous TEST anyway. So
+# recovery needs only a bound and removal no check.
 set_input_delay 0 -clock clk [get_ports rst_n]
 set_max_delay 5 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]

@@ -1,0 +1,674 @@
+.. ==============================================================================
+.. datasheet.rst  pewtersense chopper-stabilised difference amplifier
+.. ==============================================================================
+
+pewtersense
+===========
+
+Chopper-stabilised difference amplifier, gain 10 V/V, IHP SG13G2
+
+1. Description
+--------------
+
+pewtersense is a fully differential difference amplifier with a gain of 10 V/V for the IHP SG13G2
+process, built from sg13_lv transistors and the kit's rppd, rhigh and cmim devices. It reads the
+laser bias current of an optical-link transmitter across a low-side shunt. Its first stage is
+chopped at 20 kHz, so the input offset stays below 100 uV at 3 sigma without trim, and the whole
+amplifier draws under 20 uA from a 1.08 to 1.32 V supply over -40 to 85 C.
+
+The amplifier is an inverting difference stage. Matched rppd resistors R1 and R2 on each side set
+the gain around a two-stage opamp. An input chopper modulates the signal ahead of a PMOS-input
+folded cascode with a continuous-time resistive-sense CMFB, and an output chopper demodulates it at
+the folded-cascode output. A Miller-compensated common-source second stage with its own output CMFB
+drives the outputs. A production test mode stops chopping and injects an input-referred 20 mV step
+through an rppd ratio, so that a tester can check the gain path with two readings whose difference
+cancels the unchopped offset. A small SystemVerilog controller, placed and routed from the kit's
+standard cells, sequences the test.
+
+Features:
+
+- Gain 10 V/V set by a ratio of matched rppd units, within 1 % at every corner
+- Untrimmed input offset below 100 uV at 3 sigma, 63.5 uV at tt (30 mismatch samples, extracted core)
+- Supply current 19.3 uA at tt, including the 1 uA bias reference
+- Input common mode 0 to 0.2 V, differential input 0 to 50 mV, differential output 0 to 0.5 V
+- Output common mode set by VREF
+- Chopping at the 20 kHz clock, with a test mode that freezes the choppers and applies a 200 mV
+  output step
+- Input-referred thermal noise below 60 nV/rtHz (.noise estimate)
+
+Every figure in this datasheet names its source: the extracted core (the chopped first stage drawn
+and extracted, capacitance only, with the other blocks as schematics), the schematic, the model, or
+the controller's flow. The runs that made them are named beside each table.
+
+2. Block diagram
+----------------
+
+The amplifier's blocks and signals are arranged as follows.
+
+::
+
+   INP -R1--+-----------------R2-------------------------------+-- OUTN
+   INN -R1--|--+--------------R2----------------------------+  |
+            |  |                                            |  |
+           SN SP  Rt pair from stepgen (VSS, or VREF on SP in STEP)
+            |  |                                            |  |
+         +--v--v--+   +----------+   +---------+   +--------+--+--+
+         | chop_in|-->| fc_stage |-->|chop_out |-->| stage2       |-- OUTP, OUTN
+         +--------+   +----------+   +---------+   | Cc, Rz       |
+              ^            ^   cmfb1 <--+          | cmfb2 <- VREF|
+              |            +----------- +          +--------------+
+         chop_driver (CLK, chop_en)
+         bias (IBIAS)    controller (CLK, RST_N, TEST) -> chop_en, step_on, READ_OFF, READ_ON
+
+The blocks are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 62 20
+
+   * - Block
+     - Function
+     - View
+   * - bias
+     - NMOS diode on IBIAS, mirrors and the cascode bias voltages
+     - schematic
+   * - chop_in
+     - NMOS chopper between the summing nodes and the fc_stage gates
+     - drawn core
+   * - fc_stage
+     - PMOS-input folded cascode, 6 uA tail, pair n-well at VDD
+     - drawn core
+   * - chop_out
+     - output chopper and 0.25 V rppd level shift to the stage2 gates
+     - drawn core
+   * - cmfb1
+     - rhigh sense at the stage2 gates, PMOS-pair error amplifier onto the NMOS sinks
+     - drawn core
+   * - chop_driver
+     - CLK buffer, non-overlapping phases, freeze when chop_en is low
+     - drawn core
+   * - stage2
+     - NMOS common-source drivers, PMOS loads, Cc 4.0 pF and Rz 75 kOhm a side
+     - schematic
+   * - cmfb2
+     - rhigh sense of the outputs, PMOS-pair error amplifier against VREF, mirror onto the loads
+     - schematic
+   * - fbnet
+     - R1 of one and R2 of ten rppd units of 30 kOhm a side
+     - schematic
+   * - stepgen
+     - Rt of twenty 30 kOhm rppd units a side, T-switches to VREF
+     - schematic
+   * - controller
+     - test sequencer, placed and routed from the kit's standard cells
+     - routed netlist
+
+3. Pin description
+------------------
+
+The top cell pewtersense has the following pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 36 36
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+     - single supply, VSS is the substrate
+   * - INP, INN
+     - input
+     - 0 to 0.2 V common mode, 0 to 50 mV differential
+     - shunt sense
+   * - OUTP, OUTN
+     - output
+     - VREF common mode, 0 to 0.5 V differential
+     - OUTP minus OUTN equals 10 (INP minus INN)
+   * - VREF
+     - input
+     - 0.40 V
+     - output common-mode reference and test-step source
+   * - IBIAS
+     - input
+     - 1.0 uA pushed in from VDD, pin near 0.6 V
+     - bias reference, counted in the supply current
+   * - CLK
+     - input
+     - 20 kHz CMOS clock, duty 50 % within 0.5 %
+     - chop clock and controller clock
+   * - RST_N
+     - input
+     - CMOS, active low
+     - controller reset, normal mode after reset
+   * - TEST
+     - input
+     - CMOS
+     - production test request
+   * - READ_OFF, READ_ON
+     - output
+     - CMOS
+     - step-off and step-on readings are valid
+
+4. Electrical characteristics
+-----------------------------
+
+The characteristics below hold with VREF at 0.40 V, IBIAS at 1.0 uA, a 20 kHz clock, 2 pF on each
+output, and the bench source impedances of section 10. Typical is the tt corner (1.2 V, 27 C).
+Minimum and maximum are taken over tt, slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot
+(ff, 1.32 V, 85 C, bcs passives), which are the corners of sign-off. X1 (ss, 1.08 V, 85 C, wcs
+passives) and X2 (ff, 1.08 V, 85 C, wcs passives) are the recorded crossings of doc/crossings.rst,
+run once outside CI at commit 6f65b33. Every other figure was printed by ``signoff run
+signoff/pewtersense.toml`` in the CI run at commit CI_COMMIT, except where a row names a record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 17 9 9 9 8 8 8 10
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - X1
+     - X2
+     - Unit
+     - Limit
+   * - Closed-loop gain
+     - 0 to 0.5 V output
+     - 9.979
+     - 9.989
+     - 9.993
+     - 9.984
+     - 9.976
+     - V/V
+     - 9.9 to 10.1
+   * - Input offset, 3 sigma
+     - 0 V common mode, 30 samples
+     -
+     - 63.5
+     - 63.8
+     -
+     -
+     - uV
+     - 100
+   * - Input offset, 3 sigma
+     - 0.2 V common mode, 30 samples
+     -
+     - 28.9
+     - 29.5
+     -
+     -
+     - uV
+     - 100
+   * - DC CMRR
+     - worst of 30 samples
+     - 77.8
+     -
+     -
+     -
+     -
+     - dB
+     - 66 (stretch)
+   * - Open-loop DC gain
+     - 0 and 0.5 V output, 0 V common mode
+     - 74.5
+     - 81.8
+     - 85.9
+     - 77.7
+     - 73.4
+     - dB
+     - at least 70
+   * - Supply current
+     - 25 mV input, chopping, IBIAS included
+     - 17.70
+     - 19.33
+     - 20.88
+     - 17.73
+     - 20.01
+     - uA
+     - 20 at tt
+   * - Differential phase margin
+     - choppers static
+     - 83.6
+     - 87.0
+     - 89.7
+     - 86.4
+     - 89.7
+     - deg
+     - at least 55
+   * - First-stage CMFB phase margin
+     - choppers static
+     - 97.3
+     - 98.4
+     - 100.6
+     - 99.1
+     - 99.7
+     - deg
+     - at least 45
+   * - Output CMFB phase margin
+     - choppers static
+     - 116.9
+     - 119.7
+     - 120.9
+     - 121.5
+     - 121.2
+     - deg
+     - at least 45
+   * - Input-referred noise
+     - 100 kHz, .noise estimate
+     - 42.6
+     - 48.8
+     - 53.8
+     - 57.9
+     - 57.6
+     - nV/rtHz
+     - at most 60
+   * - Test step
+     - 0 and 50 mV input
+     - 199.50
+     - 199.70
+     - 199.70
+     - 199.52
+     - 199.42
+     - mV
+     - 196 to 204
+   * - Differential output
+     - 25 mV input, whole circuit
+     - 249.41
+     - 249.66
+     - 249.75
+     - 249.52
+     - 249.32
+     - mV
+     - 247.5 to 252.5
+   * - Start-up
+     - supply ramp to settled output
+     - 50
+     - 50
+     - 50
+     - 50
+     - 50
+     - us
+     - at most 200
+   * - Loop crossover
+     - model bench
+     - 159
+     - 180
+     - 216
+     -
+     -
+     - kHz
+     -
+   * - Model against transistors
+     - 10 mV step, settled output
+     - 0.046
+     - 0.053
+     - 0.066
+     -
+     -
+     - %
+     - at most 1
+
+Every row is simulated on the extracted core, with the other blocks as schematics and the
+controller as its routed standard cells. The loop crossover is a parameter of the model, taken by
+the model bench from a loop-gain run on the same netlists, and the last row compares the model with
+the transistors. The noise figures are estimates from .noise with the choppers held in one phase,
+because ngspice has no periodic noise analysis and its devices are silent in transient. The offset
+at slow_cold and fast_hot comes from 30-sample records on the extracted core at commit 6f65b33
+(design review, offset records), because sign-off runs the mismatch rows at tt only. The supply
+row of the specification binds at tt alone, and the supply current at fast_hot is FASTHOT_IDD uA.
+The noise at X1 is held in CI by the row noise_hot_low. A blank entry under X1 or X2 was not run
+at that crossing.
+
+5. Typical performance curves
+-----------------------------
+
+The curves below were made by ``make plots`` (scripts/datasheet_plots.py), which reruns the
+project's benches through ``signoff sim`` and reruns the decks it writes with extra output lines
+for the waveforms. The run of each curve, with its commit and the figures it printed, is listed in
+doc/plots/runs.txt. The source of every curve but the gain error is the extracted core, with the
+other blocks as schematics and the controller as its routed standard cells.
+
+The differential loop gain and phase at the three corners come from the stability bench, with the
+loop broken at the opamp inputs and the choppers static. The loop crosses over at 159 to 216 kHz.
+
+.. image:: plots/loop_gain.png
+   :width: 80%
+
+The closed-loop gain error against output comes from the model (signoff/records/model_gain_error.csv,
+``make model-sweep``), with the parameters of each corner's model bench. It is set by the finite
+loop gain. At small outputs the chopped offset residue of nominal devices adds to it. The model's
+open-loop gain does not change with the output level, so the curve carries no nonlinearity. The
+transistor figures over 0 to 0.5 V are those of the gain row in section 4.
+
+.. image:: plots/gain_error.png
+   :width: 80%
+
+The chopped output at 25 mV input over three chop periods comes from the main bench at tt, without
+mismatch. The spikes at the clock edges are the switching transients of the choppers. They are part
+of the mean over whole periods, which is how every bench reads the output.
+
+.. image:: plots/chopped_output.png
+   :width: 80%
+
+The input offset of the 30 mismatch samples of the offset bench at tt is shown at both input
+common modes, with the limits of the specification.
+
+.. image:: plots/offset_samples.png
+   :width: 80%
+
+The input-referred noise spectrum comes from .noise with the choppers held in one phase. Below
+about 10 kHz it shows the flicker noise of the first stage, which chopping moves to the chop
+frequency and its odd harmonics and which this analysis cannot show. The noise row is read at
+100 kHz.
+
+.. image:: plots/noise.png
+   :width: 80%
+
+The test sequence at tt (step bench) runs twice, first with 0 mV and then with 50 mV at the input
+from 700 us. It shows TEST, the internal chop_en and step_on, the flags and OUTN minus OUTP.
+
+.. image:: plots/test_sequence.png
+   :width: 80%
+
+6. Test mode
+------------
+
+In normal operation the first stage is chopped at the CLK rate. A production test is requested by
+holding TEST high. The controller then stops chopping, flags a reading without the step and one with
+it, and returns to normal operation when TEST is released. The step adds 200 mV to OUTN minus OUTP
+(it reads as a negative input of 20 mV), so the difference between the two readings is the step
+alone, free of the unchopped offset that both share.
+
+The states of the sequence are given in the following table. chop_en and step_on are internal, and
+READ_OFF and READ_ON are pins.
+
+========  =======  =======  ========  =======================  ==========
+State     chop_en  step_on  Flag      Length                   At 20 kHz
+========  =======  =======  ========  =======================  ==========
+RUN       1        0        none      until TEST is seen high
+HOLD      0        0        none      2 clocks                 100 us
+READ_OFF  0        0        READ_OFF  2 clocks                 100 us
+STEP      0        1        none      2 clocks                 100 us
+READ_ON   0        1        READ_ON   until TEST is seen low
+========  =======  =======  ========  =======================  ==========
+
+The state and the flags change on rising edges of CLK. chop_en and step_on are launched on the
+following falling edge, so that they change only while CLK is low and the chopper phases they gate
+never glitch. TEST passes a synchroniser of two flops. The next table gives the timing, counted
+from the first rising edge that samples TEST high (E) and from the first one that samples it low
+(F). TEST itself may arrive up to one clock before E or F.
+
+==========================  ========  ==============
+Event                       Clocks    At 20 kHz
+==========================  ========  ==============
+chop_en falls (HOLD)        E + 2.5   E + 125 us
+READ_OFF rises              E + 4     E + 200 us
+READ_OFF falls              E + 6     E + 300 us
+step_on rises (STEP)        E + 6.5   E + 325 us
+READ_ON rises               E + 8     E + 400 us
+READ_ON falls               F + 2     F + 100 us
+chop_en rises, step_on off  F + 2.5   F + 125 us
+==========================  ========  ==============
+
+The tester averages OUTN minus OUTP over the READ_OFF window and over the READ_ON window and takes
+the difference. Each window opens 1.5 clocks after the change it follows, and the differential
+loop settles in a few microseconds, so both readings are settled and free of chop ripple. The
+difference is 200 mV within 2 % with the inputs shorted and with 50 mV across them (step row,
+section 4).
+
+A release of TEST in any state returns the controller to RUN two rising edges after F. Because the
+release passes the same synchroniser, the sequence can still enter its next state in those two
+clocks (a release sampled in the first clock of STEP is followed by one clock of READ_ON). A flag is
+raised only in its own state, so a reading under it is valid, but readings should be taken while
+TEST is held high. A TEST pulse between two rising edges is never sampled and is ignored. A pulse
+across one rising edge enters HOLD for exactly one clock and returns to RUN with no flag and no
+step, which leaves the first stage unchopped for 50 us. RST_N is asynchronous and active low. While
+it is low the controller is in RUN with chop_en high, step_on low and both flags low, and the
+synchroniser is cleared.
+
+The sequence is checked by a self-checking testbench (verif/logic_tb.sv) around the real-number
+model of section 9, and the outputs after reset by a reset test (verif/reset_tb.sv), both in
+Icarus Verilog 13 through the logic bench, each on the RTL and on the controller synthesised to
+the kit's standard cells. The testbench compares the outputs with the state table a quarter clock
+before every rising edge, checks that chop_en and step_on move only while CLK is low and that the
+flags never overlap, and times every edge against the table above. The following table gives the
+figures of the logic bench in the CI run named in section 4.
+
+===================================================  ======  ======
+Part of the testbench (each controller)              Checks  Failed
+===================================================  ======  ======
+Whole sequences at 0 and 50 mV input                 85      0
+TEST released in each state, first and second clock  251     0
+Reset in each state, then a whole sequence           253     0
+Short TEST pulses                                    25      0
+Total                                                614     0
+===================================================  ======  ======
+
+The reset test starts every input unknown, applies reset and counts each output that is neither 0
+nor 1 at every clock over 24 clocks, on the RTL and on the standard cells, with TEST driven low from
+reset and with TEST unknown until after the release. All four runs count 0 (logic_reset row). The
+step difference from the model is 199.73 mV in every sequence.
+
+7. Controller
+-------------
+
+The controller is the only logic of the IP (rtl/controller.sv, 9 registers). It is synthesised,
+placed, routed and filled by the kit's stock OpenROAD flow through flow/run.sh. ``make build``
+runs the script in build/flow and turns the routed netlist into the subcircuit that the
+whole-circuit benches simulate at transistor level from the kit's standard-cell netlists, so that
+what is timed is what is simulated. The flow bench runs the same script in its own folder.
+
+The flow settings that differ from the platform's are given in the following table.
+
+==================================  ==========================================================
+Setting                             Value
+==================================  ==========================================================
+CORNERS                             slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+HOLD_SLACK_MARGIN                   0.05 ns
+CORE_UTILIZATION, PLACE_DENSITY     35 %, 0.60
+PDN_TCL                             the platform's ring and Metal1 rails, no TopMetal stripes
+MAKE_TRACKS                         0.48 um across and 0.42 um up on Metal1 to Metal5
+FASTROUTE_TCL                       layer adjustment 0.3 on Metal2 to Metal5
+CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE  8 sinks, 100 um
+SKIP_CTS_REPAIR_TIMING              1, with repair and detailed placement after the tree
+FILL_CELLS                          sg13g2_fill_1 and sg13g2_fill_2, no decap cells
+==================================  ==========================================================
+
+The SDC (flow/constraint.sdc) sets the 50 us clock with 0.2 ns of setup and 0.05 ns of hold
+uncertainty, and derates every cell and net delay by 0.95 early and 1.05 late. TEST and RST_N are
+asynchronous to CLK, so each path from them to its first register is bounded to 5 ns and has no
+hold check. chop_en and step_on are checked against the falling edge of CLK, so that they can
+never move before CLK has fallen. The next table gives the routed controller's figures from the
+flow bench in the CI run named in section 4. The slacks are those of OpenSTA on the final database
+and parasitics, in one session for each Liberty corner.
+
+==========================================  ==============  ==============
+Figure                                      slow            fast
+==========================================  ==============  ==============
+Worst setup slack                           4.241 ns        4.689 ns
+Worst hold slack                            0.247 ns        0.076 ns
+==========================================  ==============  ==============
+
+The worst setup slack is that of the 5 ns bound on RST_N at a register's recovery check, and every
+path between clock edges has more than 23 us of slack. The worst hold path runs between the two
+synchroniser flops at the fast corner. The block's other figures are given in the following table.
+
+==============================================  ======================================
+Figure                                          Value
+==============================================  ======================================
+Detailed-route, antenna and slew violations     0, 0 and 0
+Cells, fill excluded                            52 (and 293 fill cells)
+Cell area                                       829.2 um2
+Block size                                      79.97 by 79.97 um (6,394 um2)
+Supply current at 20 kHz in RUN, tt             0.016 uA
+==============================================  ======================================
+
+The 52 cells hold the 9 registers, 30 logic gates and inverters, 7 port and repair buffers, and a
+clock tree of 3 buffers and 3 inverters. The supply current is the mean over four chop periods of an
+ngspice transient of the routed netlist at tt, with the benches' clock edges and the SDC's loads, so
+the controller adds less than 0.1 % to the supply current. The flow adds about a minute to ``make
+build`` with two cores.
+
+8. Drawn core
+-------------
+
+The chopped first stage (chop_in, fc_stage, chop_out, cmfb1 and chop_driver) is one drawn cell,
+core, made by layout/core.tcl from the kit's Magic device generators. It measures 386.5 by 237.4 um
+(91,742 um2). Most of it is resistor body: the two 40 MOhm rhigh sense resistors of cmfb1 (80
+segments of 0.5 by 167.5 um each) and the two rppd level-shift resistors of chop_out (80 segments
+of 0.5 by 100 um each), interleaved with dummy segments at both ends, and four 36 by 36 um cmim
+bypass capacitors. The input pair is drawn as 16 units in the order ABBA ABBA ABBA ABBA with a
+dummy unit at each end, and the chopper quads are drawn symmetric, so that both sides reach their
+phase lines through identical stubs. The other blocks are not drawn.
+
+.. image:: core_layout.png
+   :width: 100%
+
+The core passes the kit's DRC deck with no violation and matches its schematic in LVS, in
+``signoff run signoff/core.toml`` of the CI run named in section 4. The floorplan, the device
+groups and the ports are described in doc/core_layout.rst.
+
+9. Model
+--------
+
+The real-number model pewtersense_model (model/pewtersense_model.sv) has the pins of the top cell
+and contains the controller itself (rtl/controller.sv), which gives chop_en and step_on. It is used
+for the logic bench and for records too long for the transistor benches, such as the gain-error
+curve of section 5. The loop gain is the opamp's open-loop gain times the feedback factor, in which
+each summing node is loaded by R1 and by the Rt of stepgen.
+
+.. math::
+
+   \beta = \frac{R_1 \parallel R_t}{R_2 + R_1 \parallel R_t}, \qquad
+   T_0 = 10^{A_{ol}/20}\,\beta, \qquad
+   G = k \frac{T_0}{1 + T_0}, \qquad k = \frac{R_2}{R_1}
+
+The differential output Vo = OUTP - OUTN settles towards its target with the time constant that
+the loop crossover fc gives, updated every time step Δt. The step reads as a negative input.
+
+.. math::
+
+   V_o^{*} = \frac{T_0}{1 + T_0}\left(k\,(V_{INP} - V_{INN} + V_{os})
+             - \frac{R_2}{R_t} V_{REF}\,\mathrm{step\_on}\right), \qquad
+   \tau = \frac{1}{2\pi f_c}
+
+.. math::
+
+   V_o[n+1] = V_o[n] + \left(V_o^{*} - V_o[n]\right)\left(1 - e^{-\Delta t/\tau}\right), \qquad
+   V_{OUTP,OUTN} = \min\left(V_{high}, \max\left(V_{low}, V_{REF} + V_{cm} \pm V_o/2\right)\right)
+
+The choppers freeze in the phase that CLK low selects. That phase carries the unchopped offset,
+and the CLK high phase carries twice the chopped offset less the unchopped one, so the mean over a
+chop period is the chopped offset and the output carries the chop ripple. While chop_en is low the
+offset is the unchopped one, which the test mode cancels. VDD, VSS and IBIAS are pins only. The
+model has no input common-mode dependence, noise or supply sensitivity, and its open-loop gain
+does not change with the output level.
+
+The model bench (scripts/model_bench.py, decks in benches/model/) sets every parameter at each
+corner from block runs made in the same invocation, through the corner's models and netlists (the
+core extracted, the other blocks as schematics). It then runs the model in Icarus for a 10 mV step
+on INP at 50 us, runs the same step on the chopped amplifier in ngspice, and compares the outputs
+averaged over two whole chop periods (150 to 250 us). The parameters and the block run that gives
+each are listed in the following table.
+
+=====================  ======  =============================================  ==============
+Parameter              Unit    Meaning                                        Block run
+=====================  ======  =============================================  ==============
+k_vv                   V/V     R2/R1                                          fbnet.sp
+beta_vv                V/V     feedback factor with the Rt loading            fbnet.sp
+step_ratio_vv          V/V     R2/Rt of the test step, with its switch        fbnet.sp
+aol_db                 dB      opamp gain, loop opened, choppers static       loop.sp
+crossover_khz          kHz     differential loop crossover                    loop.sp
+offset_uv              uV      chopped input offset, nominal devices          offset.sp
+offset_unchopped_uv    uV      input offset with chop_en low                  static.sp
+vocm_offset_mv         mV      output common mode minus VREF                  static.sp
+vout_low_v             V       low swing limit of each output                 static.sp
+vout_high_v            V       high swing limit of each output                static.sp
+time_step_ns           ns      integration step, 100 ns                       fixed
+=====================  ======  =============================================  ==============
+
+The parameters and the comparison at each corner are given in the next table, from the model
+bench in the CI run named in section 4. The offsets are for nominal devices, so they are the systematic part only.
+Most of the remaining error is the 10 Ohm source resistance of each input, which the model leaves
+out.
+
+=====================  ===========  ===========  ===========
+Figure                 tt           slow_cold    fast_hot
+=====================  ===========  ===========  ===========
+k_vv                   10.000       10.000       10.000
+beta_vv                0.086958     0.086958     0.086958
+step_ratio_vv          0.49977      0.49937      0.49981
+aol_db                 82.58        86.36        76.44
+crossover_khz          179.75       215.64       159.08
+pm_deg                 87.03        89.73        83.57
+offset_uv              0.278        0.172        0.390
+offset_unchopped_uv    0.00002      0.00003      -0.00017
+vocm_offset_mv         -3.59        0.88         -3.85
+vout_low_v             0.0022       0.0019       0.0030
+vout_high_v            0.862        0.844        0.867
+gain_vv                9.9915       9.9945       9.9827
+vout_model_mv          99.918       99.947       99.831
+vout_spice_mv          99.865       99.901       99.766
+error_pct              0.053        0.046        0.066
+=====================  ===========  ===========  ===========
+
+The loop run also prints the phase margin (pm_deg), which the model does not use. The swing limits
+are the means of the two outputs, each driven to its limit by 0.15 V on one input. The
+planted fault tests/faults/stage2_miller_width.patch, which types both Miller capacitors of stage2 at 1.2 pF, moves crossover_khz to 487
+and pm_deg to 45.7 at tt, while error_pct stays at 0.053, because the settled output does not
+depend on the compensation. That fault is caught by the pm_diff row.
+
+10. Application notes
+---------------------
+
+10.1 Shunt connection
+~~~~~~~~~~~~~~~~~~~~~
+
+The shunt sits in the laser's low-side return. INP goes to the laser end of the shunt and INN to
+its ground end, each by its own Kelvin trace, so that the return current drops no voltage in the
+sense lines. The input common mode is then the shunt's ground end, 0 to 0.2 V, and the differential
+input is the shunt voltage, 0 to 50 mV. The inputs feed R1 (30 kOhm) directly, so each input pin
+draws (VREF minus Vicm)/(R1 + R2) from the outputs, about 1.2 uA at 0 V common mode. A source
+resistance in series with an input adds to R1 and lowers the gain by about Rs/R1 (0.33 % for
+100 Ohm), and a mismatch of the two source resistances appears as gain mismatch between the sides.
+The benches drive each input through 10 Ohm.
+
+10.2 VREF
+~~~~~~~~~
+
+VREF sets the output common mode and is the source of the test step, and must be 0.40 V. It drives
+only the gate of the cmfb2 reference input and, in STEP and READ_ON, one Rt of 600 kOhm into the
+summing node, so a source resistance of 1 kOhm shortens the step by about 0.17 %. The step is (R2/Rt) VREF, so an error in VREF
+appears in the step in full. The benches drive VREF through 100 Ohm.
+
+10.3 IBIAS
+~~~~~~~~~~
+
+IBIAS takes a 1.0 uA current pushed in from VDD, and the pin sits near 0.6 V. Every bias current of
+the amplifier is a mirror of it, so the supply current and the loop's crossover follow its error.
+It is counted in the supply current of section 4.
+
+10.4 CLK duty tolerance
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop follows the chopped first-stage offset, because it crosses over well above 20 kHz. The
+output therefore carries a square wave of about eleven times the unchopped offset, in antiphase in
+the two halves of each clock period, and only its mean is the amplified signal. A duty error d
+turns 2 d of that square wave into DC at the output. CLK must have a 50 % duty within 0.5 %, and
+the offset figures of section 4 are taken at 50.5 %. Read the output as a mean over whole chop
+periods.
+
+10.5 Start-up and reset
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The output settles within 50 us of the supply ramp at every corner (startup row). The controller
+starts in RUN, chopping, once RST_N has been low. The benches hold RST_N low for 10 us after the
+20 us supply ramp. The output common mode keeps a slow tail with the
+84 us time constant of the cmfb1 sense resistors and their bypass capacitors (up to 8.2 mV at
+slow_cold between 300 us and 500 us after start-up, doc/notes/output_cm_settling.rst). It does not
+affect the differential output.

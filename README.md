@@ -36,46 +36,42 @@ ratio, sequenced by a small SystemVerilog controller.
 
 ## 1. Results
 
-The chopped first stage (chop_in, fc_stage, chop_out, cmfb1 and chop_driver) is drawn in Magic
-and simulated from its extracted netlist (capacitance only). The bias block, stage2, cmfb2, fbnet,
-stepgen and the controller's standard cells are simulated from their schematic netlists, with the
-kit's junction areas and the estimated wire loads drawn in the schematics. The table below gives
-each row with its limit, its figure at tt (1.2 V, 27 C) and its worst figure over the three
-corners (slow_cold at ss, 1.08 V, -40 C with wcs passives, and fast_hot at ff, 1.32 V, 85 C with
-bcs passives). Every figure was printed by `signoff run signoff/pewtersense.toml` in the CI run
-of this design (`bash .ci/run` on a clean clone, 18.5 minutes on 8 cores). No figure comes from
-the model yet.
+The datasheet, doc/datasheet.rst, gives the characteristics over the corners, the typical curves,
+the test mode, the controller, the drawn core and the model. The table below gives each row of the
+sign-off with its limit, its figure at tt (1.2 V, 27 C) and its worst figure over the three corners
+(slow_cold at ss, 1.08 V, -40 C with wcs passives, and fast_hot at ff, 1.32 V, 85 C with bcs
+passives). Every figure was printed by `signoff run signoff/pewtersense.toml` in the CI run of
+commit CI_COMMIT (`bash .ci/run` on a clean clone, CI_MINUTES minutes on 8 cores).
 
-| Row | Limit | At tt | Worst over corners | Source |
-|---|---|---|---|---|
-| offset, 0 V common mode, 3 sigma, 30 samples | -100 to 100 uV | -57.5 to 63.5 uV | (runs at tt only) | extracted core |
-| offset_high, 0.2 V common mode, 3 sigma, 30 samples | -100 to 100 uV | -28.7 to 28.9 uV | (runs at tt only) | extracted core |
-| gain, 0 to 0.5 V output | 9.9 to 10.1 V/V | 9.989 V/V | 9.979 V/V, fast_hot | extracted core |
-| dc_gain, 0 and 0.5 V output | at least 70 dB | 81.8 dB | 74.5 dB, fast_hot | extracted core |
-| supply, INN at 0 V | at most 20 uA | 19.33 uA | (tt only) | extracted core |
-| pm_diff | at least 55 deg | 87.0 deg | 83.6 deg, fast_hot | extracted core |
-| pm_cmfb1 | at least 45 deg | 98.4 deg | 97.3 deg, fast_hot | extracted core |
-| pm_cmfb2 | at least 45 deg | 119.7 deg | 116.9 deg, fast_hot | extracted core |
-| noise at 100 kHz, .noise estimate | at most 60 nV/rtHz | 48.8 nV/rtHz | 53.8 nV/rtHz, fast_hot | extracted core |
-| noise_hot_low, slow_cold at 85 C | at most 60 nV/rtHz | | 57.9 nV/rtHz | extracted core |
-| step, 0 and 50 mV input | 196 to 204 mV | 199.70 mV | 199.50 mV, fast_hot | extracted core |
-| cmrr (stretch), 30 samples | at least 66 dB | 77.8 dB worst sample | (runs at tt only) | extracted core |
-| main_typical | 247.5 to 252.5 mV | 249.66 mV | (tt only) | extracted core |
-| main | 247.5 to 252.5 mV | 249.66 mV | 249.41 mV, fast_hot | extracted core |
-| startup | at most 200 us | 50 us | 50 us | extracted core |
-| model | at most 1 % | not built | | model |
-| logic_bench, logic_reset | 0 | not built | | |
-| flow_routing, flow_setup, flow_hold | 0 violations, 0 ns | not built | | |
+The chopped first stage (chop_in, fc_stage, chop_out, cmfb1 and chop_driver) is drawn in Magic
+and simulated from its extracted netlist (capacitance only). The bias block, stage2, cmfb2, fbnet
+and stepgen are simulated from their schematic netlists, with the kit's junction areas and the
+estimated wire loads drawn in the schematics, and the controller from the routed netlist of the
+OpenROAD flow at transistor level.
+
+RESULTS_TABLE
 
 The rows noise_hot_low and offset_high are the project's own. The noise figures are estimates
 from .noise with the choppers held in one phase, because ngspice has no periodic noise analysis
 and its devices are silent in transient. The core's own configuration, signoff/core.toml, ends in
-SIGNOFF PASS in the same run: no DRC error in the kit's deck, an LVS match, the core_gain row
-(first-stage DC gain, at least 52 dB) at 60.1 dB at tt and 55.2 dB at fast_hot, and its planted
-layout fault caught by LVS. The project's own measurement of the kit's rules on the drawn core
-gives a largest N+ to substrate tie distance of 7.5 um (LU.b allows 20 um) and no neighbour within
-5 um of a wide line on Metal1 to Metal4. The smallest space beside a wide Metal5 line is 1.8 um
-(the capacitor plates, 37.2 um wide over a 37.2 um run, against 0.6 um).
+CORE_VERDICT in the same run: no DRC error in the kit's deck, an LVS match, the core_gain row
+(first-stage DC gain, at least 52 dB) at CORE_GAIN_TT dB at tt and CORE_GAIN_WORST dB at
+fast_hot, and its planted layout fault caught by LVS. The project's own measurement of the kit's
+rules on the drawn core gives a largest N+ to substrate tie distance of 7.5 um (LU.b allows 20 um)
+and no neighbour within 5 um of a wide line on Metal1 to Metal4. The smallest space beside a wide
+Metal5 line is 1.8 um (the capacitor plates, 37.2 um wide over a 37.2 um run, against 0.6 um).
+
+The planted faults are given in the following table. Each is a patch that the sign-off applies to
+a copy of the project, and each must make its row fail.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| tests/faults/fbnet_unit_label.patch | one R2 unit of fbnet labelled OUTP, so that side has 9 units | gain row |
+| tests/faults/stage2_miller_width.patch | both Miller capacitors of stage2 typed 15.5 um wide instead of 51.5 um (1.2 pF of 4.0 pF), which moves the model's crossover_khz from 180 to 487 at tt | pm_diff row |
+| tests/faults/controller_sync_bypass.patch | the second flop of the TEST synchroniser bypassed | logic_bench row |
+| tests/faults/core_phase_swap.patch | two switches of the drawn input chopper on each other's phase lines | LVS (signoff/core.toml) |
+
+FAULT_RESULTS
 
 The 30-sample offset records on the extracted core at slow_cold and fast_hot, and the runs at the
 two recorded corner crossings, are given in the design review and in doc/crossings.rst. The drawn
@@ -85,7 +81,9 @@ core is described in doc/core_layout.rst.
 
 The output common mode settles more slowly than the differential output. Its change from
 300-350 us to the last chop period of the main bench (vocm_drift_mv, recorded, no row) is
--1.6 mV at tt, -8.2 mV at slow_cold and -0.06 mV at fast_hot (doc/notes/output_cm_settling.rst).
+VOCM_DRIFT (doc/notes/output_cm_settling.rst).
+
+RELEASE
 
 ## 2. Ports
 
@@ -120,13 +118,16 @@ The project needs these tools on PATH, and the kit ihp-sg13g2 under `$PDK_ROOT`:
 | ngspice 45 | Every bench, with the kit's OSDI models |
 | xschem | Netlists of the leaf cells, in batch |
 | Magic | The drawn core, from the kit's device generators (layout/core.tcl) |
-| Yosys | The controller on the kit's standard cells, for the whole-circuit benches |
-| Icarus Verilog | The controller's co-simulation wrapper, kept for benches of the logic alone |
+| OpenROAD and OpenROAD-flow-scripts | The controller through the stock flow (`$FLOW_HOME`, platform ihp-sg13g2), with the Yosys and KLayout that the flow calls |
+| Icarus Verilog 13 | The real-number model, the controller's testbench and reset test |
+| Yosys | The controller's gate-level netlist in the logic bench |
 | KLayout Python module | Resistor layers of the core's GDS, its picture and the layout rules (`$PYTHON_EXE`) |
 | GNU make, Python 3 | Build |
+| matplotlib | `make plots` only, installed from PyPI into build/plotenv by the target |
 
 The kit must be installed first, with `PDK_ROOT` naming the folder that holds ihp-sg13g2
-(`export PDK_ROOT=/path/to/pdks`). Two commands then build and check the design:
+(`export PDK_ROOT=/path/to/pdks`), and `FLOW_HOME` naming the flow folder of
+OpenROAD-flow-scripts. Two commands then build and check the design:
 
 ```
 make        # builds everything and runs the main bench at the typical corner
@@ -152,36 +153,36 @@ width and run (0.22 um on Metal1 wider than 0.3 um and 0.24 um on Metal2 to Meta
 runs both ahead of the sign-off. `make crossings` runs the benches at the two recorded corner
 crossings, outside CI (doc/crossings.rst), and `make picture` redraws doc/core_layout.png.
 
+`make build` runs the controller through the stock OpenROAD flow (flow/run.sh, about a minute on
+two cores) and converts the routed netlist into the subcircuit of the whole-circuit benches. The
+flow bench runs the same script in its own folder. `make model-sweep` runs the model bench at the
+three corners and then the model over the full input range, 0 to 50 mV in 1 mV steps, into
+signoff/records/model_gain_error.csv. `make plots` makes the datasheet's curves in doc/plots/ from
+reruns of the benches, and lists each run in doc/plots/runs.txt. Neither target is part of CI.
+
 The longest single run is the step bench, one 1.32 ms transient of the whole circuit on backward
-Euler with the controller's standard cells at transistor level. At tt it took 12.0 minutes of one
-core (717 s, `/usr/bin/time` on `signoff sim signoff/pewtersense.toml step --corner tt`, timed while
-other runs shared the machine), and 7.4 minutes at X1 on a lighter load. Both exceed the plan's
-bound of 2 minutes of one core and 700 us of simulated time for a transient, which the bench misses.
-The offset bench runs 30 mismatch samples of about 70 s of one core each on the extracted core.
+Euler with the routed controller's standard cells at transistor level. At tt it took STEP_MINUTES
+minutes of one core in the CI run of section 1, far over the plan's bound of 2 minutes of one core
+and 700 us of simulated time for a transient. The offset bench runs 30 mismatch samples of about
+70 s of one core each on the extracted core, and the model bench takes 80 to 100 s at each corner.
 
 ## 4. Tree
 
 | Folder | Contents |
 |---|---|
 | xschem/ | Leaf cells as xschem schematics |
-| spice/ | The levels above: core, amp, pewtersense and the controller's co-simulation wrapper |
-| rtl/ | The controller in SystemVerilog, and its vector wrapper for d_cosim |
+| spice/ | The levels above: core, amp and pewtersense |
+| rtl/ | The controller in SystemVerilog |
+| model/ | The real-number SystemVerilog model of the amplifier |
+| verif/ | The controller's self-checking testbench and its reset test |
+| flow/ | The controller's OpenROAD flow script, its configuration, SDC and report scripts |
 | layout/ | The Magic script of the drawn core, its resistor-layer step and its picture script |
-| scripts/ | The controller's netlist converter and the layout rule measurement |
-| benches/ | ngspice decks, one for each row, and the margins deck |
-| signoff/ | The configurations, the locked limits, the pending list and the records configuration |
-| doc/ | The drawn core, the corner crossings, the design review and the notes on design failures |
+| scripts/ | The command benches of the model and the logic, the model sweep, the controller's netlist converter, the layout rule measurement and the plot script |
+| benches/ | ngspice decks, one for each row, the margins deck and the model bench's block decks |
+| signoff/ | The configurations, the locked limits, the pending list and the records |
+| doc/ | The datasheet and its curves, the drawn core, the corner crossings, the design review and the notes on design failures |
 | tests/ | Planted faults (each a patch applied to a copy) and the scripts' own tests |
 
 ## 5. Open items
 
-signoff/pending lists what is not met or not built yet. At this commit every row that runs is met
-at the three corners. The real-number model, the controller's bench and flow, the planted faults
-of the model and the logic, and the datasheet are not built yet. The whole-circuit benches
-simulate the controller from its Yosys synthesis until the routed netlist of the flow exists.
-
-Two weak spots are known and recorded, outside the pending list because no row binds them. The
-step bench exceeds the plan's CPU bound (section 3). The output common mode keeps a tail with the
-84 us time constant of the cmfb1 sense resistors and their bypass capacitors after start-up, and
-halving it needs smaller bypass capacitors in the drawn core (doc/notes/output_cm_settling.rst).
-The supply at tt stands 0.67 uA under its 20 uA row.
+OPEN_ITEMS
