@@ -162,7 +162,7 @@ Minimum and maximum are taken over tt, slow_cold (ss, 1.08 V, -40 C, wcs passive
 (ff, 1.32 V, 85 C, bcs passives), which are the corners of sign-off. X1 (ss, 1.08 V, 85 C, wcs
 passives) and X2 (ff, 1.08 V, 85 C, wcs passives) are the recorded crossings of doc/crossings.rst,
 run once outside CI at commit 6f65b33. Every other figure was printed by ``signoff run
-signoff/pewtersense.toml`` in the CI run at commit CI_COMMIT, except where a row names a record.
+signoff/pewtersense.toml`` in the CI run at commit 7411a1a, except where a row names a record.
 
 .. list-table::
    :header-rows: 1
@@ -226,7 +226,7 @@ signoff/pewtersense.toml`` in the CI run at commit CI_COMMIT, except where a row
      - 25 mV input, chopping, IBIAS included
      - 17.70
      - 19.33
-     - 20.88
+     - 21.04
      - 17.73
      - 20.01
      - uA
@@ -269,7 +269,7 @@ signoff/pewtersense.toml`` in the CI run at commit CI_COMMIT, except where a row
      - at most 60
    * - Test step
      - 0 and 50 mV input
-     - 199.50
+     - 199.51
      - 199.70
      - 199.70
      - 199.52
@@ -320,7 +320,7 @@ the transistors. The noise figures are estimates from .noise with the choppers h
 because ngspice has no periodic noise analysis and its devices are silent in transient. The offset
 at slow_cold and fast_hot comes from 30-sample records on the extracted core at commit 6f65b33
 (design review, offset records), because sign-off runs the mismatch rows at tt only. The supply
-row of the specification binds at tt alone, and the supply current at fast_hot is FASTHOT_IDD uA.
+row of the specification binds at tt alone, and the supply current at fast_hot is 21.04 uA.
 The noise at X1 is held in CI by the row noise_hot_low. A blank entry under X1 or X2 was not run
 at that crossing.
 
@@ -433,8 +433,9 @@ synchroniser is cleared.
 
 The sequence is checked by a self-checking testbench (verif/logic_tb.sv) around the real-number
 model of section 9, and the outputs after reset by a reset test (verif/reset_tb.sv), both in
-Icarus Verilog 13 through the logic bench, each on the RTL and on the controller synthesised to
-the kit's standard cells. The testbench compares the outputs with the state table a quarter clock
+Icarus Verilog 13 through the logic bench, each on the RTL and on the controller synthesised by
+Yosys to the kit's standard cells in the bench's own folder. The routed controller of section 7 runs
+the same sequence at transistor level in the step bench. The testbench compares the outputs with the state table a quarter clock
 before every rising edge, checks that chop_en and step_on move only while CLK is low and that the
 flags never overlap, and times every edge against the table above. The following table gives the
 figures of the logic bench in the CI run named in section 4.

@@ -179,9 +179,9 @@ fast_hot. The cases below came out of those runs, with the fix taken and the run
        port, clock-tree and repair buffers, into the controller subcircuit of the whole-circuit
        benches (the fill cells hold no device and are left out). The Yosys-only synthesis is gone. The flow bench runs the same script in
        its own folder.
-     - rows flow_routing, flow_setup and flow_hold; on the routed netlist of commit cfebf7c, main at
-       tt (249.66 mV, 19.33 uA) and step at tt (199.70 mV twice), fast_hot (199.51 and 199.53 mV)
-       and slow_cold (199.60 and 199.61 mV), signoff sim on 2026-12-25
+     - rows flow_routing, flow_setup and flow_hold (0 violations, 4.241 ns and 0.076 ns), and the
+       main, startup and step rows at the three corners on the routed netlist, in the CI run at
+       commit 7411a1a
    * - R3.11
      - The layout could start while repairs still moved core sizes and pins, and the core's resistor
        bodies alone take about 42,000 um2.

@@ -45,8 +45,7 @@ export CONTROLLER_SDC         = $(SDC_FILE)
 # ------------------------------------------------------------------------------
 # Fill
 # ------------------------------------------------------------------------------
-# No decap cells: fill goes in after detailed routing, where a decap cell's
-# Metal1 could meet a via that the router left over an empty site.
+# Filler only, no decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # ------------------------------------------------------------------------------

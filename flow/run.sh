@@ -12,7 +12,7 @@ fi
 root=$(cd "$(dirname "$0")/.." && pwd)
 mkdir -p "$1"
 work=$(cd "$1" && pwd)
-flow_home=${FLOW_HOME:-/opt/orfs/flow}
+flow_home=${FLOW_HOME:?FLOW_HOME is not set}
 cells=${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.ref/sg13g2_stdcell
 [ -f "$flow_home/Makefile" ] || { echo "run.sh: no OpenROAD flow at $flow_home" >&2; exit 1; }
 flow=(make -C "$flow_home" --no-print-directory DESIGN_CONFIG="$root/flow/config.mk"

@@ -59,7 +59,10 @@ def main(argv=None):
     parser.add_argument("folder", help="the flow's output folder, holding controller.spice")
     args = parser.parse_args(argv)
 
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not os.environ.get("PDK_ROOT"):
+        print("supply.py: PDK_ROOT is not set", file=sys.stderr)
+        return 1
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     folder = Path(args.folder).resolve()
     netlist = folder / "controller.spice"
     if not netlist.is_file() or not (kit / "models" / "cornerMOSlv.lib").is_file():

@@ -17,7 +17,7 @@ RTL = "rtl/controller.sv"
 BENCH = "verif/logic_tb.sv"
 RESET = "verif/reset_tb.sv"
 
-# Same synthesis as the Makefile's controller target
+# Gate-level controller from Yosys in the run folder, because benches share no results
 CELL_DIR = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
 CELL_LIB = CELL_DIR + "/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 CELL_VERILOG = [CELL_DIR + "/verilog/sg13g2_stdcell.v", CELL_DIR + "/verilog/sg13g2_udp.v"]

@@ -41,7 +41,7 @@ the test mode, the controller, the drawn core and the model. The table below giv
 sign-off with its limit, its figure at tt (1.2 V, 27 C) and its worst figure over the three corners
 (slow_cold at ss, 1.08 V, -40 C with wcs passives, and fast_hot at ff, 1.32 V, 85 C with bcs
 passives). Every figure was printed by `signoff run signoff/pewtersense.toml` in the CI run of
-commit CI_COMMIT (`bash .ci/run` on a clean clone, CI_MINUTES minutes on 8 cores).
+commit 7411a1a (`bash .ci/run` on a clean clone with an empty HOME, 20.4 minutes on 8 cores).
 
 The chopped first stage (chop_in, fc_stage, chop_out, cmfb1 and chop_driver) is drawn in Magic
 and simulated from its extracted netlist (capacitance only). The bias block, stage2, cmfb2, fbnet
@@ -49,14 +49,36 @@ and stepgen are simulated from their schematic netlists, with the kit's junction
 estimated wire loads drawn in the schematics, and the controller from the routed netlist of the
 OpenROAD flow at transistor level.
 
-RESULTS_TABLE
+| Row | Limit | At tt | Worst over corners | Source |
+|---|---|---|---|---|
+| offset, 0 V common mode, 3 sigma, 30 samples | -100 to 100 uV | -57.5 to 63.5 uV | (runs at tt only) | extracted core |
+| offset_high, 0.2 V common mode, 3 sigma, 30 samples | -100 to 100 uV | -28.7 to 28.9 uV | (runs at tt only) | extracted core |
+| gain, 0 to 0.5 V output | 9.9 to 10.1 V/V | 9.989 V/V | 9.979 V/V, fast_hot | extracted core |
+| dc_gain, 0 and 0.5 V output | at least 70 dB | 81.8 dB | 74.5 dB, fast_hot | extracted core |
+| supply, INN at 0 V | at most 20 uA | 19.33 uA | (tt only) | extracted core |
+| pm_diff | at least 55 deg | 87.0 deg | 83.6 deg, fast_hot | extracted core |
+| pm_cmfb1 | at least 45 deg | 98.4 deg | 97.3 deg, fast_hot | extracted core |
+| pm_cmfb2 | at least 45 deg | 119.7 deg | 116.9 deg, fast_hot | extracted core |
+| noise at 100 kHz, .noise estimate | at most 60 nV/rtHz | 48.8 nV/rtHz | 53.8 nV/rtHz, fast_hot | extracted core |
+| noise_hot_low, slow_cold at 85 C | at most 60 nV/rtHz | | 57.9 nV/rtHz | extracted core |
+| step, 0 and 50 mV input | 196 to 204 mV | 199.70 mV | 199.51 mV, fast_hot | extracted core |
+| cmrr (stretch), 30 samples | at least 66 dB | 77.8 dB worst sample | (runs at tt only) | extracted core |
+| main_typical | 247.5 to 252.5 mV | 249.66 mV | (tt only) | extracted core |
+| main | 247.5 to 252.5 mV | 249.66 mV | 249.41 mV, fast_hot | extracted core |
+| startup | at most 200 us | 50 us | 50 us | extracted core |
+| model, 10 mV step, settled output | at most 1 % | 0.053 % | 0.066 %, fast_hot | model against extracted core |
+| logic_bench, failed checks | 0 | 0 of 1228 | (no corner) | model and controller in Icarus |
+| logic_reset, unknown outputs | 0 | 0 | (no corner) | controller in Icarus, RTL and cells |
+| flow_routing, route violations | 0 | 0 | (no corner) | routed controller |
+| flow_setup, worst of slow and fast | at least 0 ns | 4.241 ns | (no corner) | routed controller |
+| flow_hold, worst of slow and fast | at least 0 ns | 0.076 ns | (no corner) | routed controller |
 
 The rows noise_hot_low and offset_high are the project's own. The noise figures are estimates
 from .noise with the choppers held in one phase, because ngspice has no periodic noise analysis
-and its devices are silent in transient. The core's own configuration, signoff/core.toml, ends in
-CORE_VERDICT in the same run: no DRC error in the kit's deck, an LVS match, the core_gain row
-(first-stage DC gain, at least 52 dB) at CORE_GAIN_TT dB at tt and CORE_GAIN_WORST dB at
-fast_hot, and its planted layout fault caught by LVS. The project's own measurement of the kit's
+and its devices are silent in transient. Both configurations end in SIGNOFF PASS in that run. The
+core's own configuration, signoff/core.toml, finds no DRC error in the kit's deck and an LVS match,
+holds the core_gain row (first-stage DC gain, at least 52 dB) at 60.1 dB at tt and 55.2 dB at
+fast_hot, and catches its planted layout fault by LVS. The project's own measurement of the kit's
 rules on the drawn core gives a largest N+ to substrate tie distance of 7.5 um (LU.b allows 20 um)
 and no neighbour within 5 um of a wide line on Metal1 to Metal4. The smallest space beside a wide
 Metal5 line is 1.8 um (the capacitor plates, 37.2 um wide over a 37.2 um run, against 0.6 um).
@@ -71,7 +93,9 @@ a copy of the project, and each must make its row fail.
 | tests/faults/controller_sync_bypass.patch | the second flop of the TEST synchroniser bypassed | logic_bench row |
 | tests/faults/core_phase_swap.patch | two switches of the drawn input chopper on each other's phase lines | LVS (signoff/core.toml) |
 
-FAULT_RESULTS
+In the same run the fbnet fault gave a gain of 9.501 to 9.515 V/V at the three corners, the Miller
+capacitor fault a pm_diff of 39.6 to 48.2 deg, and the synchroniser fault 312 failed checks in the
+logic bench, so each missed its row. The layout fault failed LVS in signoff/core.toml.
 
 The 30-sample offset records on the extracted core at slow_cold and fast_hot, and the runs at the
 two recorded corner crossings, are given in the design review and in doc/crossings.rst. The drawn
@@ -81,9 +105,13 @@ core is described in doc/core_layout.rst.
 
 The output common mode settles more slowly than the differential output. Its change from
 300-350 us to the last chop period of the main bench (vocm_drift_mv, recorded, no row) is
-VOCM_DRIFT (doc/notes/output_cm_settling.rst).
+-1.6 mV at tt, -8.2 mV at slow_cold and -0.06 mV at fast_hot (doc/notes/output_cm_settling.rst).
 
-RELEASE
+`signoff run --release` was tried on each configuration in the same clean clone after the CI run,
+at commit 7411a1a. signoff/core.toml ended in SIGNOFF PASS (14 s) and signoff/pewtersense.toml in
+SIGNOFF PASS (18.6 minutes), with every row, the lock and the planted faults passed and nothing
+open. The records configuration signoff/records/crossings.toml, which adds the corner
+fast_hot_low (X2) and the margins bench, ended in SIGNOFF PASS as well (18.7 minutes).
 
 ## 2. Ports
 
@@ -161,8 +189,8 @@ signoff/records/model_gain_error.csv. `make plots` makes the datasheet's curves 
 reruns of the benches, and lists each run in doc/plots/runs.txt. Neither target is part of CI.
 
 The longest single run is the step bench, one 1.32 ms transient of the whole circuit on backward
-Euler with the routed controller's standard cells at transistor level. At tt it took STEP_MINUTES
-minutes of one core in the CI run of section 1, far over the plan's bound of 2 minutes of one core
+Euler with the routed controller's standard cells at transistor level. At tt it took 12.3
+minutes of one core in the CI run of section 1 (from its deck's and its log's file times), far over the plan's bound of 2 minutes of one core
 and 700 us of simulated time for a transient. The offset bench runs 30 mismatch samples of about
 70 s of one core each on the extracted core, and the model bench takes 80 to 100 s at each corner.
 
@@ -185,4 +213,23 @@ and 700 us of simulated time for a transient. The offset bench runs 30 mismatch 
 
 ## 5. Open items
 
-OPEN_ITEMS
+signoff/pending is empty at this commit. Every row of the specification is met at the three
+corners, and all four planted faults are caught, in the CI run of section 1.
+
+The known weak spots below are recorded outside the pending list, because no row binds them.
+
+- The step bench runs far over the plan's CPU bound (section 3).
+- The output common mode keeps a tail with the 84 us time constant of the cmfb1 sense resistors and
+  their bypass capacitors after start-up. Halving it needs smaller bypass capacitors in the drawn
+  core (doc/notes/output_cm_settling.rst).
+- The supply current stands 0.67 uA under its 20 uA row at tt, and reaches 21.04 uA at
+  fast_hot, where the specification does not bound it.
+- The worst hold slack of the controller is 0.076 ns, between the two synchroniser flops at the
+  fast corner, timed with the flow's one nominal parasitic extraction.
+- chop_en and step_on move 0.24 ns or more after CLK falls at the controller's pin. That this
+  covers chop_driver's own delay is shown by the whole-circuit benches, not by timing.
+- A TEST pulse that spans one rising edge of CLK stops chopping for one clock (50 us) with no flag
+  raised, so the output carries the unchopped offset for that clock.
+- The model's open-loop gain does not change with the output level, so its gain-error curve holds
+  no nonlinearity. The transistor gain row covers 0 to 0.5 V at each corner.
+- Only five corners are used, so sf, fs and ss with bcs passives are not run (doc/crossings.rst).
