@@ -12,10 +12,6 @@ PYTHON     := $(or $(PYTHON_EXE),python3)
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_LEAVES := chop_in fc_stage chop_out cmfb1 chop_driver
 CORE_GDS   := build/layout/core.gds
-CELLS      := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-CELL_LIB   := $(CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-CELL_SPICE := $(CELLS)/spice/sg13g2_stdcell.spice
-CTRL_PORTS := CLK RST_N TEST CHOP_EN STEP_ON READ_OFF READ_ON
 FLOW_FILES := $(wildcard flow/*.sh flow/*.mk flow/*.sdc flow/*.tcl flow/*.py)
 
 CROSSINGS_CONFIG  := signoff/records/crossings.toml
@@ -86,10 +82,10 @@ controller: build/controller/controller.spice
 build/flow/controller.v: rtl/controller.sv $(FLOW_FILES) scripts/verilog_to_spice.py | tools
 	flow/run.sh build/flow || { rm -f $@; exit 1; }
 
-build/controller/controller.spice: build/flow/controller.v scripts/verilog_to_spice.py
+# flow/run.sh converts the routed netlist itself, as the flow bench needs it too
+build/controller/controller.spice: build/flow/controller.v
 	@mkdir -p build/controller
-	$(PYTHON) scripts/verilog_to_spice.py $< --top controller --cells $(CELL_SPICE) --liberty $(CELL_LIB) \
-	  --ports "$(CTRL_PORTS)" -o $@
+	cp build/flow/controller.spice $@
 
 # ------------------------------------------------------------------------------
 # Own tests and layout rules
