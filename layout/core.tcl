@@ -49,14 +49,21 @@ proc stack {x y from to} {
 # ------------------------------------------------------------------------------
 # Trunks
 # ------------------------------------------------------------------------------
+# Each differential pair of trunks sits side by side between quiet lines (supply,
+# bias or a common-mode net), so both sides of a pair see the same neighbours.
+# The phase lines and the clock keep to the far side of VDD.
 set trunk_pitch 1.0
-set trunks {}
+set trunks {
+    VSS G2P G2N CMS HP HN NBIAS VIP VIM NCAS XP XN PBIAS FOLDP FOLDN TAIL FP FN
+    PCAS SRCP SRCN CTAIL SKP SKN VREP CMC DUMA CMC_FB
+    VDD PHA PHB PHA_N PHB_N CHOP_EN CLK WANT_A WANT_B PRE_A PRE_B DLY_A DLY_B
+}
 array set span {}
 
 proc trunk_x {net} {
     global trunks trunk_pitch
     set i [lsearch -exact $trunks $net]
-    if {$i < 0} {lappend trunks $net; set i [expr {[llength $trunks] - 1}]}
+    if {$i < 0} {error "net $net has no trunk"}
     return [expr {0.5 + $i * $trunk_pitch}]
 }
 
@@ -460,6 +467,7 @@ resistor_pair rppd shift 80 100 $column_x $shift_y {HP G2P HN G2N}
 set ports {VIP VIM G2P G2N CMC CMC_FB CLK CHOP_EN NBIAS PBIAS NCAS PCAS VDD VSS}
 if {[trunk_x [lindex $trunks end]] > $column_x - 3.0} {error "trunks run into the transistor column"}
 foreach net $trunks {
+    if {![info exists span($net)]} {error "trunk $net is never used"}
     lassign $span($net) lo hi
     set tx [trunk_x $net]
     vwire m4 $tx $lo $hi
