@@ -636,8 +636,10 @@ sense lines. The input common mode is then the shunt's ground end, 0 to 0.2 V, a
 input is the shunt voltage, 0 to 50 mV. The inputs feed R1 (30 kOhm) directly, so each input pin
 draws (VREF minus Vicm)/(R1 + R2) from the outputs, about 1.2 uA at 0 V common mode. A source
 resistance in series with an input adds to R1 and lowers the gain by about Rs/R1 (0.33 % for
-100 Ohm), and a mismatch of the two source resistances appears as gain mismatch between the sides.
-The benches drive each input through 10 Ohm.
+100 Ohm). A mismatch dR between the two input paths (pin, trace or pad) unbalances the two sides'
+ratios R2/R1, which turns the current in the feedback network into offset: it adds (VREF minus
+Vicm)/11 times dR/R1 of input offset, 36 uV for 30 Ohm at 0 V common mode. The two input paths must
+therefore be matched to a few ohms. The benches drive each input through 10 Ohm.
 
 10.2 VREF
 ~~~~~~~~~

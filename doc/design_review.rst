@@ -70,7 +70,9 @@ R2.2. The table gives the failing case, its severity, the fix taken, and the row
    * - DR9
      - At fast_hot the stage2 term and the chopper residue bring the offset to 91 to 95 uV at 3 sigma.
      - risk to the offset row off the typical corner
-     - stage2 drivers of 20 um2 or more and the higher first-stage gain of DR4.
+     - stage2 drivers of 20 um2 or more and the higher first-stage gain of DR4. The recorded runs later
+       showed that neither term sets the offset. It is fbnet's ratio mismatch, which is the same at every
+       corner (R4.1).
      - recorded mismatch runs of 30 samples at slow_cold and fast_hot on the extracted core (table below)
    * - R2.1
      - The chopped offset appears at the output as a square wave of about 24 mV at 3 sigma. A clock duty error
@@ -78,7 +80,8 @@ R2.2. The table gives the failing case, its severity, the fix taken, and the row
        50 % clock.
      - breaks the offset row in use
      - CLK duty is specified as 50 % within 0.5 %, the offset budget carries the 24 uV that this allows, and the
-       offset bench runs at 50.5 %.
+       offset bench runs at 50.5 %. An exact 50 % clock later gave nearly the same offset sigma (19.7 uV
+       against about 20 uV), so the duty term is small and fbnet's ratio mismatch sets the offset (R4.1).
      - offset row (offset bench at 50.5 % duty)
    * - R2.2
      - The step reads as a negative input, so step on minus step off of OUTP - OUTN is -200 mV, which the row's
