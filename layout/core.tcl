@@ -420,24 +420,35 @@ resistor_pair rhigh sense 80 167.5 -165 50 {G2P CMS G2N CMS}
 # Capacitors
 # ------------------------------------------------------------------------------
 # The generator's dialog check caps a cmim at 30 um a side, while the kit's rules
-# allow 5625 um2, so the 36 um cap is drawn by its draw procedure directly.
-load cmim36 -silent
-box 0 0 0 0
-sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] {w 36 l 36}]
-load core
+# allow 5625 um2, so each square cmim is drawn by its draw procedure directly,
+# once for each size, into a cell of its own.
+proc cmim_cell {size} {
+    set name cmim[string map {. p} $size]
+    if {[lsearch -exact [cellname list allcells] $name] < 0} {
+        load $name -silent
+        box 0 0 0 0
+        sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $size l $size]]
+        load core
+    }
+    return $name
+}
 
 # Each plate leaves from the bottom edge on its own tab: the bottom plate on
 # Metal5, the top plate on TopMetal1 through TopVia1 onto a separate Metal5 pad.
-proc capacitor {x0 yb top bottom} {
+# The tabs sit at 8/36 of the side from the centre.
+proc capacitor {x0 yb top bottom {size 36}} {
     global line_y
+    set cell [cmim_cell $size]
     box values [f $x0]um [f $yb]um [f $x0]um [f $yb]um
-    getcell cmim36
-    set cx [expr {$x0 + 18.6}]
-    rect m5 [expr {$cx + 8.0}] [expr {$yb - 2.0}] [expr {$cx + 9.0}] $yb
-    rect m6 [expr {$cx - 9.0}] [expr {$yb - 3.5}] [expr {$cx - 7.0}] [expr {$yb + 1.0}]
-    rect via5 [expr {$cx - 8.33}] [expr {$yb - 2.95}] [expr {$cx - 7.67}] [expr {$yb - 2.29}]
-    rect m5 [expr {$cx - 8.4}] [expr {$yb - 4.2}] [expr {$cx - 7.6}] [expr {$yb - 2.2}]
-    foreach {net x y} [list $top [expr {$cx - 8.0}] [expr {$yb - 3.9}] $bottom [expr {$cx + 8.5}] [expr {$yb - 1.7}]] {
+    getcell $cell
+    set cx [expr {$x0 + ($size + 1.2) / 2.0}]
+    set d [expr {$size * 8.0 / 36.0}]
+    if {$d < 2.0} {error "cmim of $size um is too small for its tabs"}
+    rect m5 [expr {$cx + $d}] [expr {$yb - 2.0}] [expr {$cx + $d + 1.0}] $yb
+    rect m6 [expr {$cx - $d - 1.0}] [expr {$yb - 3.5}] [expr {$cx - $d + 1.0}] [expr {$yb + 1.0}]
+    rect via5 [expr {$cx - $d - 0.33}] [expr {$yb - 2.95}] [expr {$cx - $d + 0.33}] [expr {$yb - 2.29}]
+    rect m5 [expr {$cx - $d - 0.4}] [expr {$yb - 4.2}] [expr {$cx - $d + 0.4}] [expr {$yb - 2.2}]
+    foreach {net x y} [list $top [expr {$cx - $d}] [expr {$yb - 3.9}] $bottom [expr {$cx + $d + 0.5}] [expr {$yb - 1.7}]] {
         stack $x $y 4 5
         set line_y [expr {$line_y - 0.6}]
         vwire m4 $x $y $line_y

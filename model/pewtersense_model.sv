@@ -18,6 +18,10 @@ module pewtersense_model #(
     parameter real offset_uv           = 0.28,
     parameter real offset_unchopped_uv = 0.0,
 
+    // ripple-reduction loop
+    parameter real rrl_tau_us          = 50.0,
+    parameter real rrl_residue         = 0.0,
+
     // output levels
     parameter real vocm_offset_mv      = -3.59,
     parameter real vout_low_v          = 0.0022,
@@ -71,18 +75,36 @@ module pewtersense_model #(
     );
 
     // -------------------------------------------------------------------------
+    // Ripple-reduction loop
+    // -------------------------------------------------------------------------
+    // The loop's correction leaves the fraction ripple_frac of the unchopped
+    // offset. It starts at 1 from the balanced integrator at power-up, decays
+    // to the residue while chopping and holds while chop_en is low.
+    localparam real rrl_decay = 1.0 - $exp(-time_step_ns / (rrl_tau_us * 1.0e3));
+
+    real ripple_frac;
+
+    initial ripple_frac = 1.0;
+
+    always #(time_step_ns)
+        if (chop_en)
+            ripple_frac = ripple_frac + (rrl_residue - ripple_frac) * rrl_decay;
+
+    // -------------------------------------------------------------------------
     // Input offset
     // -------------------------------------------------------------------------
     // The choppers freeze in the phase that CLK low selects, so that phase
-    // carries the unchopped offset. The other phase mirrors it about the
-    // chopped residue, which leaves the residue as the mean over a period.
+    // carries what the loop leaves of the unchopped offset. The other phase
+    // mirrors it about the chopped residue, which stays as the period mean.
     real offset_v;
+    real ripple_v;
 
     always @* begin
+        ripple_v = (offset_unchopped_uv - offset_uv) * ripple_frac * 1.0e-6;
         if (!chop_en || !CLK)
-            offset_v = offset_unchopped_uv * 1.0e-6;
+            offset_v = offset_uv * 1.0e-6 + ripple_v;
         else
-            offset_v = (2.0 * offset_uv - offset_unchopped_uv) * 1.0e-6;
+            offset_v = offset_uv * 1.0e-6 - ripple_v;
     end
 
     // -------------------------------------------------------------------------
