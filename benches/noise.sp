@@ -1,6 +1,6 @@
-* pewtersense noise bench: input-referred thermal noise, choppers static
+* pewtersense noise bench: input-referred noise, choppers static
 * ==============================================================================
-* noise.sp  .noise estimate at 100 kHz, choppers held in phase A
+* noise.sp  .noise estimate at 20 and 100 kHz, choppers held in phase A
 * ==============================================================================
 
 .include $ROOT/spice/core.spice
@@ -36,8 +36,13 @@ xdut inp inn outp outn vref ibias clk chop_en step_on vdd 0 amp
 .control
 set num_threads=1
 op
-noise v(outp,outn) vinp lin 1 100k 100k
-let vn_nv = inoise_spectrum*1e9
+noise v(outp,outn) vinp lin 2 20k 100k
+setplot noise1
+
+* 20 kHz stands in for the chopped low-frequency noise
+let vn_chop_nv = inoise_spectrum[0]*1e9
+let vn_nv = inoise_spectrum[1]*1e9
+print vn_chop_nv
 print vn_nv
 .endc
 .end

@@ -57,14 +57,18 @@ N 720 640 800 640 {lab=FOLDN}
 N 800 640 900 640 {lab=FOLDN}
 N 900 640 900 250 {lab=FOLDN}
 N 600 760 610 760 {lab=VSS}
-N 610 760 610 790 {lab=VSS}
-N 610 790 600 790 {lab=VSS}
-N 600 790 600 900 {lab=VSS}
+N 600 790 600 810 {lab=SKN}
+N 600 840 610 840 {lab=VSS}
+N 610 840 610 870 {lab=VSS}
+N 610 870 600 870 {lab=VSS}
+N 600 870 600 900 {lab=VSS}
 N 800 760 810 760 {lab=VSS}
-N 810 760 810 790 {lab=VSS}
-N 810 790 800 790 {lab=VSS}
+N 800 790 800 810 {lab=SCN}
+N 800 840 810 840 {lab=VSS}
+N 810 840 810 870 {lab=VSS}
+N 810 870 800 870 {lab=VSS}
+N 800 870 800 900 {lab=VSS}
 N 800 640 800 730 {lab=FOLDN}
-N 800 790 800 900 {lab=VSS}
 N 1800 80 1790 80 {lab=VDD}
 N 1800 110 1800 128 {lab=UP1}
 N 1800 128 1800 140 {lab=UP1}
@@ -100,14 +104,18 @@ N 1320 640 1200 640 {lab=FOLDP}
 N 1200 640 1100 640 {lab=FOLDP}
 N 1100 640 1100 250 {lab=FOLDP}
 N 1400 760 1390 760 {lab=VSS}
-N 1390 760 1390 790 {lab=VSS}
-N 1390 790 1400 790 {lab=VSS}
-N 1400 790 1400 900 {lab=VSS}
+N 1400 790 1400 810 {lab=SKP}
+N 1400 840 1390 840 {lab=VSS}
+N 1390 840 1390 870 {lab=VSS}
+N 1390 870 1400 870 {lab=VSS}
+N 1400 870 1400 900 {lab=VSS}
 N 1200 760 1190 760 {lab=VSS}
-N 1190 760 1190 790 {lab=VSS}
-N 1190 790 1200 790 {lab=VSS}
+N 1200 790 1200 810 {lab=SCP}
+N 1200 840 1190 840 {lab=VSS}
+N 1190 840 1190 870 {lab=VSS}
+N 1190 870 1200 870 {lab=VSS}
+N 1200 870 1200 900 {lab=VSS}
 N 1200 640 1200 730 {lab=FOLDP}
-N 1200 790 1200 900 {lab=VSS}
 N 1000 80 1010 80 {lab=VDD}
 N 1010 80 1010 50 {lab=VDD}
 N 1010 50 1000 50 {lab=VDD}
@@ -169,15 +177,25 @@ T {NMOS cascode, long
 for gain} 695 492 0 0 0.2 0.2 {}
 C {lab_pin.sym} 560 520 0 0 {name=l12 sig_type=std_logic lab=NCAS}
 C {lab_wire.sym} 720 640 0 0 {name=l13 sig_type=std_logic lab=FOLDN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 760 0 0 {name=MSN l=4u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {sink, 12 units,
-3 uA, grows with
-the tail} 480 800 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 760 0 0 {name=MSN l=4u w=24u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sink, 24 units over
+24 stacked, 3 uA,
+4x area for flicker} 480 770 0 1 0.2 0.2 {}
 C {lab_pin.sym} 560 760 0 0 {name=l14 sig_type=std_logic lab=NBIAS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 760 0 0 {name=MCN l=4u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {CMFB share, 3
-units, 0.75 uA} 830 815 0 0 0.2 0.2 {}
+C {lab_pin.sym} 610 760 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 600 800 0 0 {name=l45 sig_type=std_logic lab=SKN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 840 0 0 {name=MSN2 l=4u w=24u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stacked sink unit,
+matched to MSN} 480 850 0 1 0.2 0.2 {}
+C {lab_pin.sym} 560 840 0 0 {name=l46 sig_type=std_logic lab=NBIAS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 760 0 0 {name=MCN l=4u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CMFB share, 6 over
+6 stacked, 0.75 uA} 830 780 0 0 0.2 0.2 {}
 C {lab_pin.sym} 760 760 0 0 {name=l15 sig_type=std_logic lab=CMC}
+C {lab_pin.sym} 810 760 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 800 800 0 0 {name=l48 sig_type=std_logic lab=SCN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 840 0 0 {name=MCN2 l=4u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 840 0 0 {name=l49 sig_type=std_logic lab=CMC}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 80 0 1 {name=MUP1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {level-shift source,
 4 stacked units, 60
@@ -216,28 +234,39 @@ T {NMOS cascode, long
 for gain} 1305 492 0 1 0.2 0.2 {}
 C {lab_pin.sym} 1440 520 0 1 {name=l27 sig_type=std_logic lab=NCAS}
 C {lab_wire.sym} 1320 640 0 0 {name=l28 sig_type=std_logic lab=FOLDP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1420 760 0 1 {name=MSP l=4u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {sink, 12 units,
-3 uA, grows with
-the tail} 1520 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 760 0 1 {name=MSP l=4u w=24u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sink, 24 units over
+24 stacked, 3 uA,
+4x area for flicker} 1520 770 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1440 760 0 1 {name=l29 sig_type=std_logic lab=NBIAS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1220 760 0 1 {name=MCP l=4u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {CMFB share, 3
-units, 0.75 uA} 1170 815 0 1 0.2 0.2 {}
+C {lab_pin.sym} 1390 760 0 0 {name=l50 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1400 800 0 1 {name=l51 sig_type=std_logic lab=SKP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 840 0 1 {name=MSP2 l=4u w=24u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stacked sink unit,
+matched to MSP} 1520 850 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1440 840 0 1 {name=l52 sig_type=std_logic lab=NBIAS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 760 0 1 {name=MCP l=4u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CMFB share, 6 over
+6 stacked, 0.75 uA} 1170 780 0 1 0.2 0.2 {}
 C {lab_pin.sym} 1240 760 0 1 {name=l30 sig_type=std_logic lab=CMC}
+C {lab_pin.sym} 1190 760 0 0 {name=l53 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1200 800 0 1 {name=l54 sig_type=std_logic lab=SCP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 840 0 1 {name=MCP2 l=4u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1240 840 0 1 {name=l55 sig_type=std_logic lab=CMC}
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 80 0 0 {name=MT l=4u w=24u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {tail, 24 units,
 6 uA for input
 gm (noise)} 1095 52 0 0 0.2 0.2 {}
 C {lab_pin.sym} 960 80 0 0 {name=l31 sig_type=std_logic lab=PBIAS}
 C {lab_wire.sym} 1060 160 0 0 {name=l32 sig_type=std_logic lab=TAIL}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 220 0 0 {name=M1 l=1u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 220 0 0 {name=M1 l=2u w=384u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 910 270 0 1 {name=l33 sig_type=std_logic lab=VDD}
 T {input, 3 uA deep weak
-inversion, 128 um2 for
-offset} 915 330 0 0 0.2 0.2 {}
+inversion, 16 fingers
+24u/2u, 768 um2 for
+flicker at 20 kHz} 915 330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 860 220 0 0 {name=l34 sig_type=std_logic lab=XP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 220 0 1 {name=M2 l=1u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 220 0 1 {name=M2 l=2u w=384u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1090 270 0 0 {name=l35 sig_type=std_logic lab=VDD}
 T {input, matched to M1} 1085 400 0 1 0.2 0.2 {}
 C {lab_pin.sym} 1140 220 0 1 {name=l36 sig_type=std_logic lab=XN}
