@@ -55,7 +55,7 @@ proc stack {x y from to} {
 set trunk_pitch 1.0
 set trunks {
     VSS G2P G2N CMS HP HN NBIAS VIP VIM NCAS XP XN PBIAS FOLDP FOLDN TAIL FP FN
-    PCAS SRCP SRCN CTAIL SKP SKN VREP CMC DUMA CMC_FB
+    PCAS SRCP SRCN CTAIL SKP SKN VREP CMC DUMA CMC_FB SINK_SP SINK_SN SINK_CP SINK_CN
     VDD PHA PHB PHA_N PHB_N CHOP_EN CLK WANT_A WANT_B PRE_A PRE_B DLY_A DLY_B
 }
 array set span {}
@@ -237,7 +237,7 @@ foreach u $units {
         D {lappend strips TAIL TAIL; lappend gates TAIL TAIL}
     }
 }
-row p [list [list 8 1 $strips $gates]]
+row p [list [list 24 2 $strips $gates]]
 
 # branch sources, cascodes, level-shift stacks and the cmfb1 sources
 row p [list \
@@ -281,15 +281,34 @@ row n {
     {2 8 {FOLDP FP} {NCAS}} {2 8 {FOLDN FN} {NCAS}}
 }
 
-# sinks and CMFB shares on a common VSS, sides interleaved in pairs of fingers,
-# with a dummy at each end
-set strips {}
-for {set k 0} {$k <= 30} {incr k} {
-    if {$k % 2} {lappend strips VSS} elseif {($k / 2) % 2} {lappend strips FOLDN} else {lappend strips FOLDP}
+# Sinks and CMFB shares are stacks of two unit fingers (upper on the folding
+# node, lower on VSS), ten stacks a row in the side order P N N P P N N P P N and
+# the next row with the sides swapped, so every group has its centroid at the
+# middle of the array. Each row holds one CMFB stack a side, at its middle.
+# The stack midpoints of each group are joined, as in the schematic.
+proc sink_row {first} {
+    set strips {}
+    set gates {}
+    for {set k 0} {$k < 10} {incr k} {
+        set side [expr {($k % 4 == 0 || $k % 4 == 3) ? "P" : "N"}]
+        if {$first eq "N"} {set side [expr {$side eq "P" ? "N" : "P"}]}
+        if {$k == 4 || $k == 5} {
+            set mid C$side; set gate CMC_FB
+        } else {
+            set mid S$side; set gate NBIAS
+        }
+        set fold FOLD$side
+        if {$k % 2 == 0} {
+            if {$k == 0} {lappend strips $fold}
+            lappend strips SINK_$mid VSS
+        } else {
+            lappend strips SINK_$mid $fold
+        }
+        lappend gates $gate $gate
+    }
+    row n [list {1 4 {VSS VSS} {VSS}} [list 1 4 $strips $gates] {1 4 {VSS VSS} {VSS}}]
 }
-set gates [repeat 30 NBIAS]
-foreach k {7 15 16 13 14 22} {lset gates $k CMC_FB}
-row n [list {1 4 {VSS VSS} {VSS}} [list 1 4 $strips $gates] {1 4 {VSS VSS} {VSS}}]
+foreach first {P N P N P N} {sink_row $first}
 
 # output chopper sinks and cmfb1 loads
 row n {
