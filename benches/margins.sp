@@ -1,6 +1,6 @@
-* pewtersense margins bench: fc_stage saturation margins at 0 and 0.5 V output
+* pewtersense margins bench: saturation margins of the analog blocks
 * ==============================================================================
-* margins.sp  fc_stage saturation margins, schematic only
+* margins.sp  saturation margins at 0 and 0.5 V output, 0 and 0.2 V common mode
 * ==============================================================================
 
 .include $ROOT/spice/core.spice
@@ -22,36 +22,146 @@ Vstep  step_s  0     0
 Rstep  step_s  step_on 1k
 
 * ------------------------------------------------------------------------------
-* Differential AC drive at 0 V input common mode
+* Inputs through the pin resistance, output loads
 * ------------------------------------------------------------------------------
-Vinp   inp_s   0     dc 0 ac 0.5
+Vinp   inp_s   0     0
 Rinp   inp_s   inp   10
-Vinn   inn_s   0     dc 0 ac -0.5
+Vinn   inn_s   0     0
 Rinn   inn_s   inn   10
 Cloadp outp    0     2p
 Cloadn outn    0     2p
 
 xdut inp inn outp outn vref ibias clk chop_en step_on vdd 0 amp
 
+* ------------------------------------------------------------------------------
+* Devices read
+* ------------------------------------------------------------------------------
+* Left out, because they are not meant to be saturated:
+*   switches      chop_in MA1 MA2 MB1 MB2, chop_out MA1 MA2 MB1 MB2 MC1 to MC4,
+*                 every device of chop_driver
+*   inner units   bias MREF2 MNP2 MNC1 to MNC8 MPC1 to MPC7 MPN1 to MPN7,
+*                 fc_stage MSN2 MSP2 MCN2 MCP2 MUN1 to MUN3 MUP1 to MUP3,
+*                 chop_out MDP2 to MDP4 MDN2 to MDN4
+* The top unit of each stack stands for the stack.
+
 .control
 set num_threads=1
-let vin = 0
-while vin < 0.06
-  alter vinp dc = $&vin
-  op
-  let vout_dc_mv = (v(outp) - v(outn))*1e3
-  print vout_dc_mv
+let min_margin_mv = 1e3
 
-  * saturation margins of the folded cascode, |vds| - |vdss| in mV
-  foreach device xmt xm1 xm2 xmqp xmqn xmbp xmbn
-    let sat_{$device}_mv = (abs(@n.xdut.xcore.xfc.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xfc.{$device}.nsg13_lv_pmos[vdss]))*1e3
-    print sat_{$device}_mv
+foreach cm 0 0.2
+  foreach vd 0 0.05
+    alter vinn dc = $cm
+    let vp = $cm + $vd
+    alter vinp dc = $&vp
+    op
+    let tag_out = $vd*10
+    let vout_dc_mv = (v(outp) - v(outn))*1e3
+    print vout_dc_mv
+
+    * bias
+    foreach dev xmref xmnpc xmnp xmnq xmnc9
+      let m = (abs(@n.xdut.xbias.{$dev}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.{$dev}.nsg13_lv_nmos[vdss]))*1e3
+      let bias_{$dev}_mv = m
+      print bias_{$dev}_mv
+      if m < min_margin_mv
+        let min_margin_mv = m
+      end
+    end
+    foreach dev xmpd xmpc8 xmpn8
+      let m = (abs(@n.xdut.xbias.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.{$dev}.nsg13_lv_pmos[vdss]))*1e3
+      let bias_{$dev}_mv = m
+      print bias_{$dev}_mv
+      if m < min_margin_mv
+        let min_margin_mv = m
+      end
+    end
+
+    * fc_stage
+    foreach dev xmt xm1 xm2 xmbn xmbp xmqn xmqp xmun4 xmup4
+      let m = (abs(@n.xdut.xcore.xfc.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xfc.{$dev}.nsg13_lv_pmos[vdss]))*1e3
+      let fc_{$dev}_mv = m
+      print fc_{$dev}_mv
+      if m < min_margin_mv
+        let min_margin_mv = m
+      end
+    end
+    foreach dev xmkn xmkp xmsn xmsp xmcn xmcp
+      let m = (abs(@n.xdut.xcore.xfc.{$dev}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xfc.{$dev}.nsg13_lv_nmos[vdss]))*1e3
+      let fc_{$dev}_mv = m
+      print fc_{$dev}_mv
+      if m < min_margin_mv
+        let min_margin_mv = m
+      end
+    end
+
+    * chop_out level-shift sinks
+    foreach dev xmdp1 xmdn1
+      let m = (abs(@n.xdut.xcore.xchopout.{$dev}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xchopout.{$dev}.nsg13_lv_nmos[vdss]))*1e3
+      let chopout_{$dev}_mv = m
+      print chopout_{$dev}_mv
+      if m < min_margin_mv
+        let min_margin_mv = m
+      end
+    end
+
+    * cmfb1
+    foreach dev xmt xma xmb xmrp
+      let m = (abs(@n.xdut.xcore.xcmfb.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xcmfb.{$dev}.nsg13_lv_pmos[vdss]))*1e3
+      let cmfb1_{$dev}_mv = m
+      print cmfb1_{$dev}_mv
+      if m < min_margin_mv
+        let min_margin_mv = m
+      end
+    end
+    foreach dev xmla xmlb xmrn
+      let m = (abs(@n.xdut.xcore.xcmfb.{$dev}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xcmfb.{$dev}.nsg13_lv_nmos[vdss]))*1e3
+      let cmfb1_{$dev}_mv = m
+      print cmfb1_{$dev}_mv
+      if m < min_margin_mv
+        let min_margin_mv = m
+      end
+    end
+
+    * stage2
+    foreach dev xm1 xm2
+      let m = (abs(@n.xdut.xstage2.{$dev}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xstage2.{$dev}.nsg13_lv_nmos[vdss]))*1e3
+      let stage2_{$dev}_mv = m
+      print stage2_{$dev}_mv
+      if m < min_margin_mv
+        let min_margin_mv = m
+      end
+    end
+    foreach dev xm3 xm4
+      let m = (abs(@n.xdut.xstage2.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xstage2.{$dev}.nsg13_lv_pmos[vdss]))*1e3
+      let stage2_{$dev}_mv = m
+      print stage2_{$dev}_mv
+      if m < min_margin_mv
+        let min_margin_mv = m
+      end
+    end
+
+    * cmfb2
+    foreach dev xm1 xm2 xm3 xm7
+      let m = (abs(@n.xdut.xcmfb2.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcmfb2.{$dev}.nsg13_lv_pmos[vdss]))*1e3
+      let cmfb2_{$dev}_mv = m
+      print cmfb2_{$dev}_mv
+      if m < min_margin_mv
+        let min_margin_mv = m
+      end
+    end
+    foreach dev xm4 xm5 xm6
+      let m = (abs(@n.xdut.xcmfb2.{$dev}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcmfb2.{$dev}.nsg13_lv_nmos[vdss]))*1e3
+      let cmfb2_{$dev}_mv = m
+      print cmfb2_{$dev}_mv
+      if m < min_margin_mv
+        let min_margin_mv = m
+      end
+    end
+
+    * rrl devices go here, read as @n.xdut.xcore.xrrl.DEVICE
   end
-  foreach device xmsp xmsn xmcp xmcn xmkp xmkn
-    let sat_{$device}_mv = (abs(@n.xdut.xcore.xfc.{$device}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xfc.{$device}.nsg13_lv_nmos[vdss]))*1e3
-    print sat_{$device}_mv
-  end
-  let vin = vin + 0.05
 end
+
+print min_margin_mv
 .endc
 .end
