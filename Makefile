@@ -4,13 +4,13 @@
 
 SHELL      := /bin/bash
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES     := bias chop_in fc_stage chop_out cmfb1 chop_driver stage2 cmfb2 fbnet stepgen
+LEAVES     := bias chop_in fc_stage chop_out cmfb1 chop_driver rrl stage2 cmfb2 fbnet stepgen
 NETLISTS   := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS      := xschem ngspice iverilog yosys openroad klayout signoff python3 magic
 PYTHON     := $(or $(PYTHON_EXE),python3)
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CORE_LEAVES := chop_in fc_stage chop_out cmfb1 chop_driver
+CORE_LEAVES := chop_in fc_stage chop_out cmfb1 chop_driver rrl
 CORE_GDS   := build/layout/core.gds
 FLOW_FILES := $(wildcard flow/*.sh flow/*.mk flow/*.sdc flow/*.tcl flow/*.py)
 
@@ -50,7 +50,7 @@ build/netlist/%.spice: xschem/%.sch | tools
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/netlist/$*.log)"; exit 1; }
 	@! grep -nE '\bnet[0-9]+\b' $@ || { echo "$@ has an unnamed net (a pin off its label)"; exit 1; }
 
-# Schematic of the drawn core for LVS: its five leaves under spice/core.spice
+# Schematic of the drawn core for LVS: its six leaves under spice/core.spice
 build/netlist/core_lvs.spice: $(CORE_LEAVES:%=build/netlist/%.spice) spice/core.spice
 	cat $^ > $@
 

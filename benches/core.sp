@@ -33,7 +33,7 @@ Rim    vim_s   vim   10k
 * ------------------------------------------------------------------------------
 * Core with cmfb1 closed through its two pins, stage2 as its load
 * ------------------------------------------------------------------------------
-xcore   vip vim g2p g2n cmc cmc clk chop_en nbias pbias ncas pcas vdd 0 core
+xcore   vip vim g2p g2n outp outn cmc cmc clk chop_en nbias pbias ncas pcas vdd 0 core
 xbias   ibias nbias pbias ncas pcas vdd 0                             bias
 xstage2 g2p g2n outp outn plg vdd 0                                   stage2
 xcmfb2  outp outn vref plg pbias nbias vdd 0                          cmfb2

@@ -1,21 +1,23 @@
 * pewtersense offset bench: input offset and CMRR, inputs shorted
 * ==============================================================================
-* offset.sp  mean output over whole chop periods at 0 and 0.2 V
+* offset.sp  mean output and ripple over whole chop periods at 0 and 0.2 V
 * ==============================================================================
 
 .include $ROOT/benches/chop_clock.spice
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/amp.spice
 
+.param tramp = 20u
 .param tper  = 50u
 .param tedge = 10n
-.param duty  = 0.505
+.param duty  = 0.52
 
 * ------------------------------------------------------------------------------
 * Supply, bias and reference
 * ------------------------------------------------------------------------------
-Vdd    vdd     0     {vdd}
-Ibias  vdd     ibias 1u
+* The supply ramps so that the ripple loop's integrator starts balanced.
+Vdd    vdd     0     pwl(0 0 {tramp} {vdd})
+Ibias  vdd     ibias pwl(0 0 {tramp} 1u)
 Cbias  ibias   0     1p
 Vref   vref_s  0     0.40
 Rref   vref_s  vref  100
@@ -33,7 +35,7 @@ Rstep  step_s  step_on 1k
 * ------------------------------------------------------------------------------
 * Inputs shorted, common mode 0 V then 0.2 V
 * ------------------------------------------------------------------------------
-Vcm    cm_s    0     pwl(0 0 350u 0 {350u+tedge} 0.2)
+Vcm    cm_s    0     pwl(0 0 400u 0 {400u+tedge} 0.2)
 Rinp   cm_s    inp   10
 Rinn   cm_s    inn   10
 Cloadp outp    0     2p
@@ -44,15 +46,29 @@ xdut inp inn outp outn vref ibias clk chop_en step_on vdd 0 amp
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 20n 650u 0 200n
+tran 20n 700u 0 200n
 let vdiff = v(outp) - v(outn)
 
-* four whole chop periods at each common mode
-meas tran vo_low  avg vdiff from=150u to=350u
-meas tran vo_high avg vdiff from=450u to=650u
+* four whole chop periods at the end of each common mode
+meas tran vo_low  avg vdiff from=200u to=400u
+meas tran vo_high avg vdiff from=500u to=700u
 let vos_uv = vo_low/10*1e6
 let vos_high_uv = vo_high/10*1e6
 let cmrr_db = 20*log10(0.2/abs((vo_high - vo_low)/10))
 print vos_uv vos_high_uv cmrr_db
+
+* ripple: phase A mean minus phase B mean over the last two periods of each
+* common mode (CLK high, phase B, for the first 52 % of each period)
+meas tran low_b1  avg vdiff from=300u to=326u
+meas tran low_a1  avg vdiff from=326u to=350u
+meas tran low_b2  avg vdiff from=350u to=376u
+meas tran low_a2  avg vdiff from=376u to=400u
+meas tran high_b1 avg vdiff from=600u to=626u
+meas tran high_a1 avg vdiff from=626u to=650u
+meas tran high_b2 avg vdiff from=650u to=676u
+meas tran high_a2 avg vdiff from=676u to=700u
+let ripple_mv = abs((low_a1 - low_b1 + low_a2 - low_b2)/2)*1e3
+let ripple_high_mv = abs((high_a1 - high_b1 + high_a2 - high_b2)/2)*1e3
+print ripple_mv ripple_high_mv
 .endc
 .end

@@ -6,7 +6,7 @@
 
 * bias and chopped first stage
 xbias   IBIAS NBIAS PBIAS NCAS PCAS VDD VSS                             bias
-xcore   SN SP G2P G2N CMC CMC CLK CHOP_EN NBIAS PBIAS NCAS PCAS VDD VSS  core
+xcore   SN SP G2P G2N OUTP OUTN CMC CMC CLK CHOP_EN NBIAS PBIAS NCAS PCAS VDD VSS  core
 
 * second stage and its common mode
 xstage2 G2P G2N OUTP OUTN PLG VDD VSS                                   stage2

@@ -139,6 +139,8 @@ N -200 1120 -160 1120 {lab=NBIAS}
 N -200 1160 -160 1160 {lab=PBIAS}
 N -200 1200 -160 1200 {lab=NCAS}
 N -200 1240 -160 1240 {lab=PCAS}
+N -200 1280 -160 1280 {lab=FOLDP}
+N -200 1320 -160 1320 {lab=FOLDN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 80 0 0 {name=MUN1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {level-shift source,
 4 stacked units, 60
@@ -277,10 +279,14 @@ C {lab_pin.sym} -160 1120 0 1 {name=l40 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} -160 1160 0 1 {name=l41 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} -160 1200 0 1 {name=l42 sig_type=std_logic lab=NCAS}
 C {lab_pin.sym} -160 1240 0 1 {name=l43 sig_type=std_logic lab=PCAS}
+C {lab_pin.sym} -160 1280 0 1 {name=l44 sig_type=std_logic lab=FOLDP}
+C {lab_pin.sym} -160 1320 0 1 {name=l45 sig_type=std_logic lab=FOLDN}
 C {ipin.sym} -200 1000 0 0 {name=p1 lab=XP}
 C {ipin.sym} -200 1040 0 0 {name=p2 lab=XN}
 C {opin.sym} 2200 440 0 0 {name=p3 lab=FP}
 C {opin.sym} -200 440 0 1 {name=p4 lab=FN}
+C {iopin.sym} -200 1280 0 1 {name=p12 lab=FOLDP}
+C {iopin.sym} -200 1320 0 1 {name=p13 lab=FOLDN}
 C {ipin.sym} -200 1080 0 0 {name=p5 lab=CMC}
 C {ipin.sym} -200 1120 0 0 {name=p6 lab=NBIAS}
 C {ipin.sym} -200 1160 0 0 {name=p7 lab=PBIAS}

@@ -32,7 +32,7 @@ Cloadn outn    0     2p
 * Amplifier with the differential loop opened at the opamp inputs
 * ------------------------------------------------------------------------------
 xbias    ibias nbias pbias ncas pcas vdd 0                                  bias
-xcore    vip vim g2p g2n cmc cmc clk chop_en nbias pbias ncas pcas vdd 0    core
+xcore    vip vim g2p g2n outp outn cmc cmc clk chop_en nbias pbias ncas pcas vdd 0 core
 xstage2  g2p g2n outp outn plg vdd 0                                        stage2
 xcmfb2   outp outn vref plg pbias nbias vdd 0                               cmfb2
 xfbnet   inp inn sp sn outp outn 0                                          fbnet
