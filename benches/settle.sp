@@ -92,8 +92,9 @@ end
 let rrl_settle_us = tsettle*1e6
 let overshoot_pct = overshoot/abs(start)*100
 
-* time constant from periods 1 to 3, after the first period's slewing
-let rrl_tau_us = 2*50/ln(abs(ripple[1])/abs(ripple[3]))
+* time constant from the first two periods, less the residue
+let rrl_residue = ripple[periods - 1]
+let rrl_tau_us = 50/ln((ripple[0] - rrl_residue)/(ripple[1] - rrl_residue))
 let rrl_start_mv = abs(start)
 let rrl_residue_mv = abs(ripple[periods - 1])
 print rrl_settle_us overshoot_pct rrl_tau_us rrl_start_mv rrl_residue_mv

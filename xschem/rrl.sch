@@ -115,8 +115,9 @@ N -200 1900 -160 1900 {lab=VSS}
 T {eight PBIAS units in series,
 about 30 nA} 160 80 0 0 0.2 0.2 {}
 T {matched unit} 160 160 0 0 0.2 0.2 {}
-T {two mirror legs in parallel,
-at the mirror's current density} 160 780 0 0 0.2 0.2 {}
+T {VR, the reset level of the sense,
+and above it VCN, the gate of the
+mirror cascodes, both from this current} 160 780 0 0 0.2 0.2 {}
 T {0.86 pF, blocks DC;
 the ripple step lands on SP3} 540 180 0 0 0.2 0.2 {}
 T {matched to CSP} 940 180 0 0 0.2 0.2 {}
@@ -132,17 +133,20 @@ T {Gm3, 64 um2 a side:
 at 52 % duty} 1060 720 0 1 0.2 0.2 {}
 T {demodulator: which drain
 feeds MD swaps each phase} 1160 980 0 0 0.2 0.2 {}
-T {mirror legs on the pair drains:
-swapping the diode chops
-their mismatch as well} 1220 1180 0 1 0.2 0.2 {}
-T {matched to MMP} 1500 1180 0 0 0.2 0.2 {}
+T {cascodes: the integrator's DC gain
+rests on the output resistance here} 1220 1180 0 1 0.2 0.2 {}
+T {matched to MCP} 1500 1180 0 0 0.2 0.2 {}
+T {mirror, 32 um long for its output
+resistance; swapping the diode
+chops its mismatch as well} 1220 1290 0 1 0.2 0.2 {}
+T {matched to MMP} 1500 1290 0 0 0.2 0.2 {}
 T {hold switch, on while chopping;
 small, its gate current is a DC
 error into the integrator} 1860 980 0 0 0.2 0.2 {}
 T {dummy of MH on MD: its gate current
 is mirrored and cancels MH's} 1860 1280 0 0 0.2 0.2 {}
-T {5.4 pF integrator; VI follows MD
-up at power-up, so it starts balanced} 2140 1080 0 0 0.2 0.2 {}
+T {3.8 pF integrator, about 30 us with Gm3 and Gm4;
+VI follows MD up at power-up, so it starts balanced} 2140 1080 0 0 0.2 0.2 {}
 T {one PBIAS unit, 0.25 uA:
 range about 2.8 mV at the input} 2660 80 0 0 0.2 0.2 {}
 T {Gm4 in weak inversion,
@@ -293,7 +297,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1300 0 0 {name=MHD l=0.13u w=0.3u ng=1 m=1 m
 C {lab_pin.sym} 1780 1300 0 1 {name=l96 sig_type=std_logic lab=CHOP_EN}
 C {lab_pin.sym} 1820 1300 0 0 {name=l97 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1860 1330 0 1 {name=l98 sig_type=std_logic lab=MD}
-C {sg13g2_pr/cap_cmim.sym} 2100 1100 0 0 {name=CI model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 1100 0 0 {name=CI model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 C {lab_wire.sym} 2100 1000 0 0 {name=l99 sig_type=std_logic lab=VI}
 C {lab_pin.sym} 2100 1200 0 0 {name=l100 sig_type=std_logic lab=MD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 100 0 0 {name=MT4 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
