@@ -50,13 +50,14 @@ proc stack {x y from to} {
 # Trunks
 # ------------------------------------------------------------------------------
 # Each differential pair of trunks sits side by side between quiet lines (supply,
-# bias or a common-mode net), so both sides of a pair see the same neighbours.
-# The phase lines and the clock keep to the far side of VDD.
+# bias, a common-mode net or a slow loop node), so both sides of a pair see the
+# same neighbours. The phase lines, the clock and ENB keep to the far side of VDD.
 set trunk_pitch 1.0
 set trunks {
     VSS G2P G2N CMS HP HN NBIAS VIP VIM NCAS XP XN PBIAS FOLDP FOLDN TAIL FP FN
     PCAS SRCP SRCN CTAIL SKP SKN VREP CMC DUMA CMC_FB SINK_SP SINK_SN SINK_CP SINK_CN
-    VDD PHA PHB PHA_N PHB_N CHOP_EN CLK WANT_A WANT_B PRE_A PRE_B DLY_A DLY_B
+    VR OUTP OUTN VCN SP3 SN3 T3 DP3 DN3 VO EP EN T4 VI MD
+    VDD PHA PHB PHA_N PHB_N CHOP_EN ENB CLK WANT_A WANT_B PRE_A PRE_B DLY_A DLY_B
 }
 array set span {}
 
@@ -83,7 +84,7 @@ proc tap_trunk {net y} {
 # ------------------------------------------------------------------------------
 # Rows of finger arrays
 # ------------------------------------------------------------------------------
-set column_x 60.0
+set column_x 64.0
 set cursor 230.0
 set cell_gap 1.2
 
@@ -147,6 +148,12 @@ proc row {type items} {
             if {$net eq "-"} continue
             set sx [expr {$cx + ($k - $nf / 2.0) * $pitch}]
             set sy [expr {$strip_bottom + 0.2}]
+            if {$w < 0.5} {
+                # The generator's strip Metal1 on a narrow finger is too small to hold
+                # a via, so the tap moves down onto a pad of its own below the diffusion.
+                set sy [expr {$strip_bottom - 0.08}]
+                rect m1 [expr {$sx - 0.13}] [expr {$sy - 0.22}] [expr {$sx + 0.13}] [expr {$sy + 0.22}]
+            }
             set by [expr {$y0 - 0.5 - [lsearch -exact $stripnets $net] * 0.6}]
             rect via1 [expr {$sx - 0.1}] [expr {$sy - 0.1}] [expr {$sx + 0.1}] [expr {$sy + 0.1}]
             rect m2 [expr {$sx - 0.1}] [expr {$by - 0.15}] [expr {$sx + 0.1}] [expr {$sy + 0.16}]
@@ -214,6 +221,59 @@ proc region_ties {type right} {
     return [list $x1 [expr {$bottom - 0.25}] $x2 [expr {$top + 0.25}]]
 }
 
+# ------------------------------------------------------------------------------
+# Ripple-reduction loop sizes
+# ------------------------------------------------------------------------------
+# w per finger, l and stack units in um, capacitor sides in um
+set rrl(MR)   {1    4     8}   ;# MR1 to MR8
+set rrl(MT3)  {1    4     8}   ;# MT31 to MT38
+set rrl(MT4)  {1    4}         ;# MT4
+set rrl(M3)   {4    8}         ;# M3P M3N
+set rrl(M4)   {4    2}         ;# M4I M4R
+set rrl(MIP)  {0.5  0.5}       ;# MIP
+set rrl(MRC)  {4    1}         ;# MRC
+set rrl(MRD)  {2    8}         ;# MRD
+set rrl(MK)   {1    4     2}   ;# MKP1 MKP2 MKN1 MKN2
+set rrl(MC)   {1    2}         ;# MCP MCN
+set rrl(MM)   {0.5  32}        ;# MMP MMN
+set rrl(MS)   {0.5  0.5}       ;# MSPB MSPH MSNB MSNH
+set rrl(MDA)  {0.5  0.5}       ;# MDA1 MDA2 MDB1 MDB2
+set rrl(MH)   {0.3  0.13}      ;# MH MHD
+set rrl(MIN)  {0.5  0.5}       ;# MIN
+set rrl(CS)   24               ;# CSP CSN
+set rrl(CI)   60               ;# CI
+
+proc sized {key strips gates} {
+    global rrl
+    return [list {*}[lrange $rrl($key) 0 1] $strips $gates]
+}
+
+# series stack of identical units, one finger each
+proc series {key first last gate} {
+    global rrl
+    lassign $rrl($key) w l units
+    return [list $w $l [concat $first [repeat [expr {$units - 1}] -] $last] [repeat $units $gate]]
+}
+
+# two such stacks in one diffusion, mirrored about a shared strip
+proc mirrored {key first shared last gate} {
+    global rrl
+    lassign $rrl($key) w l units
+    set inner [repeat [expr {$units - 1}] -]
+    return [list $w $l [concat $first $inner $shared $inner $last] [repeat [expr {2 * $units}] $gate]]
+}
+
+# A matched pair of two fingers a side, ABBA on shared source strips, between
+# two dummy fingers with every terminal on the rail, so LVS drops them.
+proc pair {key source drain_a drain_b gate_a gate_b rail} {
+    global rrl
+    lassign $rrl($key) w l
+    set dummy [list $w $l [list $rail $rail] [list $rail]]
+    set core [list $w $l [list $drain_a $source $drain_b $source $drain_a] \
+                  [list $gate_a $gate_b $gate_b $gate_a]]
+    return [list $dummy $core $dummy]
+}
+
 set rowcount 0
 
 # ------------------------------------------------------------------------------
@@ -253,6 +313,11 @@ row p {
     {4 2 {DUMA CTAIL CMC CTAIL DUMA} {CMS VREP VREP CMS}}
     {1 0.5 {HP FP HN FN HP} {PHA_N PHB_N PHA_N PHB_N}}
 }
+
+# loop tail stacks and VCN reference, over the Gm3 and Gm4 pairs and the ENB inverter
+row p [list [series MT3 VDD T3 PBIAS] [sized MT4 {VDD T4} {PBIAS}] [series MR VDD VCN PBIAS]]
+row p [concat [pair M3 T3 DP3 DN3 SP3 SN3 VDD] [pair M4 T4 FOLDP FOLDN VI MD VDD] \
+    [list [sized MIP {ENB VDD} {CHOP_EN}]]]
 
 # phase driver
 row p {
@@ -322,6 +387,20 @@ row n {
     {0.5 0.5 {G2P SKP G2N SKN G2P} {PHA PHB PHA PHB}}
     {0.5 0.13 {XP VIP XN VIM XP} {PHA PHB PHA PHB}}
 }
+
+# Gm4 sinks mirrored about VSS, VR reference and the loop cascodes over the mirror
+row n [list \
+    [mirrored MK FOLDP VSS FOLDN NBIAS] \
+    [sized MRC {VCN VR} {VCN}] [sized MRD {VR VSS VR} {VR VR}] \
+    [sized MC {DP3 EP} {VCN}] [sized MC {DN3 EN} {VCN}]]
+row n [pair MM VSS EP EN MD MD VSS]
+
+# sense resets, demodulator quad, hold switch with its dummy, ENB inverter
+row n [list \
+    [sized MS {VR SP3 VR SN3 VR} {PHB ENB PHB ENB}] \
+    [sized MDA {DP3 MD DN3 VO DP3} {PHA PHB PHA PHB}] \
+    [sized MH {VI VO} {CHOP_EN}] [sized MH {MD MD} {CHOP_EN}] \
+    [sized MIN {ENB VSS} {CHOP_EN}]]
 
 # phase driver
 row n {
@@ -486,6 +565,14 @@ capacitor -126 $cap_y G2N CMS
 capacitor  -87 $cap_y HP  G2P
 capacitor  -48 $cap_y HN  G2N
 
+# Loop capacitors in a row under the bypass pairs: the sense pair side by side at
+# the left, CI on its own at the right.
+set loop_cap_y [expr {$line_y - 3.0 - ($rrl(CI) + 1.2)}]
+set line_y [expr {$loop_cap_y - 4.5}]
+capacitor -165 $loop_cap_y OUTP SP3 $rrl(CS)
+capacitor [expr {-165 + $rrl(CS) + 3.0}] $loop_cap_y OUTN SN3 $rrl(CS)
+capacitor [expr {-10.8 - ($rrl(CI) + 1.2)}] $loop_cap_y VI MD $rrl(CI)
+
 # level shift, 80 segments of 100 um each side, under the transistor rows.
 # Its terminal lines run below the capacitor lines, so every line has its own height.
 set shift_y [expr {$nmos_bottom - 4.5 - 100.86}]
@@ -494,7 +581,7 @@ resistor_pair rppd shift 80 100 $column_x $shift_y {HP G2P HN G2N}
 # ------------------------------------------------------------------------------
 # Trunks and ports
 # ------------------------------------------------------------------------------
-set ports {VIP VIM G2P G2N CMC CMC_FB CLK CHOP_EN NBIAS PBIAS NCAS PCAS VDD VSS}
+set ports {VIP VIM G2P G2N OUTP OUTN CMC CMC_FB CLK CHOP_EN NBIAS PBIAS NCAS PCAS VDD VSS}
 if {[trunk_x [lindex $trunks end]] > $column_x - 3.0} {error "trunks run into the transistor column"}
 foreach net $trunks {
     if {![info exists span($net)]} {error "trunk $net is never used"}
