@@ -8,20 +8,25 @@ Drawn core
 1. Floorplan
 ------------
 
-The chopped first stage (chop_in, fc_stage, chop_out, cmfb1 and chop_driver) is drawn as one cell,
-core, by layout/core.tcl from the kit's Magic device generators. The transistors sit in finger
-arrays, one row of arrays above the next, in the order of the schematic: the PMOS rows share one
-n-well at the top (tail over the input pair, then the branch sources, cascodes and level-shift
-stacks, the cmfb1 pair with the output chopper's PMOS quad, and the phase driver), and the NMOS rows
-follow (the NMOS cascodes on their sinks, the chopper sinks and cmfb1 loads, the two NMOS chopper
-quads and the phase driver). The rhigh sense array of cmfb1 is on the left with its four cmim
-capacitors under it, and the rppd level-shift array of chop_out lies under the transistor rows.
+The chopped first stage (chop_in, fc_stage, chop_out, cmfb1, chop_driver and the ripple-reduction
+loop rrl) is drawn as one cell, core, by layout/core.tcl from the kit's Magic device generators. The
+transistors sit in finger arrays, one row of arrays above the next, in the order of the schematic.
+The PMOS rows share one n-well at the top: the tail over the input pair, then the branch sources,
+cascodes and level-shift stacks, the cmfb1 pair with the output chopper's PMOS quad, the loop's
+tail stacks over its Gm3 and Gm4 pairs, and the phase driver. The NMOS rows follow: the NMOS
+cascodes on their sinks, the chopper sinks and cmfb1 loads, the two NMOS chopper quads, the loop's
+cascodes over its mirror and its switch row, and the phase driver. The rhigh sense array of cmfb1
+is on the left with its four cmim bypass capacitors under it and the loop's three cmim capacitors
+under those. The rppd level-shift array of chop_out lies under the transistor rows.
 
 Each finger's gate and diffusion strip is tapped by a straight stub onto a bus of its net, gates
 on Metal2 above the row and strips on Metal3 below it. The buses run left onto one vertical Metal4
 trunk per net, between the sense array and the rows, and the resistor and capacitor terminals reach
-the same trunks on Metal3 lines of their own. The cell measures 386.5 by 237.4 um
-(91,742 um2).
+the same trunks on Metal3 lines of their own. The loop's differential trunks (OUTP and OUTN, SP3
+and SN3, DP3 and DN3, EP and EN, VI and MD) are placed pairwise between VR, VCN, T3, VO, T4 and VDD,
+and ENB runs with the phase lines on the far side of VDD. The cell measures 429.4 by 338.6 um
+(145,381 um2, core.area_um2 of the sign-off report). The loop adds two PMOS rows, three NMOS rows
+and the capacitor row, and its mirror row, with fingers 32 um long, widens the cell by 40 um.
 
 .. image:: core_layout.png
    :width: 100%
@@ -68,6 +73,33 @@ The arrangement of each matched group is given in the following table.
      - 80 rppd segments each (0.5 by 100 um), in the same pattern
    * - Capacitors CSP, CSN, CLP, CLN
      - 36 by 36 um cmim each, the two bypass pairs side by side under the sense array
+   * - Loop tail stacks MT31 to MT38, MT4 and reference stack MR1 to MR8
+     - one diffusion a stack with inner strips left open, in the row above the Gm3 and Gm4 pairs
+   * - Gm3 pair M3P, M3N
+     - four 4 by 8 um fingers in the order ABBA on shared T3 strips, between two separate dummy
+       fingers of the same size with gate, source and drain on VDD
+   * - Gm4 pair M4I, M4R
+     - the same pattern on T4, beside the Gm3 pair
+   * - Mirror MMP, MMN
+     - four 0.5 by 32 um fingers in the order ABBA on shared VSS strips, between two VSS dummies
+   * - Loop cascodes MCP, MCN
+     - two single fingers side by side in the row above the mirror
+   * - Gm4 sinks MKP1, MKP2, MKN1, MKN2
+     - one diffusion, the two stacks mirrored about a shared VSS strip
+   * - Sense resets MSPB, MSPH, MSNB, MSNH
+     - one diffusion with strips in the order VR SP3 VR SN3 VR and the gates PHB ENB PHB ENB, so
+       both sides have the same switches in the same order
+   * - Demodulator MDA1, MDB2, MDA2, MDB1
+     - one quad with strips in the order DP3 MD DN3 VO DP3, as the chopper quads
+   * - Loop capacitors CSP, CSN (rrl) and CI
+     - 24 by 24 um cmim each for the sense pair, side by side at the left of a row under the bypass
+       pairs and tapped alike, and the 60 by 60 um CI on its own at the right end of that row
+
+The sizes of the loop devices are listed once in the table rrl of layout/core.tcl, one line a
+device or matched group, and every row item and capacitor of the loop reads its size from there.
+On fingers narrower than 0.5 um (the hold switch MH and its dummy MHD at 0.3 um) the generator's
+strip Metal1 is too small to hold a via, so each strip is tapped on a Metal1 pad of its own just
+below the diffusion.
 
 Each transistor row lies in a ring of ties on its rail (p-taps on VSS, n-well taps on VDD): a tie
 strip under every row and a bar at both ends of the rows. Each resistor array has its own p-tap
@@ -91,6 +123,8 @@ listed in the following table.
      - input chopper inputs, from the summing nodes SN and SP
    * - G2P, G2N
      - level-shifted outputs, to the stage2 gates
+   * - OUTP, OUTN
+     - amplifier outputs, sensed by the ripple-reduction loop through CSP and CSN
    * - CMC
      - cmfb1 output
    * - CMC_FB
@@ -109,11 +143,16 @@ listed in the following table.
 ``make layout`` (part of ``make build``) runs Magic on layout/core.tcl and then
 layout/resistor_layers.py, which adds EXTBlock (111/0) over each rppd and rhigh and nSD (7/0) over
 each rhigh, on the area of the pSD that Magic writes, because Magic leaves both layers out. The
-result is build/layout/core.gds. The LVS schematic build/netlist/core_lvs.spice is the five leaf
+result is build/layout/core.gds. The LVS schematic build/netlist/core_lvs.spice is the six leaf
 netlists followed by spice/core.spice.
 
-The kit's generator check limits a cmim to 30 um a side, so the 36 um capacitor is drawn by the
-generator's draw procedure directly. The kit's rules allow up to 5625 um2.
+The kit's generator check limits a cmim to 30 um a side, so every cmim is drawn by the generator's
+draw procedure directly, in one cell for each size. The kit's rules allow up to 5625 um2, which
+covers the 60 um CI.
+
+``make layout-rules`` measures LU.b and the wide-metal spaces on the GDS with
+scripts/layout_rules.py. On the present core the largest N+ to substrate tie distance is 7.5 um
+(20 um allowed), and the smallest space beside a wide line is 1.8 um on Metal5 (0.6 um required).
 
 5. Results
 ----------
@@ -136,8 +175,17 @@ The following table gives the checks of signoff/core.toml, each from
    * - faults
      - the planted fault tests/faults/core_phase_swap.patch fails LVS
 
-The next table gives the figures printed on the extracted core by the benches core (in
-signoff/core.toml) and stability (in signoff/pewtersense.toml), in the CI run at commit 6f65b33.
+LVS matches 148 devices and 92 nets in each netlist.
+
+The core bench holds CHOP_EN low, so the loop's hold switch MH is off and the integrator node VI
+has no DC path. Its operating point then sets the Gm4 input, and core_gain on the drawn core is
+62.89 dB at tt, 35.90 dB at slow_cold and 18.92 dB at fast_hot. The schematic core gives 19.01 dB
+at fast_hot, so the drawing is not the cause. In that schematic run VI sits at 260 mV against
+155 mV on MD. The figures below were taken before the loop was added.
+
+The next table gives the figures printed on the extracted core without the loop by the benches
+core (in signoff/core.toml) and stability (in signoff/pewtersense.toml), in the CI run at commit
+6f65b33.
 
 .. list-table::
    :header-rows: 1

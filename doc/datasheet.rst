@@ -518,14 +518,16 @@ build`` with two cores.
 8. Drawn core
 -------------
 
-The chopped first stage (chop_in, fc_stage, chop_out, cmfb1 and chop_driver) is one drawn cell,
-core, made by layout/core.tcl from the kit's Magic device generators. It measures 386.5 by 237.4 um
-(91,742 um2). Most of it is resistor body: the two 40 MOhm rhigh sense resistors of cmfb1 (80
-segments of 0.5 by 167.5 um each) and the two rppd level-shift resistors of chop_out (80 segments
-of 0.5 by 100 um each), interleaved with dummy segments at both ends, and four 36 by 36 um cmim
-bypass capacitors. The input pair is drawn as 16 units in the order ABBA ABBA ABBA ABBA with a
-dummy unit at each end, and the chopper quads are drawn symmetric, so that both sides reach their
-phase lines through identical stubs. The other blocks are not drawn.
+The chopped first stage (chop_in, fc_stage, chop_out, cmfb1, chop_driver and the ripple-reduction
+loop rrl) is one drawn cell, core, made by layout/core.tcl from the kit's Magic device generators.
+It measures 429.4 by 338.6 um (145,381 um2). Much of it is resistor body: the two 40 MOhm rhigh
+sense resistors of cmfb1 (80 segments of 0.5 by 167.5 um each) and the two rppd level-shift
+resistors of chop_out (80 segments of 0.5 by 100 um each), interleaved with dummy segments at both
+ends. The rest is four 36 by 36 um cmim bypass capacitors, the loop's two 24 um sense capacitors
+and its 60 um integrating capacitor, and the transistor rows. The input pair is drawn as 16 units
+in the order ABBA ABBA ABBA ABBA with a dummy unit at each end, and the chopper quads are drawn
+symmetric, so that both sides reach their phase lines through identical stubs. The other blocks are
+not drawn.
 
 .. image:: core_layout.png
    :width: 100%
