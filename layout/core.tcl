@@ -565,8 +565,8 @@ capacitor -126 $cap_y G2N CMS
 capacitor  -87 $cap_y HP  G2P
 capacitor  -48 $cap_y HN  G2N
 
-# Loop capacitors in a row under the bypass pairs: the sense pair side by side at
-# the left, CI on its own at the right.
+# Loop capacitors in a row under the bypass pairs, the sense pair side by side at
+# the left and CI on its own, flush with the right end of the bypass row.
 set loop_cap_y [expr {$line_y - 3.0 - ($rrl(CI) + 1.2)}]
 set line_y [expr {$loop_cap_y - 4.5}]
 capacitor -165 $loop_cap_y OUTP SP3 $rrl(CS)
