@@ -16,9 +16,11 @@ Ibias  vdd     ibias 1u
 Cbias  ibias   0     1p
 Vref   vref_s  0     0.40
 Rref   vref_s  vref  100
-Vclk   clk_s   0     0
+* The choppers are held in phase B with chop_en high: the loop's sense is then
+* reset and the hold switch joins VI to the OTA output, which defines it at DC.
+Vclk   clk_s   0     {vdd}
 Rclk   clk_s   clk   1k
-Vchop  chop_s  0     0
+Vchop  chop_s  0     {vdd}
 Rchop  chop_s  chop_en 1k
 
 * ------------------------------------------------------------------------------

@@ -241,7 +241,7 @@ set rrl(MDA)  {0.5  0.5}       ;# MDA1 MDA2 MDB1 MDB2
 set rrl(MH)   {0.3  0.13}      ;# MH MHD
 set rrl(MIN)  {0.5  0.5}       ;# MIN
 set rrl(CS)   24               ;# CSP CSN
-set rrl(CI)   60               ;# CI
+set rrl(CI)   50               ;# CI
 
 proc sized {key strips gates} {
     global rrl
