@@ -26,7 +26,7 @@ module step_tb #(
     real  outp;
     real  outn;
     logic clk   = 1'b1;
-    logic rst_n = 1'b0;
+    logic rst_n = 1'bx;
     logic test  = 1'b0;
     logic read_off;
     logic read_on;
@@ -60,7 +60,7 @@ module step_tb #(
     // Edges at the midpoints of the transistor bench's ramps: the clock starts
     // high and falls 24.965 us into each 50 us period.
     initial begin
-        #24965;
+        #24965 clk = 1'b0;
         forever #25000 clk = ~clk;
     end
 
@@ -79,7 +79,9 @@ module step_tb #(
             $fatal(1);
         end
 
-        #1000 rst_n = 1'b1;
+        // An initial low is no edge, so the reset is asserted after time 0.
+        #1   rst_n = 1'b0;
+        #999 rst_n = 1'b1;
     end
 
     initial begin
