@@ -36,6 +36,7 @@ BLOCK_RUNS = [
     ("static", ["vout_zero_v", "vocm_v", "outp_high_v", "outn_low_v",
                 "outp_low_v", "outn_high_v"]),
     ("offset", ["vout_shorted_v"]),
+    ("settle", ["rrl_tau_us", "rrl_start_mv", "rrl_residue_mv"]),
 ]
 STEP_RUN = ("step", ["vout_step_v"])
 
@@ -157,6 +158,15 @@ def model_parameters(figures):
     if not vout_low < vout_high:
         raise BenchError(f"swing limits {vout_low} and {vout_high} out of order")
 
+    rrl_tau = figures["rrl_tau_us"]
+    if not rrl_tau > 0:
+        raise BenchError(f"ripple-loop time constant {rrl_tau} us out of range")
+    if not figures["rrl_start_mv"] > 0:
+        raise BenchError(f"ripple-loop start ripple {figures['rrl_start_mv']} mV out of range")
+    rrl_residue = figures["rrl_residue_mv"] / figures["rrl_start_mv"]
+    if not 0 <= rrl_residue < 1:
+        raise BenchError(f"ripple-loop residue {rrl_residue} of the start out of range")
+
     return {
         "k_vv":                k_vv,
         "beta_vv":             beta,
@@ -165,6 +175,8 @@ def model_parameters(figures):
         "crossover_khz":       figures["crossover_khz"],
         "offset_uv":           figures["vout_shorted_v"] / gain * 1e6,
         "offset_unchopped_uv": figures["vout_zero_v"] / gain * 1e6,
+        "rrl_tau_us":          rrl_tau,
+        "rrl_residue":         rrl_residue,
         "vocm_offset_mv":      figures["vocm_v"] * 1e3,
         "vout_low_v":          vout_low,
         "vout_high_v":         vout_high,

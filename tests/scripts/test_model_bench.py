@@ -28,6 +28,9 @@ BLOCK_FIGURES = {
     "outp_low_v":     0.004,
     "outn_high_v":    0.84,
     "vout_shorted_v": -1.0e-4,
+    "rrl_tau_us":     45.0,
+    "rrl_start_mv":   30.0,
+    "rrl_residue_mv": 0.09,
 }
 
 
@@ -152,6 +155,8 @@ class ModelParameters(unittest.TestCase):
         self.assertAlmostEqual(parameters["vout_low_v"], 0.003)
         self.assertAlmostEqual(parameters["vout_high_v"], 0.85)
         self.assertEqual(parameters["crossover_khz"], 180.0)
+        self.assertEqual(parameters["rrl_tau_us"], 45.0)
+        self.assertAlmostEqual(parameters["rrl_residue"], 0.003)
 
     def test_bad_beta(self):
         for beta in [0.0, -0.087, 1.5]:
@@ -163,6 +168,13 @@ class ModelParameters(unittest.TestCase):
         figures = dict(BLOCK_FIGURES, outp_high_v=0.001, outn_high_v=0.001)
         with self.assertRaises(bench.BenchError):
             bench.model_parameters(figures)
+
+    def test_bad_ripple_loop(self):
+        for change in [{"rrl_tau_us": 0.0}, {"rrl_tau_us": -45.0}, {"rrl_start_mv": 0.0},
+                       {"rrl_residue_mv": 30.0}, {"rrl_residue_mv": -0.09}]:
+            figures = dict(BLOCK_FIGURES, **change)
+            with self.subTest(change=change), self.assertRaises(bench.BenchError):
+                bench.model_parameters(figures)
 
     def test_missing_figure(self):
         figures = dict(BLOCK_FIGURES)
