@@ -563,19 +563,30 @@ the loop crossover fc gives, updated every time step Δt. The step reads as a ne
    V_o[n+1] = V_o[n] + \left(V_o^{*} - V_o[n]\right)\left(1 - e^{-\Delta t/\tau}\right), \qquad
    V_{OUTP,OUTN} = \min\left(V_{high}, \max\left(V_{low}, V_{REF} + V_{cm} \pm V_o/2\right)\right)
 
-The choppers freeze in the phase that CLK low selects. That phase carries the unchopped offset,
-and the CLK high phase carries twice the chopped offset less the unchopped one, so the mean over a
-chop period is the chopped offset and the output carries the chop ripple. While chop_en is low the
-offset is the unchopped one, which the test mode cancels. VDD, VSS and IBIAS are pins only. The
-model has no input common-mode dependence, noise or supply sensitivity, and its open-loop gain
-does not change with the output level.
+The choppers freeze in the phase that CLK low selects. Before the loop acts, that phase carries
+the unchopped offset and the CLK high phase carries twice the chopped offset less the unchopped one,
+so the mean over a chop period is the chopped offset and the output carries the chop ripple. The
+ripple-reduction loop leaves a share r of that ripple, which is 1 at power-up, decays with the
+loop's time constant towards its residue ρ while chop_en is high and holds while chop_en is low.
+The offset with chop_en low is that of the CLK low phase, which the test mode cancels.
+
+.. math::
+
+   r[n+1] = r[n] + \left(\rho - r[n]\right)\left(1 - e^{-\Delta t/\tau_{rrl}}\right), \qquad
+   V_{os} = V_{os,ch} \pm r\,\left(V_{os,u} - V_{os,ch}\right)
+
+VDD, VSS and IBIAS are pins only. The model has no input common-mode dependence, noise or supply
+sensitivity, and its open-loop gain does not change with the output level.
 
 The model bench (scripts/model_bench.py, decks in benches/model/) sets every parameter at each
 corner from block runs made in the same invocation, through the corner's models and netlists (the
 core extracted, the other blocks as schematics). It then runs the model in Icarus for a 10 mV step
 on INP at 50 us, runs the same step on the chopped amplifier in ngspice, and compares the outputs
-averaged over two whole chop periods (150 to 250 us). The parameters and the block run that gives
-each are listed in the following table.
+averaged over two whole chop periods (150 to 250 us). The loop's parameters come from settle.sp,
+which repeats the settle bench with the integrator started 46 mV off balance. rrl_tau_us is read
+from the ripple's decay between the second and fourth chop periods, and rrl_residue is the eighth
+period's ripple as a share of the first's. The parameters and the block run that gives each are
+listed in the following table.
 
 =====================  ======  =============================================  ==============
 Parameter              Unit    Meaning                                        Block run
@@ -586,7 +597,9 @@ step_ratio_vv          V/V     R2/Rt of the test step, with its switch        fb
 aol_db                 dB      opamp gain, loop opened, choppers static       loop.sp
 crossover_khz          kHz     differential loop crossover                    loop.sp
 offset_uv              uV      chopped input offset, nominal devices          offset.sp
-offset_unchopped_uv    uV      input offset with chop_en low                  static.sp
+offset_unchopped_uv    uV      input offset with chop_en low, loop held       static.sp
+rrl_tau_us             us      ripple-reduction loop time constant            settle.sp
+rrl_residue            1       ripple left by the loop, share of the start    settle.sp
 vocm_offset_mv         mV      output common mode minus VREF                  static.sp
 vout_low_v             V       low swing limit of each output                 static.sp
 vout_high_v            V       high swing limit of each output                static.sp

@@ -19,8 +19,8 @@ module pewtersense_model #(
     parameter real offset_unchopped_uv = 0.0,
 
     // ripple-reduction loop
-    parameter real rrl_tau_us          = 50.0,
-    parameter real rrl_residue         = 0.0,
+    parameter real rrl_tau_us          = 46.78,
+    parameter real rrl_residue         = 0.0029,
 
     // output levels
     parameter real vocm_offset_mv      = -3.59,
@@ -77,9 +77,9 @@ module pewtersense_model #(
     // -------------------------------------------------------------------------
     // Ripple-reduction loop
     // -------------------------------------------------------------------------
-    // The loop's correction leaves the fraction ripple_frac of the unchopped
-    // offset. It starts at 1 from the balanced integrator at power-up, decays
-    // to the residue while chopping and holds while chop_en is low.
+    // ripple_frac is the share of the unchopped offset's ripple that the loop
+    // leaves. It starts at 1 at power-up, decays with rrl_tau_us towards
+    // rrl_residue while chopping and holds while chop_en is low.
     localparam real rrl_decay = 1.0 - $exp(-time_step_ns / (rrl_tau_us * 1.0e3));
 
     real ripple_frac;
