@@ -7,16 +7,23 @@
 .include $ROOT/spice/amp.spice
 
 * ------------------------------------------------------------------------------
-* Supply, bias, reference and static controls
+* Supply, bias and reference
 * ------------------------------------------------------------------------------
 Vdd    vdd     0     {vdd}
 Ibias  vdd     ibias 1u
 Cbias  ibias   0     1p
 Vref   vref_s  0     0.40
 Rref   vref_s  vref  100
-Vclk   clk_s   0     0
+
+* ------------------------------------------------------------------------------
+* Static controls
+* ------------------------------------------------------------------------------
+* CLK and CHOP_EN are held high because the ripple loop's integrator has no DC
+* path while CHOP_EN is low. In phase B the sense is reset to VR, so the OTA
+* sits balanced, and the hold switch joins VO to VI, which defines VI.
+Vclk   clk_s   0     {vdd}
 Rclk   clk_s   clk   1k
-Vchop  chop_s  0     0
+Vchop  chop_s  0     {vdd}
 Rchop  chop_s  chop_en 1k
 Vstep  step_s  0     0
 Rstep  step_s  step_on 1k
@@ -38,10 +45,12 @@ xdut inp inn outp outn vref ibias clk chop_en step_on vdd 0 amp
 * ------------------------------------------------------------------------------
 * Left out, because they are not meant to be saturated:
 *   switches      chop_in MA1 MA2 MB1 MB2, chop_out MA1 MA2 MB1 MB2 MC1 to MC4,
-*                 every device of chop_driver
+*                 every device of chop_driver, rrl MSPB MSPH MSNB MSNH,
+*                 MDA1 MDA2 MDB1 MDB2 MH MHD MIP MIN
 *   inner units   bias MREF2 MNP2 MNC1 to MNC8 MPC1 to MPC7 MPN1 to MPN7,
 *                 fc_stage MSN2 MSP2 MCN2 MCP2 MUN1 to MUN3 MUP1 to MUP3,
-*                 chop_out MDP2 to MDP4 MDN2 to MDN4
+*                 chop_out MDP2 to MDP4 MDN2 to MDN4,
+*                 rrl MR1 to MR7 MT31 to MT37 MKP2 MKN2
 * The top unit of each stack stands for the stack.
 
 .control
@@ -158,7 +167,23 @@ foreach cm 0 0.2
       end
     end
 
-    * rrl devices go here, read as @n.xdut.xcore.xrrl.DEVICE
+    * rrl
+    foreach dev xmr8 xmt38 xm3p xm3n xmt4 xm4i xm4r
+      let m = (abs(@n.xdut.xcore.xrrl.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xrrl.{$dev}.nsg13_lv_pmos[vdss]))*1e3
+      let rrl_{$dev}_mv = m
+      print rrl_{$dev}_mv
+      if m < min_margin_mv
+        let min_margin_mv = m
+      end
+    end
+    foreach dev xmrc xmrd xmcp xmcn xmmp xmmn xmkp1 xmkn1
+      let m = (abs(@n.xdut.xcore.xrrl.{$dev}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xrrl.{$dev}.nsg13_lv_nmos[vdss]))*1e3
+      let rrl_{$dev}_mv = m
+      print rrl_{$dev}_mv
+      if m < min_margin_mv
+        let min_margin_mv = m
+      end
+    end
   end
 end
 
