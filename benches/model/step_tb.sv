@@ -11,6 +11,8 @@ module step_tb #(
     parameter real crossover_khz       = 180.0,
     parameter real offset_uv           = 0.0,
     parameter real offset_unchopped_uv = 0.0,
+    parameter real rrl_tau_us          = 50.0,
+    parameter real rrl_residue         = 0.0,
     parameter real vocm_offset_mv      = 0.0,
     parameter real vout_low_v          = 0.05,
     parameter real vout_high_v         = 0.80,
@@ -26,7 +28,7 @@ module step_tb #(
     real  outp;
     real  outn;
     logic clk   = 1'b1;
-    logic rst_n = 1'b0;
+    logic rst_n = 1'bx;
     logic test  = 1'b0;
     logic read_off;
     logic read_on;
@@ -44,6 +46,8 @@ module step_tb #(
         .crossover_khz       (crossover_khz),
         .offset_uv           (offset_uv),
         .offset_unchopped_uv (offset_unchopped_uv),
+        .rrl_tau_us          (rrl_tau_us),
+        .rrl_residue         (rrl_residue),
         .vocm_offset_mv      (vocm_offset_mv),
         .vout_low_v          (vout_low_v),
         .vout_high_v         (vout_high_v),
@@ -60,7 +64,7 @@ module step_tb #(
     // Edges at the midpoints of the transistor bench's ramps: the clock starts
     // high and falls 24.965 us into each 50 us period.
     initial begin
-        #24965;
+        #24965 clk = 1'b0;
         forever #25000 clk = ~clk;
     end
 
@@ -79,7 +83,9 @@ module step_tb #(
             $fatal(1);
         end
 
-        #1000 rst_n = 1'b1;
+        // An initial low is no edge, so the reset is asserted after time 0.
+        #1   rst_n = 1'b0;
+        #999 rst_n = 1'b1;
     end
 
     initial begin
