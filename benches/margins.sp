@@ -176,7 +176,7 @@ foreach cm 0 0.2
         let min_margin_mv = m
       end
     end
-    foreach dev xmrc xmrd xmcp xmcn xmmp xmmn xmkp1 xmkn1
+    foreach dev xmrd xmmp xmmn xmkp1 xmkn1
       let m = (abs(@n.xdut.xcore.xrrl.{$dev}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xrrl.{$dev}.nsg13_lv_nmos[vdss]))*1e3
       let rrl_{$dev}_mv = m
       print rrl_{$dev}_mv

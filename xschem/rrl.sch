@@ -15,10 +15,7 @@ N 120 450 120 470 {lab=R5}
 N 120 530 120 550 {lab=R6}
 N 120 610 120 630 {lab=R7}
 N 120 70 120 40 {lab=VDD}
-N 120 690 120 770 {lab=VCN}
-N 80 800 80 730 {lab=VCN}
-N 80 730 120 730 {lab=VCN}
-N 120 830 120 870 {lab=VR}
+N 120 690 120 870 {lab=VR}
 N 80 900 80 850 {lab=VR}
 N 80 850 120 850 {lab=VR}
 N 120 930 120 980 {lab=VSS}
@@ -66,9 +63,8 @@ N 1120 1080 1280 1080 {lab=MD}
 N 1460 1080 1620 1080 {lab=VO}
 N 1260 1170 1260 1140 {lab=DP3}
 N 1460 1170 1460 1140 {lab=DN3}
-N 1300 1200 1420 1200 {lab=VCN}
-N 1260 1230 1260 1270 {lab=EP}
-N 1460 1230 1460 1270 {lab=EN}
+N 1260 1170 1260 1270 {lab=DP3}
+N 1460 1170 1460 1270 {lab=DN3}
 N 1300 1300 1420 1300 {lab=MD}
 N 1260 1330 1260 1380 {lab=VSS}
 N 1460 1330 1460 1380 {lab=VSS}
@@ -115,9 +111,9 @@ N -200 1900 -160 1900 {lab=VSS}
 T {eight PBIAS units in series,
 about 30 nA} 160 80 0 0 0.2 0.2 {}
 T {matched unit} 160 160 0 0 0.2 0.2 {}
-T {VR, the reset level of the sense,
-and above it VCN, the gate of the
-mirror cascodes, both from this current} 160 780 0 0 0.2 0.2 {}
+T {VR, the sense reset level: a replica
+of the mirror diode MD at its density,
+so the OTA pair keeps its headroom} 160 780 0 0 0.2 0.2 {}
 T {0.86 pF, blocks DC;
 the ripple step lands on SP3} 540 180 0 0 0.2 0.2 {}
 T {matched to CSP} 940 180 0 0 0.2 0.2 {}
@@ -133,12 +129,10 @@ T {Gm3, 64 um2 a side:
 at 52 % duty} 1060 720 0 1 0.2 0.2 {}
 T {demodulator: which drain
 feeds MD swaps each phase} 1160 980 0 0 0.2 0.2 {}
-T {cascodes: the integrator's DC gain
-rests on the output resistance here} 1220 1180 0 1 0.2 0.2 {}
-T {matched to MCP} 1500 1180 0 0 0.2 0.2 {}
-T {mirror, 32 um long for its output
-resistance; swapping the diode
-chops its mismatch as well} 1220 1290 0 1 0.2 0.2 {}
+T {mirror, 64 um long: the integrator's
+DC gain rests on its output resistance,
+and ff at 85 C needs its gate voltage;
+swapping the diode chops its mismatch} 1220 1290 0 1 0.2 0.2 {}
 T {matched to MMP} 1500 1290 0 0 0.2 0.2 {}
 T {hold switch, on while chopping;
 small, its gate current is a DC
@@ -188,12 +182,9 @@ C {lab_wire.sym} 120 460 0 1 {name=l21 sig_type=std_logic lab=R5}
 C {lab_wire.sym} 120 540 0 1 {name=l22 sig_type=std_logic lab=R6}
 C {lab_wire.sym} 120 620 0 1 {name=l23 sig_type=std_logic lab=R7}
 C {lab_pin.sym} 120 40 0 1 {name=l24 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 800 0 0 {name=MRC l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 800 0 0 {name=l140 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 900 0 0 {name=MRD l=8u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 900 0 0 {name=MRD l=64u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 900 0 0 {name=l25 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 980 0 1 {name=l26 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 120 740 0 1 {name=l27 sig_type=std_logic lab=VCN}
 C {lab_wire.sym} 120 860 0 1 {name=l141 sig_type=std_logic lab=VR}
 C {sg13g2_pr/cap_cmim.sym} 500 200 0 0 {name=CSP model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 900 200 0 0 {name=CSN model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
@@ -272,20 +263,13 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=MDA2 l=0.5u w=0.5u ng=1 m=1 m
 C {lab_pin.sym} 1580 1000 0 1 {name=l82 sig_type=std_logic lab=PHA}
 C {lab_pin.sym} 1620 1000 0 0 {name=l83 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 1620 950 0 0 {name=l84 sig_type=std_logic lab=DN3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1200 0 1 {name=MCP l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 1200 0 1 {name=l85 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1200 0 0 {name=MCN l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 1200 0 0 {name=l86 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 1260 1140 0 0 {name=l87 sig_type=std_logic lab=DP3}
 C {lab_wire.sym} 1460 1140 0 1 {name=l88 sig_type=std_logic lab=DN3}
-C {lab_wire.sym} 1360 1200 0 0 {name=l89 sig_type=std_logic lab=VCN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1300 0 1 {name=MMP l=32u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1300 0 1 {name=MMP l=64u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 1300 0 1 {name=l142 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1300 0 0 {name=MMN l=32u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1300 0 0 {name=MMN l=64u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 1300 0 0 {name=l143 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 1360 1300 0 0 {name=l144 sig_type=std_logic lab=MD}
-C {lab_wire.sym} 1260 1250 0 1 {name=l145 sig_type=std_logic lab=EP}
-C {lab_wire.sym} 1460 1250 0 0 {name=l146 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 1460 1380 0 1 {name=l90 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 1200 1080 0 0 {name=l91 sig_type=std_logic lab=MD}
 C {lab_wire.sym} 1540 1080 0 0 {name=l92 sig_type=std_logic lab=VO}
