@@ -26,10 +26,18 @@ Rchop  chop_s  chop_en 1k
 * ------------------------------------------------------------------------------
 * Differential drive at the summing-node common mode
 * ------------------------------------------------------------------------------
-* The summing nodes sit near 36 mV with the input common mode at 0 V.
-Vip    vip_s   0     dc 0.036 ac 0.5
+* The summing nodes sit near 36 mV with the input common mode at 0 V. A DC
+* servo from G2P-G2N back to the inputs holds the stage at balance, because the
+* loop's integrator, held in this bench, leaves a few hundred microvolts at the
+* input that would rail stage2. Its corner is far below the 1 Hz reading.
+Eerr   err     0     g2p g2n 1000
+Rservo err     trim  1g
+Cservo trim    0     1
+Eip    vip_d   0     vol='0.036 - v(trim)/2'
+Eim    vim_d   0     vol='0.036 + v(trim)/2'
+Vip    vip_s   vip_d dc 0 ac 0.5
 Rip    vip_s   vip   10k
-Vim    vim_s   0     dc 0.036 ac -0.5
+Vim    vim_s   vim_d dc 0 ac -0.5
 Rim    vim_s   vim   10k
 
 * ------------------------------------------------------------------------------
@@ -47,7 +55,8 @@ set num_threads=1
 op
 let g2_cm_mv = (v(g2p) + v(g2n))/2*1e3
 let g2_diff_mv = (v(g2p) - v(g2n))*1e3
-print g2_cm_mv g2_diff_mv
+let trim_uv = v(trim)*1e6
+print g2_cm_mv g2_diff_mv trim_uv
 
 ac dec 10 1 10
 let gain = abs((v(g2p) - v(g2n))/(v(vip) - v(vim)))

@@ -56,7 +56,7 @@ set trunk_pitch 1.0
 set trunks {
     VSS G2P G2N CMS HP HN NBIAS VIP VIM NCAS XP XN PBIAS FOLDP FOLDN TAIL FP FN
     PCAS SRCP SRCN CTAIL SKP SKN VREP CMC DUMA CMC_FB SINK_SP SINK_SN SINK_CP SINK_CN
-    VR OUTP OUTN VCN SP3 SN3 T3 DP3 DN3 VO EP EN T4 VI MD
+    OUTP OUTN VR SP3 SN3 T3 DP3 DN3 VO VI MD T4 MP MN
     VDD PHA PHB PHA_N PHB_N CHOP_EN ENB CLK WANT_A WANT_B PRE_A PRE_B DLY_A DLY_B
 }
 array set span {}
@@ -231,11 +231,9 @@ set rrl(MT4)  {1    4}         ;# MT4
 set rrl(M3)   {4    8}         ;# M3P M3N
 set rrl(M4)   {4    2}         ;# M4I M4R
 set rrl(MIP)  {0.5  0.5}       ;# MIP
-set rrl(MRC)  {4    1}         ;# MRC
-set rrl(MRD)  {2    8}         ;# MRD
+set rrl(MRD)  {1    32    2}   ;# MRD1 MRD2
 set rrl(MK)   {1    4     2}   ;# MKP1 MKP2 MKN1 MKN2
-set rrl(MC)   {1    2}         ;# MCP MCN
-set rrl(MM)   {0.5  32}        ;# MMP MMN
+set rrl(MM)   {0.5  32}        ;# MMP1 MMP2 MMN1 MMN2
 set rrl(MS)   {0.5  0.5}       ;# MSPB MSPH MSNB MSNH
 set rrl(MDA)  {0.5  0.5}       ;# MDA1 MDA2 MDB1 MDB2
 set rrl(MH)   {0.3  0.13}      ;# MH MHD
@@ -314,8 +312,8 @@ row p {
     {1 0.5 {HP FP HN FN HP} {PHA_N PHB_N PHA_N PHB_N}}
 }
 
-# loop tail stacks and VCN reference, over the Gm3 and Gm4 pairs and the ENB inverter
-row p [list [series MT3 VDD T3 PBIAS] [sized MT4 {VDD T4} {PBIAS}] [series MR VDD VCN PBIAS]]
+# loop tail stacks and VR reference, over the Gm3 and Gm4 pairs and the ENB inverter
+row p [list [series MT3 VDD T3 PBIAS] [sized MT4 {VDD T4} {PBIAS}] [series MR VDD VR PBIAS]]
 row p [concat [pair M3 T3 DP3 DN3 SP3 SN3 VDD] [pair M4 T4 FOLDP FOLDN VI MD VDD] \
     [list [sized MIP {ENB VDD} {CHOP_EN}]]]
 
@@ -388,12 +386,14 @@ row n {
     {0.5 0.13 {XP VIP XN VIM XP} {PHA PHB PHA PHB}}
 }
 
-# Gm4 sinks mirrored about VSS, VR reference and the loop cascodes over the mirror
-row n [list \
-    [mirrored MK FOLDP VSS FOLDN NBIAS] \
-    [sized MRC {VCN VR} {VCN}] [sized MRD {VR VSS VR} {VR VR}] \
-    [sized MC {DP3 EP} {VCN}] [sized MC {DN3 EN} {VCN}]]
-row n [pair MM VSS EP EN MD MD VSS]
+# Gm4 sinks mirrored about VSS and the VR reference stack
+row n [list [mirrored MK FOLDP VSS FOLDN NBIAS] [series MRD VR VSS VR]]
+
+# OTA mirror, two-unit stacks a side in the order A B B A (upper units on the
+# pair drains, lower on VSS) between dummies, so both sides share a centroid
+set mirror_dummy [list {*}$rrl(MM) {VSS VSS} {VSS}]
+row n [list $mirror_dummy [sized MM {DP3 MP} {MD}] [sized MM {DN3 MN} {MD}] \
+    [sized MM {MN VSS} {MD}] [sized MM {MP VSS} {MD}] $mirror_dummy]
 
 # sense resets, demodulator quad, hold switch with its dummy, ENB inverter
 row n [list \

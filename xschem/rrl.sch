@@ -18,7 +18,9 @@ N 120 70 120 40 {lab=VDD}
 N 120 690 120 870 {lab=VR}
 N 80 900 80 850 {lab=VR}
 N 80 850 120 850 {lab=VR}
-N 120 930 120 980 {lab=VSS}
+N 120 930 120 950 {lab=RD}
+N 80 980 80 900 {lab=VR}
+N 120 1010 120 1060 {lab=VSS}
 N 500 170 500 100 {lab=OUTP}
 N 900 170 900 100 {lab=OUTN}
 N 500 230 500 300 {lab=SP3}
@@ -66,9 +68,12 @@ N 1460 1170 1460 1140 {lab=DN3}
 N 1260 1170 1260 1270 {lab=DP3}
 N 1460 1170 1460 1270 {lab=DN3}
 N 1300 1300 1420 1300 {lab=MD}
-N 1260 1330 1260 1380 {lab=VSS}
-N 1460 1330 1460 1380 {lab=VSS}
-N 1260 1380 1460 1380 {lab=VSS}
+N 1260 1330 1260 1350 {lab=MP}
+N 1460 1330 1460 1350 {lab=MN}
+N 1300 1380 1420 1380 {lab=MD}
+N 1260 1410 1260 1460 {lab=VSS}
+N 1460 1410 1460 1460 {lab=VSS}
+N 1260 1460 1460 1460 {lab=VSS}
 N 1620 1080 1700 1080 {lab=VO}
 N 1700 1080 1700 970 {lab=VO}
 N 1700 970 1820 970 {lab=VO}
@@ -112,7 +117,8 @@ T {eight PBIAS units in series,
 about 30 nA} 160 80 0 0 0.2 0.2 {}
 T {matched unit} 160 160 0 0 0.2 0.2 {}
 T {VR, the sense reset level: a replica
-of the mirror diode MD at its density,
+of the mirror diode MD at its density
+(twice the width for twice the current),
 so the OTA pair keeps its headroom} 160 780 0 0 0.2 0.2 {}
 T {0.86 pF, blocks DC;
 the ripple step lands on SP3} 540 180 0 0 0.2 0.2 {}
@@ -129,7 +135,7 @@ T {Gm3, 64 um2 a side:
 at 52 % duty} 1060 720 0 1 0.2 0.2 {}
 T {demodulator: which drain
 feeds MD swaps each phase} 1160 980 0 0 0.2 0.2 {}
-T {mirror, 64 um long: the integrator's
+T {mirror, two units of 32 um in series: the integrator's
 DC gain rests on its output resistance,
 and ff at 85 C needs its gate voltage;
 swapping the diode chops its mismatch} 1220 1290 0 1 0.2 0.2 {}
@@ -182,7 +188,10 @@ C {lab_wire.sym} 120 460 0 1 {name=l21 sig_type=std_logic lab=R5}
 C {lab_wire.sym} 120 540 0 1 {name=l22 sig_type=std_logic lab=R6}
 C {lab_wire.sym} 120 620 0 1 {name=l23 sig_type=std_logic lab=R7}
 C {lab_pin.sym} 120 40 0 1 {name=l24 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 900 0 0 {name=MRD l=64u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 900 0 0 {name=MRD1 l=32u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 980 0 0 {name=MRD2 l=32u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 1060 0 1 {name=l147 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 120 940 0 1 {name=l148 sig_type=std_logic lab=RD}
 C {lab_pin.sym} 120 900 0 0 {name=l25 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 980 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 120 860 0 1 {name=l141 sig_type=std_logic lab=VR}
@@ -265,12 +274,19 @@ C {lab_pin.sym} 1620 1000 0 0 {name=l83 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 1620 950 0 0 {name=l84 sig_type=std_logic lab=DN3}
 C {lab_wire.sym} 1260 1140 0 0 {name=l87 sig_type=std_logic lab=DP3}
 C {lab_wire.sym} 1460 1140 0 1 {name=l88 sig_type=std_logic lab=DN3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1300 0 1 {name=MMP l=64u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1300 0 1 {name=MMP1 l=32u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1380 0 1 {name=MMP2 l=32u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 1380 0 1 {name=l149 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1260 1340 0 1 {name=l150 sig_type=std_logic lab=MP}
 C {lab_pin.sym} 1260 1300 0 1 {name=l142 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1300 0 0 {name=MMN l=64u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1300 0 0 {name=MMN1 l=32u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1380 0 0 {name=MMN2 l=32u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 1380 0 0 {name=l151 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1460 1340 0 0 {name=l152 sig_type=std_logic lab=MN}
+C {lab_wire.sym} 1360 1380 0 0 {name=l153 sig_type=std_logic lab=MD}
 C {lab_pin.sym} 1460 1300 0 0 {name=l143 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 1360 1300 0 0 {name=l144 sig_type=std_logic lab=MD}
-C {lab_pin.sym} 1460 1380 0 1 {name=l90 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1460 1460 0 1 {name=l90 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 1200 1080 0 0 {name=l91 sig_type=std_logic lab=MD}
 C {lab_wire.sym} 1540 1080 0 0 {name=l92 sig_type=std_logic lab=VO}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1000 0 0 {name=MH l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
