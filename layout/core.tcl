@@ -238,8 +238,8 @@ set rrl(MS)   {0.5  0.5}       ;# MSPB MSPH MSNB MSNH
 set rrl(MDA)  {0.5  0.5}       ;# MDA1 MDA2 MDB1 MDB2
 set rrl(MH)   {0.3  0.13}      ;# MH MHD
 set rrl(MIN)  {0.5  0.5}       ;# MIN
-set rrl(CS)   24               ;# CSP CSN
-set rrl(CI)   50               ;# CI
+set rrl(CS)   36               ;# CSP CSN
+set rrl(CI)   58               ;# CI
 
 proc sized {key strips gates} {
     global rrl

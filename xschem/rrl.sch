@@ -195,8 +195,8 @@ C {lab_wire.sym} 120 940 0 1 {name=l148 sig_type=std_logic lab=RD}
 C {lab_pin.sym} 120 900 0 0 {name=l25 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 980 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 120 860 0 1 {name=l141 sig_type=std_logic lab=VR}
-C {sg13g2_pr/cap_cmim.sym} 500 200 0 0 {name=CSP model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 900 200 0 0 {name=CSN model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 200 0 0 {name=CSP model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 200 0 0 {name=CSN model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 100 0 0 {name=l28 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 900 100 0 0 {name=l29 sig_type=std_logic lab=OUTN}
 C {lab_wire.sym} 500 300 0 0 {name=l30 sig_type=std_logic lab=SP3}
@@ -297,7 +297,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1300 0 0 {name=MHD l=0.13u w=0.3u ng=1 m=1 m
 C {lab_pin.sym} 1780 1300 0 1 {name=l96 sig_type=std_logic lab=CHOP_EN}
 C {lab_pin.sym} 1820 1300 0 0 {name=l97 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1860 1330 0 1 {name=l98 sig_type=std_logic lab=MD}
-C {sg13g2_pr/cap_cmim.sym} 2100 1100 0 0 {name=CI model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 1100 0 0 {name=CI model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
 C {lab_wire.sym} 2100 1000 0 0 {name=l99 sig_type=std_logic lab=VI}
 C {lab_pin.sym} 2100 1200 0 0 {name=l100 sig_type=std_logic lab=MD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 100 0 0 {name=MT4 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
