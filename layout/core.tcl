@@ -227,19 +227,19 @@ proc region_ties {type right} {
 # w per finger, l and stack units in um, capacitor sides in um
 set rrl(MR)   {1    4     8}   ;# MR1 to MR8
 set rrl(MT3)  {1    4     8}   ;# MT31 to MT38
-set rrl(MT4)  {1    4}         ;# MT4
+set rrl(MT4)  {1    4}         ;# MT4, two fingers
 set rrl(M3)   {4    8}         ;# M3P M3N
 set rrl(M4)   {4    2}         ;# M4I M4R
 set rrl(MIP)  {0.5  0.5}       ;# MIP
 set rrl(MRD)  {1    32    2}   ;# MRD1 MRD2
-set rrl(MK)   {1    4     2}   ;# MKP1 MKP2 MKN1 MKN2
+set rrl(MK)   {1    4     1}   ;# MKP MKN
 set rrl(MM)   {0.5  32}        ;# MMP1 MMP2 MMN1 MMN2
 set rrl(MS)   {0.5  0.5}       ;# MSPB MSPH MSNB MSNH
 set rrl(MDA)  {0.5  0.5}       ;# MDA1 MDA2 MDB1 MDB2
 set rrl(MH)   {0.3  0.13}      ;# MH MHD
 set rrl(MIN)  {0.5  0.5}       ;# MIN
 set rrl(CS)   36               ;# CSP CSN
-set rrl(CI)   58               ;# CI
+set rrl(CI)   58               ;# CIA CIB
 
 proc sized {key strips gates} {
     global rrl
@@ -313,7 +313,7 @@ row p {
 }
 
 # loop tail stacks and VR reference, over the Gm3 and Gm4 pairs and the ENB inverter
-row p [list [series MT3 VDD T3 PBIAS] [sized MT4 {VDD T4} {PBIAS}] [series MR VDD VR PBIAS]]
+row p [list [series MT3 VDD T3 PBIAS] [sized MT4 {VDD T4 VDD} {PBIAS PBIAS}] [series MR VDD VR PBIAS]]
 row p [concat [pair M3 T3 DP3 DN3 SP3 SN3 VDD] [pair M4 T4 FOLDP FOLDN VI MD VDD] \
     [list [sized MIP {ENB VDD} {CHOP_EN}]]]
 
@@ -565,13 +565,16 @@ capacitor -126 $cap_y G2N CMS
 capacitor  -87 $cap_y HP  G2P
 capacitor  -48 $cap_y HN  G2N
 
-# Loop capacitors in a row under the bypass pairs, the sense pair side by side at
-# the left and CI on its own, flush with the right end of the bypass row.
-set loop_cap_y [expr {$line_y - 3.0 - ($rrl(CI) + 1.2)}]
+# Loop capacitors under the bypass pairs: the sense pair side by side, and below
+# it the two halves of the integrator side by side.
+set loop_cap_y [expr {$line_y - 3.0 - ($rrl(CS) + 1.2)}]
 set line_y [expr {$loop_cap_y - 4.5}]
 capacitor -165 $loop_cap_y OUTP SP3 $rrl(CS)
 capacitor [expr {-165 + $rrl(CS) + 3.0}] $loop_cap_y OUTN SN3 $rrl(CS)
-capacitor [expr {-10.8 - ($rrl(CI) + 1.2)}] $loop_cap_y VI MD $rrl(CI)
+set integ_y [expr {$line_y - 3.0 - ($rrl(CI) + 1.2)}]
+set line_y [expr {$integ_y - 4.5}]
+capacitor -165 $integ_y VI MD $rrl(CI)
+capacitor [expr {-165 + $rrl(CI) + 4.2}] $integ_y VI MD $rrl(CI)
 
 # level shift, 80 segments of 100 um each side, under the transistor rows.
 # Its terminal lines run below the capacitor lines, so every line has its own height.

@@ -83,6 +83,10 @@ N 1860 1270 1860 1330 {lab=MD}
 N 1820 1330 1860 1330 {lab=MD}
 N 2100 1070 2100 1000 {lab=VI}
 N 2100 1130 2100 1200 {lab=MD}
+N 2100 1000 2200 1000 {lab=VI}
+N 2200 1000 2200 1070 {lab=VI}
+N 2200 1130 2200 1200 {lab=MD}
+N 2100 1200 2200 1200 {lab=MD}
 N 2620 70 2620 40 {lab=VDD}
 N 2620 130 2620 240 {lab=T4}
 N 2560 270 2560 240 {lab=T4}
@@ -94,11 +98,9 @@ N 2560 420 2480 420 {lab=FOLDP}
 N 2480 420 2480 490 {lab=FOLDP}
 N 2680 420 2760 420 {lab=FOLDN}
 N 2760 420 2760 490 {lab=FOLDN}
-N 2480 550 2480 570 {lab=KP}
-N 2760 550 2760 570 {lab=KN}
-N 2480 630 2480 680 {lab=VSS}
-N 2760 630 2760 680 {lab=VSS}
-N 2480 680 2760 680 {lab=VSS}
+N 2480 550 2480 580 {lab=VSS}
+N 2760 550 2760 580 {lab=VSS}
+N 2480 580 2760 580 {lab=VSS}
 N 2620 970 2620 940 {lab=VDD}
 N 2620 1030 2620 1070 {lab=ENB}
 N 2620 1130 2620 1160 {lab=VSS}
@@ -145,15 +147,17 @@ small, its gate current is a DC
 error into the integrator} 1860 980 0 0 0.2 0.2 {}
 T {dummy of MH on MD: its gate current
 is mirrored and cancels MH's} 1860 1280 0 0 0.2 0.2 {}
-T {3.8 pF integrator, about 30 us with Gm3 and Gm4;
-VI follows MD up at power-up, so it starts balanced} 2140 1080 0 0 0.2 0.2 {}
-T {one PBIAS unit, 0.25 uA:
-range about 2.8 mV at the input} 2660 80 0 0 0.2 0.2 {}
+T {10 pF integrator in two halves, about 50 us
+with Gm3 and Gm4; VI follows MD up at
+power-up, so it starts balanced} 2260 1080 0 0 0.2 0.2 {}
+T {two PBIAS units, 0.5 uA: range about
+5.6 mV at the input, and half the swing
+of VI for a given correction} 2660 80 0 0 0.2 0.2 {}
 T {Gm4 in weak inversion,
 gm about gm1/25} 2360 220 0 1 0.2 0.2 {}
-T {two NBIAS units take back
-Gm4's 125 nA a side, so
-cmfb1 sees no new current} 2440 500 0 1 0.2 0.2 {}
+T {one NBIAS unit a side takes
+back Gm4's 250 nA, so cmfb1
+sees no new current} 2440 500 0 1 0.2 0.2 {}
 T {matched} 2800 500 0 0 0.2 0.2 {}
 T {ENB high in hold} 2700 1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 100 0 0 {name=MR1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -297,10 +301,11 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1300 0 0 {name=MHD l=0.13u w=0.3u ng=1 m=1 m
 C {lab_pin.sym} 1780 1300 0 1 {name=l96 sig_type=std_logic lab=CHOP_EN}
 C {lab_pin.sym} 1820 1300 0 0 {name=l97 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1860 1330 0 1 {name=l98 sig_type=std_logic lab=MD}
-C {sg13g2_pr/cap_cmim.sym} 2100 1100 0 0 {name=CI model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 1100 0 0 {name=CIA model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2200 1100 0 0 {name=CIB model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
 C {lab_wire.sym} 2100 1000 0 0 {name=l99 sig_type=std_logic lab=VI}
 C {lab_pin.sym} 2100 1200 0 0 {name=l100 sig_type=std_logic lab=MD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 100 0 0 {name=MT4 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 100 0 0 {name=MT4 l=4u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2580 100 0 1 {name=l101 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 2620 100 0 0 {name=l102 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2620 40 0 1 {name=l103 sig_type=std_logic lab=VDD}
@@ -313,21 +318,13 @@ C {lab_pin.sym} 2680 300 0 1 {name=l107 sig_type=std_logic lab=VDD}
 C {lab_wire.sym} 2620 200 0 1 {name=l108 sig_type=std_logic lab=T4}
 C {lab_wire.sym} 2560 420 0 0 {name=l109 sig_type=std_logic lab=FOLDP}
 C {lab_wire.sym} 2680 420 0 1 {name=l110 sig_type=std_logic lab=FOLDN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 520 0 1 {name=MKP1 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 520 0 1 {name=MKP l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 520 0 0 {name=l111 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 2480 520 0 1 {name=l112 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 600 0 1 {name=MKP2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2520 600 0 0 {name=l113 sig_type=std_logic lab=NBIAS}
-C {lab_pin.sym} 2480 600 0 1 {name=l114 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2740 520 0 0 {name=MKN1 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2740 520 0 0 {name=MKN l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 520 0 1 {name=l115 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 2760 520 0 0 {name=l116 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2740 600 0 0 {name=MKN2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2720 600 0 1 {name=l117 sig_type=std_logic lab=NBIAS}
-C {lab_pin.sym} 2760 600 0 0 {name=l118 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 2480 560 0 0 {name=l119 sig_type=std_logic lab=KP}
-C {lab_wire.sym} 2760 560 0 1 {name=l120 sig_type=std_logic lab=KN}
-C {lab_pin.sym} 2760 680 0 1 {name=l121 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2760 580 0 1 {name=l121 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1000 0 0 {name=MIP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2580 1000 0 1 {name=l122 sig_type=std_logic lab=CHOP_EN}
 C {lab_pin.sym} 2620 1000 0 0 {name=l123 sig_type=std_logic lab=VDD}
