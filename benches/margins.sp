@@ -50,7 +50,7 @@ xdut inp inn outp outn vref ibias clk chop_en step_on vdd 0 amp
 *   inner units   bias MREF2 MNP2 MNC1 to MNC8 MPC1 to MPC7 MPN1 to MPN7,
 *                 fc_stage MSN2 MSP2 MCN2 MCP2 MUN1 to MUN3 MUP1 to MUP3,
 *                 chop_out MDP2 to MDP4 MDN2 to MDN4,
-*                 rrl MR1 to MR7 MT31 to MT37 MRD2 MMP2 MMN2
+*                 rrl MR1 to MR3 MT31 to MT33 MKP2 MKN2 MRD2 MMP2 MMN2
 * The top unit of each stack stands for the stack.
 
 .control
@@ -168,7 +168,7 @@ foreach cm 0 0.2
     end
 
     * rrl
-    foreach dev xmr8 xmt38 xm3p xm3n xmt4 xm4i xm4r
+    foreach dev xmr4 xmt34 xm3p xm3n xmt4 xm4i xm4r
       let m = (abs(@n.xdut.xcore.xrrl.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xrrl.{$dev}.nsg13_lv_pmos[vdss]))*1e3
       let rrl_{$dev}_mv = m
       print rrl_{$dev}_mv
@@ -176,7 +176,7 @@ foreach cm 0 0.2
         let min_margin_mv = m
       end
     end
-    foreach dev xmrd1 xmmp1 xmmn1 xmkp xmkn
+    foreach dev xmrd1 xmmp1 xmmn1 xmkp1 xmkn1
       let m = (abs(@n.xdut.xcore.xrrl.{$dev}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xrrl.{$dev}.nsg13_lv_nmos[vdss]))*1e3
       let rrl_{$dev}_mv = m
       print rrl_{$dev}_mv

@@ -225,14 +225,14 @@ proc region_ties {type right} {
 # Ripple-reduction loop sizes
 # ------------------------------------------------------------------------------
 # w per finger, l and stack units in um, capacitor sides in um
-set rrl(MR)   {1    4     8}   ;# MR1 to MR8
-set rrl(MT3)  {1    4     8}   ;# MT31 to MT38
-set rrl(MT4)  {1    4}         ;# MT4, two fingers
+set rrl(MR)   {1    4     4}   ;# MR1 to MR4
+set rrl(MT3)  {1    4     4}   ;# MT31 to MT34
+set rrl(MT4)  {1    4}         ;# MT4
 set rrl(M3)   {4    8}         ;# M3P M3N
 set rrl(M4)   {4    2}         ;# M4I M4R
 set rrl(MIP)  {0.5  0.5}       ;# MIP
 set rrl(MRD)  {1    32    2}   ;# MRD1 MRD2
-set rrl(MK)   {1    4     1}   ;# MKP MKN
+set rrl(MK)   {1    4     2}   ;# MKP1 MKP2 MKN1 MKN2
 set rrl(MM)   {0.5  32}        ;# MMP1 MMP2 MMN1 MMN2
 set rrl(MS)   {0.5  0.5}       ;# MSPB MSPH MSNB MSNH
 set rrl(MDA)  {0.5  0.5}       ;# MDA1 MDA2 MDB1 MDB2
@@ -313,7 +313,7 @@ row p {
 }
 
 # loop tail stacks and VR reference, over the Gm3 and Gm4 pairs and the ENB inverter
-row p [list [series MT3 VDD T3 PBIAS] [sized MT4 {VDD T4 VDD} {PBIAS PBIAS}] [series MR VDD VR PBIAS]]
+row p [list [series MT3 VDD T3 PBIAS] [sized MT4 {VDD T4} {PBIAS}] [series MR VDD VR PBIAS]]
 row p [concat [pair M3 T3 DP3 DN3 SP3 SN3 VDD] [pair M4 T4 FOLDP FOLDN VI MD VDD] \
     [list [sized MIP {ENB VDD} {CHOP_EN}]]]
 

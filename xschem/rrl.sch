@@ -10,12 +10,8 @@ rrl.sch  ripple-reduction loop
 N 120 130 120 150 {lab=R1}
 N 120 210 120 230 {lab=R2}
 N 120 290 120 310 {lab=R3}
-N 120 370 120 390 {lab=R4}
-N 120 450 120 470 {lab=R5}
-N 120 530 120 550 {lab=R6}
-N 120 610 120 630 {lab=R7}
 N 120 70 120 40 {lab=VDD}
-N 120 690 120 870 {lab=VR}
+N 120 370 120 870 {lab=VR}
 N 80 900 80 850 {lab=VR}
 N 80 850 120 850 {lab=VR}
 N 120 930 120 950 {lab=RD}
@@ -42,12 +38,8 @@ N 960 430 960 460 {lab=VR}
 N 1320 130 1320 150 {lab=T31}
 N 1320 210 1320 230 {lab=T32}
 N 1320 290 1320 310 {lab=T33}
-N 1320 370 1320 390 {lab=T34}
-N 1320 450 1320 470 {lab=T35}
-N 1320 530 1320 550 {lab=T36}
-N 1320 610 1320 630 {lab=T37}
 N 1320 70 1320 40 {lab=VDD}
-N 1320 690 1320 740 {lab=T3}
+N 1320 370 1320 740 {lab=T3}
 N 1260 770 1260 740 {lab=T3}
 N 1380 770 1380 740 {lab=T3}
 N 1260 740 1380 740 {lab=T3}
@@ -98,9 +90,11 @@ N 2560 420 2480 420 {lab=FOLDP}
 N 2480 420 2480 490 {lab=FOLDP}
 N 2680 420 2760 420 {lab=FOLDN}
 N 2760 420 2760 490 {lab=FOLDN}
-N 2480 550 2480 580 {lab=VSS}
-N 2760 550 2760 580 {lab=VSS}
-N 2480 580 2760 580 {lab=VSS}
+N 2480 550 2480 570 {lab=KP}
+N 2760 550 2760 570 {lab=KN}
+N 2480 630 2480 680 {lab=VSS}
+N 2760 630 2760 680 {lab=VSS}
+N 2480 680 2760 680 {lab=VSS}
 N 2620 970 2620 940 {lab=VDD}
 N 2620 1030 2620 1070 {lab=ENB}
 N 2620 1130 2620 1160 {lab=VSS}
@@ -115,8 +109,8 @@ N -200 1780 -160 1780 {lab=NBIAS}
 N -200 1820 -160 1820 {lab=PBIAS}
 N -200 1860 -160 1860 {lab=VDD}
 N -200 1900 -160 1900 {lab=VSS}
-T {eight PBIAS units in series,
-about 30 nA} 160 80 0 0 0.2 0.2 {}
+T {four PBIAS units in series,
+about 62 nA} 160 80 0 0 0.2 0.2 {}
 T {matched unit} 160 160 0 0 0.2 0.2 {}
 T {VR, the sense reset level: a replica
 of the mirror diode MD at its density
@@ -129,15 +123,16 @@ T {reset to VR in phase B} 480 380 0 0 0.2 0.2 {}
 T {matched} 880 380 0 0 0.2 0.2 {}
 T {reset in hold as well,
 keeps the OTA off its rails} 560 470 0 0 0.2 0.2 {}
-T {eight PBIAS units,
-about 30 nA tail} 1360 80 0 0 0.2 0.2 {}
+T {four PBIAS units, 62 nA tail:
+the mirror then has the gate voltage
+that ff at 85 C needs} 1360 80 0 0 0.2 0.2 {}
 T {matched unit} 1360 160 0 0 0.2 0.2 {}
 T {Gm3, 64 um2 a side:
 8 % of its offset is left
 at 52 % duty} 1060 720 0 1 0.2 0.2 {}
 T {demodulator: which drain
 feeds MD swaps each phase} 1160 980 0 0 0.2 0.2 {}
-T {mirror, two units of 32 um in series: the integrator's
+T {mirror, two units of 32 um in series, 31 nA: the integrator's
 DC gain rests on its output resistance,
 and ff at 85 C needs its gate voltage;
 swapping the diode chops its mismatch} 1220 1290 0 1 0.2 0.2 {}
@@ -150,14 +145,13 @@ is mirrored and cancels MH's} 1860 1280 0 0 0.2 0.2 {}
 T {10 pF integrator in two halves, about 50 us
 with Gm3 and Gm4; VI follows MD up at
 power-up, so it starts balanced} 2260 1080 0 0 0.2 0.2 {}
-T {two PBIAS units, 0.5 uA: range about
-5.6 mV at the input, and half the swing
-of VI for a given correction} 2660 80 0 0 0.2 0.2 {}
+T {one PBIAS unit, 0.25 uA:
+range about 2.8 mV at the input} 2660 80 0 0 0.2 0.2 {}
 T {Gm4 in weak inversion,
 gm about gm1/25} 2360 220 0 1 0.2 0.2 {}
-T {one NBIAS unit a side takes
-back Gm4's 250 nA, so cmfb1
-sees no new current} 2440 500 0 1 0.2 0.2 {}
+T {two NBIAS units take back
+Gm4's 125 nA a side, so
+cmfb1 sees no new current} 2440 500 0 1 0.2 0.2 {}
 T {matched} 2800 500 0 0 0.2 0.2 {}
 T {ENB high in hold} 2700 1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 100 0 0 {name=MR1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -172,25 +166,9 @@ C {lab_pin.sym} 120 260 0 0 {name=l6 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 340 0 0 {name=MR4 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 340 0 1 {name=l7 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 120 340 0 0 {name=l8 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 420 0 0 {name=MR5 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 80 420 0 1 {name=l9 sig_type=std_logic lab=PBIAS}
-C {lab_pin.sym} 120 420 0 0 {name=l10 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 500 0 0 {name=MR6 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 80 500 0 1 {name=l11 sig_type=std_logic lab=PBIAS}
-C {lab_pin.sym} 120 500 0 0 {name=l12 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 580 0 0 {name=MR7 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 80 580 0 1 {name=l13 sig_type=std_logic lab=PBIAS}
-C {lab_pin.sym} 120 580 0 0 {name=l14 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 660 0 0 {name=MR8 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 80 660 0 1 {name=l15 sig_type=std_logic lab=PBIAS}
-C {lab_pin.sym} 120 660 0 0 {name=l16 sig_type=std_logic lab=VDD}
 C {lab_wire.sym} 120 140 0 1 {name=l17 sig_type=std_logic lab=R1}
 C {lab_wire.sym} 120 220 0 1 {name=l18 sig_type=std_logic lab=R2}
 C {lab_wire.sym} 120 300 0 1 {name=l19 sig_type=std_logic lab=R3}
-C {lab_wire.sym} 120 380 0 1 {name=l20 sig_type=std_logic lab=R4}
-C {lab_wire.sym} 120 460 0 1 {name=l21 sig_type=std_logic lab=R5}
-C {lab_wire.sym} 120 540 0 1 {name=l22 sig_type=std_logic lab=R6}
-C {lab_wire.sym} 120 620 0 1 {name=l23 sig_type=std_logic lab=R7}
 C {lab_pin.sym} 120 40 0 1 {name=l24 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 900 0 0 {name=MRD1 l=32u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 980 0 0 {name=MRD2 l=32u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -231,25 +209,9 @@ C {lab_pin.sym} 1320 260 0 0 {name=l47 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 340 0 0 {name=MT34 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 340 0 1 {name=l48 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 1320 340 0 0 {name=l49 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 420 0 0 {name=MT35 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 420 0 1 {name=l50 sig_type=std_logic lab=PBIAS}
-C {lab_pin.sym} 1320 420 0 0 {name=l51 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 500 0 0 {name=MT36 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 500 0 1 {name=l52 sig_type=std_logic lab=PBIAS}
-C {lab_pin.sym} 1320 500 0 0 {name=l53 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 580 0 0 {name=MT37 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 580 0 1 {name=l54 sig_type=std_logic lab=PBIAS}
-C {lab_pin.sym} 1320 580 0 0 {name=l55 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 660 0 0 {name=MT38 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 660 0 1 {name=l56 sig_type=std_logic lab=PBIAS}
-C {lab_pin.sym} 1320 660 0 0 {name=l57 sig_type=std_logic lab=VDD}
 C {lab_wire.sym} 1320 140 0 1 {name=l58 sig_type=std_logic lab=T31}
 C {lab_wire.sym} 1320 220 0 1 {name=l59 sig_type=std_logic lab=T32}
 C {lab_wire.sym} 1320 300 0 1 {name=l60 sig_type=std_logic lab=T33}
-C {lab_wire.sym} 1320 380 0 1 {name=l61 sig_type=std_logic lab=T34}
-C {lab_wire.sym} 1320 460 0 1 {name=l62 sig_type=std_logic lab=T35}
-C {lab_wire.sym} 1320 540 0 1 {name=l63 sig_type=std_logic lab=T36}
-C {lab_wire.sym} 1320 620 0 1 {name=l64 sig_type=std_logic lab=T37}
 C {lab_wire.sym} 1320 720 0 1 {name=l65 sig_type=std_logic lab=T3}
 C {lab_pin.sym} 1320 40 0 1 {name=l66 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 800 0 0 {name=M3P l=8u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -305,7 +267,7 @@ C {sg13g2_pr/cap_cmim.sym} 2100 1100 0 0 {name=CIA model=cap_cmim w=58e-6 l=58e-
 C {sg13g2_pr/cap_cmim.sym} 2200 1100 0 0 {name=CIB model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
 C {lab_wire.sym} 2100 1000 0 0 {name=l99 sig_type=std_logic lab=VI}
 C {lab_pin.sym} 2100 1200 0 0 {name=l100 sig_type=std_logic lab=MD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 100 0 0 {name=MT4 l=4u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 100 0 0 {name=MT4 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2580 100 0 1 {name=l101 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 2620 100 0 0 {name=l102 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2620 40 0 1 {name=l103 sig_type=std_logic lab=VDD}
@@ -318,13 +280,21 @@ C {lab_pin.sym} 2680 300 0 1 {name=l107 sig_type=std_logic lab=VDD}
 C {lab_wire.sym} 2620 200 0 1 {name=l108 sig_type=std_logic lab=T4}
 C {lab_wire.sym} 2560 420 0 0 {name=l109 sig_type=std_logic lab=FOLDP}
 C {lab_wire.sym} 2680 420 0 1 {name=l110 sig_type=std_logic lab=FOLDN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 520 0 1 {name=MKP l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 520 0 1 {name=MKP1 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 520 0 0 {name=l111 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 2480 520 0 1 {name=l112 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2740 520 0 0 {name=MKN l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 600 0 1 {name=MKP2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2520 600 0 0 {name=l113 sig_type=std_logic lab=NBIAS}
+C {lab_pin.sym} 2480 600 0 1 {name=l114 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2740 520 0 0 {name=MKN1 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 520 0 1 {name=l115 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 2760 520 0 0 {name=l116 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2760 580 0 1 {name=l121 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2740 600 0 0 {name=MKN2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 600 0 1 {name=l117 sig_type=std_logic lab=NBIAS}
+C {lab_pin.sym} 2760 600 0 0 {name=l118 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 2480 560 0 0 {name=l119 sig_type=std_logic lab=KP}
+C {lab_wire.sym} 2760 560 0 1 {name=l120 sig_type=std_logic lab=KN}
+C {lab_pin.sym} 2760 680 0 1 {name=l121 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1000 0 0 {name=MIP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2580 1000 0 1 {name=l122 sig_type=std_logic lab=CHOP_EN}
 C {lab_pin.sym} 2620 1000 0 0 {name=l123 sig_type=std_logic lab=VDD}
