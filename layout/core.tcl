@@ -511,8 +511,11 @@ proc resistor_pair {kind name half l x0 y0 nets} {
     terminal $a_end [seg_x [lindex $order(A) end]] $head_bottom
 }
 
-# cmfb1 sense, 80 segments of 167.5 um each side, left of the trunks
-resistor_pair rhigh sense 80 167.5 -165 50 {G2P CMS G2N CMS}
+# cmfb1 sense, 80 segments of 167.5 um each side, left of the trunks. The array
+# hangs from the bottom of the NMOS rows, because its terminal lines cross the
+# VSS trunk, which carries a via stack at every tie row, and must stay below the
+# last one.
+resistor_pair rhigh sense 80 167.5 -165 [expr {$nmos_bottom + 47.7}] {G2P CMS G2N CMS}
 
 # ------------------------------------------------------------------------------
 # Capacitors
