@@ -379,7 +379,7 @@ foreach first {P N P N P N} {sink_row $first}
 row n {
     {1 4 {SKP - - - VSS - - - SKN} {NBIAS NBIAS NBIAS NBIAS NBIAS NBIAS NBIAS NBIAS}}
     {1 4 {DUMA VSS CMC} {DUMA CMC}}
-    {1 2 {VREP VSS} {VREP}}
+    {0.45 0.35 {VREP VSS} {VREP}}
 }
 
 # chopper quads

@@ -27,20 +27,20 @@ C {lab_pin.sym} 420 -170 0 1 {name=l13 lab=OUTP}
 C {lab_pin.sym} 420 -200 0 1 {name=l14 lab=VDD}
 C {lab_pin.sym} 380 -200 0 0 {name=l15 lab=PLG}
 T {load, 15 PMOS units, 15:1 to cmfb2 diode} 460 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M1 l=2u w=7u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M1 l=0.35u w=3.15u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l16 lab=OUTN}
 C {lab_pin.sym} 20 130 0 1 {name=l17 lab=VSS}
 C {lab_pin.sym} 20 100 0 1 {name=l18 lab=VSS}
 C {lab_pin.sym} -20 100 0 0 {name=l19 lab=G2P}
-T {driver, 7 replica fingers, 1.75 uA,
-few for supply and full-scale margin} 60 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=M2 l=2u w=7u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {driver, 7 replica fingers, 1.75 uA, short for
+the threshold that lifts G2 at ff and 85 C} 60 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=M2 l=0.35u w=3.15u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 70 0 1 {name=l20 lab=OUTP}
 C {lab_pin.sym} 420 130 0 1 {name=l21 lab=VSS}
 C {lab_pin.sym} 420 100 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 380 100 0 0 {name=l23 lab=G2N}
-T {driver, 7 replica fingers, 1.75 uA,
-few for supply and full-scale margin} 460 90 0 0 0.2 0.2 {}
+T {driver, 7 replica fingers, 1.75 uA, short for
+the threshold that lifts G2 at ff and 85 C} 460 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -300 -50 0 0 {name=C1 model=cap_cmim w=51.5e-6 l=51.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 -80 0 1 {name=l24 lab=ZP}
 C {lab_pin.sym} -300 -20 0 1 {name=l25 lab=OUTN}
