@@ -47,7 +47,7 @@ xdut inp inn outp outn vref ibias clk chop_en step_on vdd 0 amp
 *   switches      chop_in MA1 MA2 MB1 MB2, chop_out MA1 MA2 MB1 MB2 MC1 to MC4,
 *                 every device of chop_driver, rrl MSPB MSPH MSNB MSNH,
 *                 MDA1 MDA2 MDB1 MDB2 MH MHD MIP MIN
-*   inner units   bias MREF2 MNP2 MNC1 to MNC8 MPC1 to MPC7 MPN1 to MPN7,
+*   inner units   bias MREF2 MNP2 MNC1 to MNC8 MPC1 to MPC5 MPN1 to MPN5,
 *                 fc_stage MSN2 MSP2 MCN2 MCP2 MUN1 to MUN3 MUP1 to MUP3,
 *                 chop_out MDP2 to MDP4 MDN2 to MDN4,
 *                 rrl MR1 to MR7 MT31 to MT37 MKP2 MKN2
@@ -76,7 +76,7 @@ foreach cm 0 0.2
         let min_margin_mv = m
       end
     end
-    foreach dev xmpd xmpc8 xmpn8
+    foreach dev xmpd xmpc6 xmpn6
       let m = (abs(@n.xdut.xbias.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.{$dev}.nsg13_lv_pmos[vdss]))*1e3
       let bias_{$dev}_mv = m
       print bias_{$dev}_mv

@@ -65,133 +65,107 @@ N 300 1840 300 1900 {lab=VSS}
 T {2 units over 2 stacked,
 a copy of the fc_stage
 sink stack at 0.25 uA} 340 1720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 60 0 0 {name=MPC1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 700 60 710 60 {lab=VDD}
-C {lab_pin.sym} 710 60 0 1 {name=l16 sig_type=std_logic lab=VDD}
-N 660 60 640 60 {lab=PCAS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 150 0 0 {name=MPC2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 700 150 710 150 {lab=VDD}
-C {lab_pin.sym} 710 150 0 1 {name=l17 sig_type=std_logic lab=VDD}
-N 660 150 640 150 {lab=PCAS}
-N 640 60 640 150 {lab=PCAS}
-N 700 90 700 120 {lab=PC1}
-C {lab_wire.sym} 700 105 0 0 {name=l18 sig_type=std_logic lab=PC1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 240 0 0 {name=MPC3 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 240 0 0 {name=MPC1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 700 240 710 240 {lab=VDD}
 C {lab_pin.sym} 710 240 0 1 {name=l19 sig_type=std_logic lab=VDD}
 N 660 240 640 240 {lab=PCAS}
-N 640 150 640 240 {lab=PCAS}
-N 700 180 700 210 {lab=PC2}
-C {lab_wire.sym} 700 195 0 0 {name=l20 sig_type=std_logic lab=PC2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 330 0 0 {name=MPC4 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 330 0 0 {name=MPC2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 700 330 710 330 {lab=VDD}
 C {lab_pin.sym} 710 330 0 1 {name=l21 sig_type=std_logic lab=VDD}
 N 660 330 640 330 {lab=PCAS}
 N 640 240 640 330 {lab=PCAS}
-N 700 270 700 300 {lab=PC3}
-C {lab_wire.sym} 700 285 0 0 {name=l22 sig_type=std_logic lab=PC3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 420 0 0 {name=MPC5 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 700 270 700 300 {lab=PC1}
+C {lab_wire.sym} 700 285 0 0 {name=l22 sig_type=std_logic lab=PC1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 420 0 0 {name=MPC3 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 700 420 710 420 {lab=VDD}
 C {lab_pin.sym} 710 420 0 1 {name=l23 sig_type=std_logic lab=VDD}
 N 660 420 640 420 {lab=PCAS}
 N 640 330 640 420 {lab=PCAS}
-N 700 360 700 390 {lab=PC4}
-C {lab_wire.sym} 700 375 0 0 {name=l24 sig_type=std_logic lab=PC4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 510 0 0 {name=MPC6 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 700 360 700 390 {lab=PC2}
+C {lab_wire.sym} 700 375 0 0 {name=l24 sig_type=std_logic lab=PC2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 510 0 0 {name=MPC4 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 700 510 710 510 {lab=VDD}
 C {lab_pin.sym} 710 510 0 1 {name=l25 sig_type=std_logic lab=VDD}
 N 660 510 640 510 {lab=PCAS}
 N 640 420 640 510 {lab=PCAS}
-N 700 450 700 480 {lab=PC5}
-C {lab_wire.sym} 700 465 0 0 {name=l26 sig_type=std_logic lab=PC5}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 600 0 0 {name=MPC7 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 700 450 700 480 {lab=PC3}
+C {lab_wire.sym} 700 465 0 0 {name=l26 sig_type=std_logic lab=PC3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 600 0 0 {name=MPC5 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 700 600 710 600 {lab=VDD}
 C {lab_pin.sym} 710 600 0 1 {name=l27 sig_type=std_logic lab=VDD}
 N 660 600 640 600 {lab=PCAS}
 N 640 510 640 600 {lab=PCAS}
-N 700 540 700 570 {lab=PC6}
-C {lab_wire.sym} 700 555 0 0 {name=l28 sig_type=std_logic lab=PC6}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 690 0 0 {name=MPC8 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 700 540 700 570 {lab=PC4}
+C {lab_wire.sym} 700 555 0 0 {name=l28 sig_type=std_logic lab=PC4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 690 0 0 {name=MPC6 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 700 690 710 690 {lab=VDD}
 C {lab_pin.sym} 710 690 0 1 {name=l29 sig_type=std_logic lab=VDD}
 N 660 690 640 690 {lab=PCAS}
 N 640 600 640 690 {lab=PCAS}
-N 700 630 700 660 {lab=PC7}
-C {lab_wire.sym} 700 645 0 0 {name=l30 sig_type=std_logic lab=PC7}
-N 700 0 700 30 {lab=VDD}
+N 700 630 700 660 {lab=PC5}
+C {lab_wire.sym} 700 645 0 0 {name=l30 sig_type=std_logic lab=PC5}
+N 700 0 700 210 {lab=VDD}
 N 700 720 700 750 {lab=PCAS}
 N 700 750 640 750 {lab=PCAS}
 N 640 690 640 750 {lab=PCAS}
 C {lab_pin.sym} 640 750 0 0 {name=l31 sig_type=std_logic lab=PCAS}
 N 700 750 700 1700 {lab=PCAS}
-T {PCAS diode, 8 stacked
+T {PCAS diode, 6 stacked
 units: the PMOS cascode's
-VGS plus about 1.7 times
+VGS plus about 1.3 times
 the saturation voltage
-of the branch source} 740 40 0 0 0.2 0.2 {}
+of the branch source, which
+leaves FP and FN room at
+ss and -40 C} 740 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 1730 0 0 {name=MNQ l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 700 1730 710 1730 {lab=VSS}
 C {lab_pin.sym} 710 1730 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 660 1730 0 0 {name=l33 sig_type=std_logic lab=NBIAS}
 N 700 1760 700 1900 {lab=VSS}
 T {NBIAS unit, 0.25 uA} 740 1720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 60 0 0 {name=MPN1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1100 60 1110 60 {lab=VDD}
-C {lab_pin.sym} 1110 60 0 1 {name=l34 sig_type=std_logic lab=VDD}
-N 1060 60 1040 60 {lab=PCAS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 150 0 0 {name=MPN2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1100 150 1110 150 {lab=VDD}
-C {lab_pin.sym} 1110 150 0 1 {name=l35 sig_type=std_logic lab=VDD}
-N 1060 150 1040 150 {lab=PCAS}
-N 1040 60 1040 150 {lab=PCAS}
-N 1100 90 1100 120 {lab=PN1}
-C {lab_wire.sym} 1100 105 0 0 {name=l36 sig_type=std_logic lab=PN1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 240 0 0 {name=MPN3 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 240 0 0 {name=MPN1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1100 240 1110 240 {lab=VDD}
 C {lab_pin.sym} 1110 240 0 1 {name=l37 sig_type=std_logic lab=VDD}
 N 1060 240 1040 240 {lab=PCAS}
-N 1040 150 1040 240 {lab=PCAS}
-N 1100 180 1100 210 {lab=PN2}
-C {lab_wire.sym} 1100 195 0 0 {name=l38 sig_type=std_logic lab=PN2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 330 0 0 {name=MPN4 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 330 0 0 {name=MPN2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1100 330 1110 330 {lab=VDD}
 C {lab_pin.sym} 1110 330 0 1 {name=l39 sig_type=std_logic lab=VDD}
 N 1060 330 1040 330 {lab=PCAS}
 N 1040 240 1040 330 {lab=PCAS}
-N 1100 270 1100 300 {lab=PN3}
-C {lab_wire.sym} 1100 285 0 0 {name=l40 sig_type=std_logic lab=PN3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 420 0 0 {name=MPN5 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1100 270 1100 300 {lab=PN1}
+C {lab_wire.sym} 1100 285 0 0 {name=l40 sig_type=std_logic lab=PN1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 420 0 0 {name=MPN3 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1100 420 1110 420 {lab=VDD}
 C {lab_pin.sym} 1110 420 0 1 {name=l41 sig_type=std_logic lab=VDD}
 N 1060 420 1040 420 {lab=PCAS}
 N 1040 330 1040 420 {lab=PCAS}
-N 1100 360 1100 390 {lab=PN4}
-C {lab_wire.sym} 1100 375 0 0 {name=l42 sig_type=std_logic lab=PN4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 510 0 0 {name=MPN6 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1100 360 1100 390 {lab=PN2}
+C {lab_wire.sym} 1100 375 0 0 {name=l42 sig_type=std_logic lab=PN2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 510 0 0 {name=MPN4 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1100 510 1110 510 {lab=VDD}
 C {lab_pin.sym} 1110 510 0 1 {name=l43 sig_type=std_logic lab=VDD}
 N 1060 510 1040 510 {lab=PCAS}
 N 1040 420 1040 510 {lab=PCAS}
-N 1100 450 1100 480 {lab=PN5}
-C {lab_wire.sym} 1100 465 0 0 {name=l44 sig_type=std_logic lab=PN5}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 600 0 0 {name=MPN7 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1100 450 1100 480 {lab=PN3}
+C {lab_wire.sym} 1100 465 0 0 {name=l44 sig_type=std_logic lab=PN3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 600 0 0 {name=MPN5 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1100 600 1110 600 {lab=VDD}
 C {lab_pin.sym} 1110 600 0 1 {name=l45 sig_type=std_logic lab=VDD}
 N 1060 600 1040 600 {lab=PCAS}
 N 1040 510 1040 600 {lab=PCAS}
-N 1100 540 1100 570 {lab=PN6}
-C {lab_wire.sym} 1100 555 0 0 {name=l46 sig_type=std_logic lab=PN6}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 690 0 0 {name=MPN8 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1100 540 1100 570 {lab=PN4}
+C {lab_wire.sym} 1100 555 0 0 {name=l46 sig_type=std_logic lab=PN4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 690 0 0 {name=MPN6 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1100 690 1110 690 {lab=VDD}
 C {lab_pin.sym} 1110 690 0 1 {name=l47 sig_type=std_logic lab=VDD}
 N 1060 690 1040 690 {lab=PCAS}
 N 1040 600 1040 690 {lab=PCAS}
-N 1100 630 1100 660 {lab=PN7}
-C {lab_wire.sym} 1100 645 0 0 {name=l48 sig_type=std_logic lab=PN7}
-N 1100 0 1100 30 {lab=VDD}
-C {lab_pin.sym} 1040 60 0 0 {name=l49 sig_type=std_logic lab=PCAS}
+N 1100 630 1100 660 {lab=PN5}
+C {lab_wire.sym} 1100 645 0 0 {name=l48 sig_type=std_logic lab=PN5}
+N 1100 0 1100 210 {lab=VDD}
+C {lab_pin.sym} 1040 240 0 0 {name=l49 sig_type=std_logic lab=PCAS}
 T {copy of the PCAS stack,
-0.25 uA into NCAS} 1140 40 0 0 0.2 0.2 {}
+0.25 uA into NCAS} 1140 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1810 0 0 {name=MNC1 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1100 1810 1110 1810 {lab=VSS}
 C {lab_pin.sym} 1110 1810 0 1 {name=l50 sig_type=std_logic lab=VSS}
