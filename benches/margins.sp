@@ -49,9 +49,13 @@ xdut inp inn outp outn vref ibias clk chop_en step_on vdd 0 amp
 *                 MDA1 MDA2 MDB1 MDB2 MH MHD MIP MIN
 *   inner units   bias MREF2 MNP2 MNC1 to MNC8 MPC1 to MPC5 MPN1 to MPN5,
 *                 fc_stage MSN2 MSP2 MCN2 MCP2 MUN1 to MUN3 MUP1 to MUP3,
-*                 chop_out MDP2 to MDP4 MDN2 to MDN4,
+*                 chop_out MR1 to MR3,
 *                 rrl MR1 to MR7 MT31 to MT37 MKP2 MKN2
-* The top unit of each stack stands for the stack.
+*   diode         chop_out MDR
+* The top unit of each stack stands for the stack. MDR runs in weak inversion
+* with vds equal to its vgs, about 0.10 V at ff and 85 C. That is below the
+* kit's vdss there but above 3 kT/q, so its current is within 4 % of the
+* saturated value and the error is common to both sinks.
 
 .control
 set num_threads=1
@@ -103,9 +107,17 @@ foreach cm 0 0.2
       end
     end
 
-    * chop_out level-shift sinks
-    foreach dev xmdp1 xmdn1
+    * chop_out level-shift sinks and their reference source
+    foreach dev xmdp xmdn
       let m = (abs(@n.xdut.xcore.xchopout.{$dev}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xchopout.{$dev}.nsg13_lv_nmos[vdss]))*1e3
+      let chopout_{$dev}_mv = m
+      print chopout_{$dev}_mv
+      if m < min_margin_mv
+        let min_margin_mv = m
+      end
+    end
+    foreach dev xmr4
+      let m = (abs(@n.xdut.xcore.xchopout.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xchopout.{$dev}.nsg13_lv_pmos[vdss]))*1e3
       let chopout_{$dev}_mv = m
       print chopout_{$dev}_mv
       if m < min_margin_mv

@@ -55,7 +55,7 @@ proc stack {x y from to} {
 set trunk_pitch 1.0
 set trunks {
     VSS G2P G2N CMS HP HN NBIAS VIP VIM NCAS XP XN PBIAS FOLDP FOLDN TAIL FP FN
-    PCAS SRCP SRCN CTAIL SKP SKN VREP CMC DUMA CMC_FB SINK_SP SINK_SN SINK_CP SINK_CN
+    PCAS SRCP SRCN CTAIL SKP SKN SBIAS VREP CMC DUMA CMC_FB SINK_SP SINK_SN SINK_CP SINK_CN
     VR OUTP OUTN VCN SP3 SN3 T3 DP3 DN3 VO EP EN T4 VI MD
     VDD PHA PHB PHA_N PHB_N CHOP_EN ENB CLK WANT_A WANT_B PRE_A PRE_B DLY_A DLY_B
 }
@@ -84,7 +84,7 @@ proc tap_trunk {net y} {
 # ------------------------------------------------------------------------------
 # Rows of finger arrays
 # ------------------------------------------------------------------------------
-set column_x 64.0
+set column_x 65.0
 set cursor 230.0
 set cell_gap 1.2
 
@@ -299,13 +299,15 @@ foreach u $units {
 }
 row p [list [list 24 2 $strips $gates]]
 
-# branch sources, cascodes, level-shift stacks and the cmfb1 sources
+# branch sources, cascodes, level-shift stacks, the sink reference stack and the
+# cmfb1 sources
 row p [list \
     [list 1 4 {SRCP VDD SRCN VDD SRCP VDD SRCN} [repeat 6 PBIAS]] \
     {1 4 {SRCP FP} {PCAS}} {1 4 {SRCN FN} {PCAS}} \
     {1 4 {SRCP FP} {PCAS}} {1 4 {SRCN FN} {PCAS}} \
     {1 4 {SRCP FP} {PCAS}} {1 4 {SRCN FN} {PCAS}} \
     [list 1 4 {FP - - - VDD - - - FN} [repeat 8 PBIAS]] \
+    [list 1 4 {SBIAS - - - VDD} [repeat 4 PBIAS]] \
     [list 1 4 {VREP VDD CTAIL VDD} [repeat 3 PBIAS]]]
 
 # cmfb1 pair and the output chopper
@@ -375,9 +377,10 @@ proc sink_row {first} {
 }
 foreach first {P N P N P N} {sink_row $first}
 
-# output chopper sinks and cmfb1 loads
+# output chopper sinks on a shared VSS strip, their reference diode, cmfb1 loads
 row n {
-    {1 4 {SKP - - - VSS - - - SKN} {NBIAS NBIAS NBIAS NBIAS NBIAS NBIAS NBIAS NBIAS}}
+    {4 16 {SKP VSS SKN} {SBIAS SBIAS}}
+    {4 16 {SBIAS VSS} {SBIAS}}
     {1 4 {DUMA VSS CMC} {DUMA CMC}}
     {0.45 0.35 {VREP VSS} {VREP}}
 }

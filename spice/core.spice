@@ -16,7 +16,7 @@ xchopin  VIP VIM XP XN PHA PHB VDD VSS               chop_in
 xfc      XP XN FP FN FOLDP FOLDN CMC_FB NBIAS PBIAS NCAS PCAS VDD VSS fc_stage
 
 * output chopper and level shift
-xchopout FP FN G2P G2N PHA PHB PHA_N PHB_N NBIAS VDD VSS chop_out
+xchopout FP FN G2P G2N PHA PHB PHA_N PHB_N PBIAS VDD VSS chop_out
 
 * common-mode feedback at the stage2 gates
 xcmfb    G2P G2N CMC PBIAS NBIAS VDD VSS             cmfb1

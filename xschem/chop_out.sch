@@ -78,35 +78,21 @@ N 2300 1030 2300 1050 {lab=SKP}
 N 3300 990 3300 1020 {lab=SKN}
 N 3300 1020 3300 1050 {lab=SKN}
 N 2300 1080 2310 1080 {lab=VSS}
-N 2300 1110 2300 1128 {lab=SKP1}
-N 2300 1128 2300 1140 {lab=SKP1}
-N 2300 1170 2310 1170 {lab=VSS}
-N 2300 1200 2300 1218 {lab=SKP2}
-N 2300 1218 2300 1230 {lab=SKP2}
-N 2300 1260 2310 1260 {lab=VSS}
-N 2300 1290 2300 1308 {lab=SKP3}
-N 2300 1308 2300 1320 {lab=SKP3}
-N 2300 1350 2310 1350 {lab=VSS}
-N 2300 1380 2300 1450 {lab=VSS}
-N 2310 1080 2310 1170 {lab=VSS}
-N 2310 1170 2310 1260 {lab=VSS}
-N 2310 1260 2310 1350 {lab=VSS}
-N 2310 1350 2310 1450 {lab=VSS}
+N 2310 1080 2310 1450 {lab=VSS}
+N 2300 1110 2300 1450 {lab=VSS}
 N 3300 1080 3290 1080 {lab=VSS}
-N 3300 1110 3300 1128 {lab=SKN1}
-N 3300 1128 3300 1140 {lab=SKN1}
-N 3300 1170 3290 1170 {lab=VSS}
-N 3300 1200 3300 1218 {lab=SKN2}
-N 3300 1218 3300 1230 {lab=SKN2}
-N 3300 1260 3290 1260 {lab=VSS}
-N 3300 1290 3300 1308 {lab=SKN3}
-N 3300 1308 3300 1320 {lab=SKN3}
-N 3300 1350 3290 1350 {lab=VSS}
-N 3300 1380 3300 1450 {lab=VSS}
-N 3290 1080 3290 1170 {lab=VSS}
-N 3290 1170 3290 1260 {lab=VSS}
-N 3290 1260 3290 1350 {lab=VSS}
-N 3290 1350 3290 1450 {lab=VSS}
+N 3290 1080 3290 1450 {lab=VSS}
+N 3300 1110 3300 1450 {lab=VSS}
+N 1980 770 1980 800 {lab=VDD}
+N 1980 860 1980 890 {lab=SR1}
+N 1980 950 1980 980 {lab=SR2}
+N 1980 1040 1980 1070 {lab=SR3}
+N 1980 1130 1980 1220 {lab=SBIAS}
+N 1940 1250 1920 1250 {lab=SBIAS}
+N 1920 1250 1920 1180 {lab=SBIAS}
+N 1920 1180 1980 1180 {lab=SBIAS}
+N 1980 1250 1990 1250 {lab=VSS}
+N 1980 1280 1980 1450 {lab=VSS}
 N -200 1450 2300 1450 {lab=VSS}
 N 2300 1450 2310 1450 {lab=VSS}
 N 2310 1450 3290 1450 {lab=VSS}
@@ -118,7 +104,7 @@ N -200 700 -160 700 {lab=PHA}
 N -200 740 -160 740 {lab=PHB}
 N -200 780 -160 780 {lab=PHA_N}
 N -200 820 -160 820 {lab=PHB_N}
-N -200 860 -160 860 {lab=NBIAS}
+N -200 860 -160 860 {lab=PBIAS}
 N -200 920 -160 920 {lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 200 0 0 {name=MA1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 10 150 0 1 {name=l1 sig_type=std_logic lab=VDD}
@@ -173,50 +159,44 @@ T {matched to MC1} 3205 822 0 1 0.2 0.2 {}
 C {lab_pin.sym} 3340 850 0 1 {name=l19 sig_type=std_logic lab=PHA}
 C {lab_wire.sym} 2300 1020 0 0 {name=l20 sig_type=std_logic lab=SKP}
 C {lab_wire.sym} 3300 1020 0 1 {name=l21 sig_type=std_logic lab=SKN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2280 1080 0 0 {name=MDP1 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {shift sink, 4
-stacked units, 60 nA} 2395 1052 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2260 1080 0 0 {name=l22 sig_type=std_logic lab=NBIAS}
-C {lab_wire.sym} 2300 1128 0 0 {name=l23 sig_type=std_logic lab=SKP1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2280 1170 0 0 {name=MDP2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {shift sink, 4
-stacked units, 60 nA} 2395 1142 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2260 1170 0 0 {name=l24 sig_type=std_logic lab=NBIAS}
-C {lab_wire.sym} 2300 1218 0 0 {name=l25 sig_type=std_logic lab=SKP2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2280 1260 0 0 {name=MDP3 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {shift sink, 4
-stacked units, 60 nA} 2395 1232 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2260 1260 0 0 {name=l26 sig_type=std_logic lab=NBIAS}
-C {lab_wire.sym} 2300 1308 0 0 {name=l27 sig_type=std_logic lab=SKP3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2280 1350 0 0 {name=MDP4 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {shift sink, 4
-stacked units, 60 nA} 2395 1322 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2260 1350 0 0 {name=l28 sig_type=std_logic lab=NBIAS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3320 1080 0 1 {name=MDN1 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {shift sink, 4
-stacked units, 60 nA} 3205 1052 0 1 0.2 0.2 {}
-C {lab_pin.sym} 3340 1080 0 1 {name=l29 sig_type=std_logic lab=NBIAS}
-C {lab_wire.sym} 3300 1128 0 1 {name=l30 sig_type=std_logic lab=SKN1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3320 1170 0 1 {name=MDN2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {shift sink, 4
-stacked units, 60 nA} 3205 1142 0 1 0.2 0.2 {}
-C {lab_pin.sym} 3340 1170 0 1 {name=l31 sig_type=std_logic lab=NBIAS}
-C {lab_wire.sym} 3300 1218 0 1 {name=l32 sig_type=std_logic lab=SKN2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3320 1260 0 1 {name=MDN3 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {shift sink, 4
-stacked units, 60 nA} 3205 1232 0 1 0.2 0.2 {}
-C {lab_pin.sym} 3340 1260 0 1 {name=l33 sig_type=std_logic lab=NBIAS}
-C {lab_wire.sym} 3300 1308 0 1 {name=l34 sig_type=std_logic lab=SKN3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3320 1350 0 1 {name=MDN4 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {shift sink, 4
-stacked units, 60 nA} 3205 1322 0 1 0.2 0.2 {}
-C {lab_pin.sym} 3340 1350 0 1 {name=l35 sig_type=std_logic lab=NBIAS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 1080 0 0 {name=MDP l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {shift sink, mirrors MDR, weak
+inversion for a low saturation
+voltage at ff and 85 C} 2395 1052 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2260 1080 0 0 {name=l22 sig_type=std_logic lab=SBIAS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3320 1080 0 1 {name=MDN l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {matched to MDP} 3205 1052 0 1 0.2 0.2 {}
+C {lab_pin.sym} 3340 1080 0 1 {name=l29 sig_type=std_logic lab=SBIAS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1960 830 0 0 {name=MR1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 830 0 0 {name=l43 sig_type=std_logic lab=PBIAS}
+C {lab_pin.sym} 1980 830 0 1 {name=l44 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1980 770 0 1 {name=l45 sig_type=std_logic lab=VDD}
+T {reference source, 4 stacked
+units as the level-shift source
+in fc_stage} 1765 802 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1960 920 0 0 {name=MR2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 920 0 0 {name=l46 sig_type=std_logic lab=PBIAS}
+C {lab_pin.sym} 1980 920 0 1 {name=l47 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1960 1010 0 0 {name=MR3 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 1010 0 0 {name=l48 sig_type=std_logic lab=PBIAS}
+C {lab_pin.sym} 1980 1010 0 1 {name=l49 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1960 1100 0 0 {name=MR4 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 1100 0 0 {name=l50 sig_type=std_logic lab=PBIAS}
+C {lab_pin.sym} 1980 1100 0 1 {name=l51 sig_type=std_logic lab=VDD}
+C {lab_wire.sym} 1980 875 0 0 {name=l52 sig_type=std_logic lab=SR1}
+C {lab_wire.sym} 1980 965 0 0 {name=l53 sig_type=std_logic lab=SR2}
+C {lab_wire.sym} 1980 1055 0 0 {name=l54 sig_type=std_logic lab=SR3}
+C {lab_wire.sym} 1980 1160 0 0 {name=l55 sig_type=std_logic lab=SBIAS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1960 1250 0 0 {name=MDR l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1990 1250 0 1 {name=l56 sig_type=std_logic lab=VSS}
+T {sink reference diode,
+same size as MDP and MDN} 1765 1222 0 1 0.2 0.2 {}
 C {lab_pin.sym} 3560 530 0 0 {name=l36 sig_type=std_logic lab=G2P}
 C {lab_pin.sym} -160 700 0 1 {name=l37 sig_type=std_logic lab=PHA}
 C {lab_pin.sym} -160 740 0 1 {name=l38 sig_type=std_logic lab=PHB}
 C {lab_pin.sym} -160 780 0 1 {name=l39 sig_type=std_logic lab=PHA_N}
 C {lab_pin.sym} -160 820 0 1 {name=l40 sig_type=std_logic lab=PHB_N}
-C {lab_pin.sym} -160 860 0 1 {name=l41 sig_type=std_logic lab=NBIAS}
+C {lab_pin.sym} -160 860 0 1 {name=l41 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} -160 920 0 1 {name=l42 sig_type=std_logic lab=VDD}
 C {iopin.sym} -200 100 0 1 {name=p1 lab=FP}
 C {iopin.sym} -200 60 0 1 {name=p2 lab=FN}
@@ -226,6 +206,6 @@ C {ipin.sym} -200 700 0 0 {name=p5 lab=PHA}
 C {ipin.sym} -200 740 0 0 {name=p6 lab=PHB}
 C {ipin.sym} -200 780 0 0 {name=p7 lab=PHA_N}
 C {ipin.sym} -200 820 0 0 {name=p8 lab=PHB_N}
-C {ipin.sym} -200 860 0 0 {name=p9 lab=NBIAS}
+C {ipin.sym} -200 860 0 0 {name=p9 lab=PBIAS}
 C {iopin.sym} -200 920 0 1 {name=p10 lab=VDD}
 C {iopin.sym} -200 1450 0 1 {name=p11 lab=VSS}
