@@ -12,11 +12,12 @@ The chopped first stage (chop_in, fc_stage, chop_out, cmfb1, chop_driver and the
 loop rrl) is drawn as one cell, core, by layout/core.tcl from the kit's Magic device generators. The
 transistors sit in finger arrays, one row of arrays above the next, in the order of the schematic.
 The PMOS rows share one n-well at the top: the tail over the input pair, then the branch sources,
-cascodes and level-shift stacks, the cmfb1 pair with the output chopper's PMOS quad, the loop's
-tail stacks over its Gm3 and Gm4 pairs, and the phase driver. The NMOS rows follow: the NMOS
-cascodes on their sinks, the chopper sinks and cmfb1 loads, the two NMOS chopper quads, the loop's
-cascodes over its mirror and its switch row, and the phase driver. The rhigh sense array of cmfb1
-is on the left with its four cmim bypass capacitors under it and the loop's three cmim capacitors
+cascodes, level-shift stacks and the sink reference stack, the cmfb1 pair with the output chopper's
+PMOS quad, the loop's tail stacks over its Gm3 and Gm4 pairs, and the phase driver. The NMOS rows
+follow: the NMOS cascodes on their sinks, the chopper sinks with their reference diode and the cmfb1
+loads, the two NMOS chopper quads, the loop's cascodes over its mirror and its switch row, and the
+phase driver. The rhigh sense array of cmfb1 is on the left, its lower end placed from the bottom of
+the NMOS rows, with its four cmim bypass capacitors under it and the loop's three cmim capacitors
 under those. The rppd level-shift array of chop_out lies under the transistor rows.
 
 Each finger's gate and diffusion strip is tapped by a straight stub onto a bus of its net, gates
@@ -24,8 +25,8 @@ on Metal2 above the row and strips on Metal3 below it. The buses run left onto o
 trunk per net, between the sense array and the rows, and the resistor and capacitor terminals reach
 the same trunks on Metal3 lines of their own. The loop's differential trunks (OUTP and OUTN, SP3
 and SN3, DP3 and DN3, EP and EN, VI and MD) are placed pairwise between VR, VCN, T3, VO, T4 and VDD,
-and ENB runs with the phase lines on the far side of VDD. The cell measures 429.4 by 338.6 um
-(145,381 um2, core.area_um2 of the sign-off report). The loop adds two PMOS rows, three NMOS rows
+and ENB runs with the phase lines on the far side of VDD. The cell measures 430.4 by 342.8 um
+(147,527 um2, core.area_um2 of the sign-off report). The loop adds two PMOS rows, three NMOS rows
 and the capacitor row, and its mirror row, with fingers 32 um long, widens the cell by 40 um.
 
 .. image:: core_layout.png
@@ -60,6 +61,9 @@ The arrangement of each matched group is given in the following table.
      - six single fingers, sides alternating
    * - Level-shift stacks MUP1 to MUP4, MUN1 to MUN4
      - one diffusion, the two stacks mirrored about a shared VDD strip
+   * - Level-shift sinks MDP, MDN and their reference MDR
+     - two 4 by 16 um fingers on a shared VSS strip, with MDR as a single finger beside them and
+       its source stack MR1 to MR4 in the row of the level-shift stacks
    * - cmfb1 pair MA, MB
      - four 4 um fingers in the order ABBA on shared CTAIL strips
    * - Chopper quads of chop_in and chop_out

@@ -520,7 +520,7 @@ build`` with two cores.
 
 The chopped first stage (chop_in, fc_stage, chop_out, cmfb1, chop_driver and the ripple-reduction
 loop rrl) is one drawn cell, core, made by layout/core.tcl from the kit's Magic device generators.
-It measures 429.4 by 338.6 um (145,381 um2). Much of it is resistor body: the two 40 MOhm rhigh
+It measures 430.4 by 342.8 um (147,527 um2). Much of it is resistor body: the two 40 MOhm rhigh
 sense resistors of cmfb1 (80 segments of 0.5 by 167.5 um each) and the two rppd level-shift
 resistors of chop_out (80 segments of 0.5 by 100 um each), interleaved with dummy segments at both
 ends. The rest is four 36 by 36 um cmim bypass capacitors, the loop's two 24 um sense capacitors

@@ -18,6 +18,6 @@ set by VREF and the full-scale swing.
 Fix
 ---
 
-None yet. The gain row holds at full scale (9.98 V/V at fast_hot in the gain bench), because the
-second-stage gain falls only 0.5 to 1.5 dB there. A wider driver or a higher output common mode
-would change the interface of stage2 and cmfb1's replica.
+The drivers and their replica were shortened to 0.35 um, which lowers the driver's saturation
+voltage at full scale and lifts G2 at ff and 85 C. The margin is now 25.8 mV at fast_hot and
+28.5 mV at fast_hot_low, as given in the note Saturation margins at ff and 85 C.
