@@ -138,7 +138,7 @@ The top cell pewtersense has the following pins.
      - bias reference, counted in the supply current
    * - CLK
      - input
-     - 20 kHz CMOS clock, duty 50 % within 0.5 %
+     - 20 kHz CMOS clock, duty 50 % within 2 %
      - chop clock and controller clock
    * - RST_N
      - input
@@ -585,9 +585,9 @@ corner from block runs made in the same invocation, through the corner's models 
 core extracted, the other blocks as schematics). It then runs the model in Icarus for a 10 mV step
 on INP at 50 us, runs the same step on the chopped amplifier in ngspice, and compares the outputs
 averaged over two whole chop periods (150 to 250 us). The loop's parameters come from settle.sp,
-which repeats the settle bench with the integrator started 46 mV off balance. rrl_tau_us is read
-from the ripple's decay between the second and fourth chop periods, and rrl_residue is the eighth
-period's ripple as a share of the first's. The parameters and the block run that gives each are
+which repeats the settle bench with the integrator started 46 mV off balance (1.8 mV at the input).
+rrl_tau_us is read from the first two chop periods' ripple, each less the eighth period's, and
+rrl_residue is the eighth period's ripple as a share of the first's. The parameters and the block run that gives each are
 listed in the following table.
 
 =====================  ======  =============================================  ==============
@@ -674,12 +674,13 @@ It is counted in the supply current of section 4.
 10.4 CLK duty tolerance
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The loop follows the chopped first-stage offset, because it crosses over well above 20 kHz. The
-output therefore carries a square wave of about eleven times the unchopped offset, in antiphase in
-the two halves of each clock period, and only its mean is the amplified signal. A duty error d
-turns 2 d of that square wave into DC at the output. CLK must have a 50 % duty within 0.5 %, and
-the offset figures of section 4 are taken at 50.5 %. Read the output as a mean over whole chop
-periods.
+The differential loop follows the chopped first-stage offset, because it crosses over well above
+20 kHz, so without correction the output would carry a square wave of about twenty times the
+unchopped offset, in antiphase in the two halves of each clock period. The ripple-reduction loop
+cancels that offset at the folding nodes, and what is left of the square wave is below 1 mV at
+3 sigma. A duty error d turns 2 d of the square wave into DC at the output, so CLK must have a
+50 % duty within 2 %, and the offset figures of section 4 are taken at 52 %. Read the output as a
+mean over whole chop periods.
 
 10.5 Start-up and reset
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -49,8 +49,8 @@ R2.2. The table gives the failing case, its severity, the fix taken, and the row
        near 0.25 V, so the folding node has no room above the sinks.
      - risk to the dc_gain and offset rows
      - The input pair's n-well is tied to VDD, and the sinks run with a small saturation voltage.
-     - dc_gain row at 0 V input common mode at every corner; the dcgain bench prints the first-stage
-       saturation margins
+     - dc_gain row at 0 V input common mode at every corner; the first-stage saturation margins
+       are read by the margins bench of signoff/margins.toml (R4.12)
    * - DR6
      - At fast_hot a PMOS-pair error amplifier cannot lift the stage2 load gates to the 0.8 to 0.95 V they need.
      - breaks function

@@ -69,8 +69,9 @@ while k < periods
   let k = k + 1
 end
 
-* time constant from periods 1 to 3, after the first period's slewing
-let rrl_tau_us = 2*50/ln(abs(ripple[1])/abs(ripple[3]))
+* time constant from the first two periods less the residue, as the settle bench
+let rrl_residue = ripple[periods - 1]
+let rrl_tau_us = 50/ln((ripple[0] - rrl_residue)/(ripple[1] - rrl_residue))
 let rrl_start_mv = abs(ripple[0])
 let rrl_residue_mv = abs(ripple[periods - 1])
 print rrl_tau_us rrl_start_mv rrl_residue_mv

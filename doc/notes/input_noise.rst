@@ -64,5 +64,7 @@ main.idd_ua (uA, at most 20 at tt)      19.4
 ======================================  =========  =========  ==========  ==================
 
 The supply at tt rose by 1.0 uA to 19.4 uA, inside the 20 uA row with 0.6 uA to spare. The least
-saturation margin at fast_hot with 0 V at the input is now 32 mV on the NMOS cascode MKN and 51 mV
-on the sinks, from the dcgain bench's margins at that corner.
+saturation margin at fast_hot with 0 V at the input was then 32 mV on the NMOS cascode MKN and
+51 mV on the sinks, read at that corner by a margins deck on the schematic, which the dcgain bench
+no longer holds. The margins are now read by the margins bench of signoff/margins.toml at four
+corners.

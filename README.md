@@ -124,13 +124,14 @@ The top cell pewtersense has the following ports.
 | OUTP, OUTN | output | VREF common mode, 0 to 0.5 V differential | OUTP minus OUTN equals 10 (INP minus INN) |
 | VREF | input | 0.40 V | Output common-mode reference and test-step source |
 | IBIAS | input | 1.0 uA pushed in from VDD, pin near 0.6 V | Bias reference, counted in the supply current |
-| CLK | input | 20 kHz CMOS clock, duty 50 % within 0.5 % | Chop clock and controller clock |
+| CLK | input | 20 kHz CMOS clock, duty 50 % within 2 % | Chop clock and controller clock |
 | RST_N | input | CMOS, active low | Controller reset, normal mode after reset |
 | TEST | input | CMOS | Production test request |
 | READ_OFF, READ_ON | output | CMOS | Step-off and step-on readings are valid |
 
-The CLK duty tolerance matters because the loop follows the chopped first-stage offset, and a duty
-error d turns 2 d of that square wave into DC at the output. The offset bench runs at 50.5 % duty.
+A duty error d of CLK turns 2 d of whatever square wave the output carries at the chop frequency
+into DC at the output. The ripple-reduction loop leaves less than 1 mV of it, so the tolerance is
+2 %, and the offset bench runs at 52 % duty.
 
 In test mode the outputs are read in the READ_OFF and READ_ON windows. The step reads as a negative
 input, so OUTN minus OUTP rises by 200 mV from the first reading to the second, and the difference
