@@ -1,9 +1,10 @@
 * pewtersense step bench: test-mode step at 0 and 50 mV input
 * ==============================================================================
-* step.sp  whole circuit through the controller's test sequence
+* step.sp  whole circuit through two controller test sequences
 * ==============================================================================
 
 .include $ROOT/benches/chop_clock.spice
+.include $ROOT/benches/logic_edge.spice
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/amp.spice
 .include $ROOT/build/controller/controller.spice
@@ -25,16 +26,23 @@ Rref   vref_s  vref  100
 * Clock, reset and test request
 * ------------------------------------------------------------------------------
 Xclk   clk_s   chop_clock vdd={vdd} tper={tper} duty=0.5
-Rclk   clk_s   clk   1k
-Vrst   rst_s   0     pwl(0 0 10u 0 {10u+tedge} {vdd})
-Rrst   rst_s   rst_n 1k
-Vtest  test_s  0     pwl(0 0 110u 0 {110u+tedge} {vdd} 660u {vdd} {660u+tedge} 0 760u 0 {760u+tedge} {vdd})
-Rtest  test_s  test  1k
+Rclk   clk_s   clk     1k
+Xrst   rst_s   0       logic_edge vdd={vdd} t=10u
+Rrst   rst_s   rst_n   1k
+
+* TEST is low across the rising edge at 450 us only. The first sequence then
+* leaves READ_ON at 550 us, after its reading window, and the second starts
+* after one clock of RUN.
+Xtest1 test_s  test_a  logic_edge vdd={vdd} t=20u
+Xtest2 test_a  test_b  logic_edge vdd={vdd} t=415u dir=-1
+Xtest3 test_b  0       logic_edge vdd={vdd} t=465u
+Rtest  test_s  test    1k
 
 * ------------------------------------------------------------------------------
 * Shunt inputs and output loads
 * ------------------------------------------------------------------------------
-Vinp   inp_s   0     pwl(0 0 700u 0 {700u+tedge} 50m)
+* 0 mV through the first sequence, 50 mV from the end of its READ_ON window
+Vinp   inp_s   0     pwl(0 0 560u 0 {560u+tedge} 50m)
 Rinp   inp_s   inp   10
 Vinn   inn_s   0     0
 Rinn   inn_s   inn   10
@@ -45,27 +53,36 @@ xdut vdd 0 inp inn outp outn vref ibias clk rst_n test read_off read_on pewterse
 
 * Backward Euler: the controller's cell outputs switch in well under 1 ns, and a
 * rejected second-order step across them can send the kit's transistor models to NaN.
-.options maxord=1
+* The truncation tolerance is raised from 7 to 100 because the 1 ns breakpoints
+* of every clock and logic edge already hold the steps across them short, and
+* the figures are means of settled outputs.
+.options maxord=1 trtol=100 klu
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(read_off) v(read_on)
-tran 20n 1320u 0 1u
+tran 20n 1000u 0 5u
 let vstep = v(outn) - v(outp)
 
-* one test sequence at 0 mV, one at 50 mV, each read in the second half of its windows
-let cycle = 1
-while cycle < 3
-  meas tran toff when v(read_off)=0.5 fall=$&cycle
-  meas tran ton  when v(read_on)=0.5 rise=$&cycle
-  let toff1 = toff - 50u
-  let ton1  = ton + 50u
-  let ton2  = ton + 100u
-  meas tran voff avg vstep from=$&toff1 to=$&toff
-  meas tran von  avg vstep from=$&ton1  to=$&ton2
+let sequence = 1
+while sequence < 3
+
+  * reading windows, the second half of READ_OFF and of READ_ON
+  meas tran off_to  when v(read_off)=0.5 fall=$&sequence
+  meas tran on_edge when v(read_on)=0.5  rise=$&sequence
+  let off_from = off_to - 50u
+  let on_from  = on_edge + 50u
+  let on_to    = on_edge + 100u
+
+  * readings
+  meas tran voff avg vstep from=$&off_from to=$&off_to
+  meas tran von  avg vstep from=$&on_from  to=$&on_to
   let step_mv = (von - voff)*1e3
   print step_mv
-  let cycle = cycle + 1
+
+  * nothing carries over to the next sequence
+  unlet off_to on_edge off_from on_from on_to voff von step_mv
+  let sequence = sequence + 1
 end
 .endc
 .end
