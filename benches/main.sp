@@ -4,6 +4,7 @@
 * ==============================================================================
 
 .include $ROOT/benches/chop_clock.spice
+.include $ROOT/benches/logic_edge.spice
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/amp.spice
 .include $ROOT/build/controller/controller.spice
@@ -11,12 +12,16 @@
 
 .param tramp = 20u
 .param tper  = 50u
-.param tedge = 10n
 
 * ------------------------------------------------------------------------------
 * Supply, bias and reference
 * ------------------------------------------------------------------------------
-Vdd    vdd     0     pwl(0 0 {tramp} {vdd})
+* A breakpoint every 50 ns through the ramp keeps every step short while the
+* controller wakes up. Until about 0.42 V its nodes hang near mid-rail on
+* leakage and then resolve all at once, and a long step across that, once
+* rejected, restarts from a state that sends the kit's transistor models to NaN.
+Vdd    vdd_r   0     pwl(0 0 {tramp} {vdd})
+Vtick  vdd     vdd_r pulse(0 0 0 50n 50n 50n 200n {tramp/200n})
 Ibias  vdd     ibias pwl(0 0 {tramp} 1u)
 Cbias  ibias   0     1p
 Vref   vref_s  0     0.40
@@ -27,7 +32,7 @@ Rref   vref_s  vref  100
 * ------------------------------------------------------------------------------
 Xclk   clk_s   chop_clock vdd={vdd} tper={tper} duty=0.5
 Rclk   clk_s   clk   1k
-Vrst   rst_s   0     pwl(0 0 30u 0 {30u+tedge} {vdd})
+Xrst   rst_s   0     logic_edge vdd={vdd} t=30u
 Rrst   rst_s   rst_n 1k
 Vtest  test_s  0     0
 Rtest  test_s  test  1k
