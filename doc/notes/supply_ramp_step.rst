@@ -22,19 +22,19 @@ branch is switched by NCAS.
 The node in the message is only the first node of the deck. A floating-point trap around the OSDI
 model calls found the first invalid operation in PSP103, in the output PMOS of the TEST
 synchroniser's second flop, with its drain (test_sync) at 2.5e7 V and its gate at 1.7e6 V in the
-Newton iterate. The sequence was that of the time-step note on clock edges. A 0.16 us step to
+Newton iterate. The sequence was that of the note on time-step failures at clock edges. A 0.16 us step to
 8.07 us converged and was rejected by the truncation-error test, and the retry at 7.93 us started
 from that solution and diverged.
 
 Runs with a 20 ns maximum step show why the retry starts so far away. Until VDD reaches about
 0.42 V every node of the controller hangs near half the supply on leakage. Between 7.8 and 8.6 us
 (0.42 to 0.46 V) all of them resolve to the rails at once, and the flops settle in their reset
-state. At -40 C the conductance of those nodes is of the order of the 1 pS of rshunt, so Newton
-from a distant point is ill-conditioned.
+state. At -40 C those nodes are tied to the rails by little more than leakage, which leaves Newton
+ill-conditioned from a distant starting point.
 
 The following runs of the first 10 us at this crossing all passed the same point: a 20 ns maximum
 step, backward Euler, reltol of 1e-3, the bias pin's rppd replaced by an ideal resistor, and
-rshunt at 10 GOhm (not at 100 GOhm). The same deck cut to 40 us also stops at 7.91 us at the
+rshunt at 10 GOhm (100 GOhm did not pass). The same deck cut to 40 us also stops at 7.91 us at the
 locked corner slow_cold (wcs passives). Its 500 us run passes only because its steps fall
 differently.
 
@@ -48,9 +48,9 @@ Fix
 The bench changes, the circuit does not. A zero-height pulse source in series with the supply
 ramp puts a breakpoint every 50 ns through the 20 us ramp and none after it. Each breakpoint
 restarts the step short, so a rejected step during the wake-up stays close to the accepted
-solution. With that alone, the run at slow_cold stopped with the same message at 30.005 us, where RST_N
-rises and every flop leaves its reset. RST_N now comes from benches/logic_edge.spice, a 10 ns edge
-with a breakpoint every 1 ns over it and the 30 ns after it, as the clock has.
+solution. With that alone, the run at slow_cold stopped with the same message at 30.005 us, where
+RST_N rises and every flop leaves its reset. RST_N now comes from benches/logic_edge.spice, a
+10 ns edge with a breakpoint every 1 ns over it and the 30 ns after it, as the clock has.
 
 Backward Euler for the whole run also passes, but it took 519 s of one core at this crossing,
 over the 5-minute bound of a run.
