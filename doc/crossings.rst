@@ -10,30 +10,43 @@ Corner crossings
 
 The sign-off runs every row at three locked corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V,
 -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Slow and cold is therefore
-already a locked corner. Two more crossings of the specification's ranges are run once, outside CI,
-and recorded here, so that the project uses five corners in all.
+already a locked corner. Three more crossings of the specification's ranges are used, so that the
+project runs six corners in all.
 
-The table below defines the two recorded crossings.
+The table below defines the three crossings.
 
-====  =======  ======  =====  ====================  ===============================================
-Name  Process  Supply  Temp   Passives              Reached as
-====  =======  ======  =====  ====================  ===============================================
-X1    ss       1.08 V  85 C   wcs res, cap, hbt     ``--corner slow_cold --at temp=85``
-X2    ff       1.08 V  85 C   wcs res and cap       ``--corner fast_hot_low``
-====  =======  ======  =====  ====================  ===============================================
+====  =======  ======  ======  ====================  ==============================================
+Name  Process  Supply  Temp    Passives              Reached as
+====  =======  ======  ======  ====================  ==============================================
+X1    ss       1.08 V  85 C    wcs res, cap, hbt     ``--corner slow_cold --at temp=85``
+X2    ff       1.08 V  85 C    wcs res and cap       ``--corner fast_hot_low``
+X3    ss       1.08 V  -40 C   bcs res, cap, hbt     ``--corner slow_cold_bcs``
+====  =======  ======  ======  ====================  ==============================================
 
-X1 is slow and hot at low supply. X2 is fast and hot at low supply with the passives on the side
-opposite to the transistors. The corner fast_hot_low exists only in the records configuration
-signoff/records/crossings.toml, which includes the sign-off configuration and adds that corner and
-the margins bench. CI runs only the configurations directly under signoff/, so it never sees it.
+X1 is slow and hot at low supply. X2 is fast and hot at low supply, and X3 slow and cold, each with
+the passives on the side opposite to the transistors.
 
-`make crossings` runs the benches dcgain, stability, noise, gain, offset, main and step at X1 and
-X2, one bench after another, and writes every printed figure to build/crossings.txt. The offset
-bench runs one nominal sample there (``--samples 0``), since the mismatch row runs its 30 samples
-at tt only. The target exits non-zero when any run fails or is void, after writing the file.
+The configuration signoff/crossings.toml is the check at the crossings, and CI runs it with the
+others in signoff/. It holds the corners fast_hot_low (X2) and slow_cold_bcs (X3), the same leaf
+cells as signoff/pewtersense.toml, the main bench alone and two rows of its own, which take the
+limits of the locked start-up and main rows.
 
-2. Results
-----------
+=================  ==================  ==================
+Row                Figure              Limit
+=================  ==================  ==================
+startup_crossing   main.startup_us     at most 200 us
+main_crossing      main.vout_mv        247.5 to 252.5 mV
+=================  ==================  ==================
+
+The records configuration signoff/records/crossings.toml includes the sign-off configuration and
+adds the corner fast_hot_low and the margins bench. `make crossings` runs the benches dcgain,
+stability, noise, gain, offset, main and step from it at X1 and X2, one bench after another, and
+writes every printed figure to build/crossings.txt. The offset bench runs one nominal sample there
+(``--samples 0``), since the mismatch row runs its 30 samples at tt only. The target exits non-zero
+when any run fails or is void, after writing the file. These runs are records and gate nothing.
+
+2. Records at X1 and X2
+-----------------------
 
 The table below gives the worst figure of each row at each crossing, from `make crossings` run on
 2026-12-25 at commit 6f65b33, with the core drawn and extracted and the other blocks as schematics.
@@ -69,13 +82,37 @@ at X1 with "Timestep too small" at 349.97 us, during a clock edge that switched 
 cells. That is the failure of the time-step note, which the clock's breakpoints alone do not
 prevent for cells that switch in well under 1 ns.
 
-3. Saturation margins
+3. Main bench at X2 and X3
+--------------------------
+
+The main bench at X3 first stopped with "Timestep too small" 7.9 us into the supply ramp. The stop
+was numerical and the circuit starts there. The bench now places a breakpoint every 50 ns through
+the ramp (doc/notes/supply_ramp_step.rst).
+
+The table below gives the figures of `signoff sim signoff/crossings.toml main` at each crossing,
+with the core drawn and extracted and the other blocks as schematics, and the CPU time of each run.
+
+==================  ===========================  ===========  ===========  ==================
+Row                 Figure                       X2           X3           Limit
+==================  ===========================  ===========  ===========  ==================
+main_crossing       vout_mv                      249.45 mV    249.70 mV    247.5 to 252.5 mV
+startup_crossing    startup_us                   50 us        50 us        at most 200 us
+(no row)            idd_ua                       18.28 uA     17.41 uA     none
+(no row)            vocm_drift_mv                -1.16 mV     -0.65 mV     none
+(run)               CPU time of one core         187 s        190 s        under 300 s
+==================  ===========================  ===========  ===========  ==================
+
+Both rows hold at both crossings, and neither log carries an ngspice error.
+
+4. Saturation margins
 ---------------------
 
 The saturation margin of a device is the magnitude of its drain-source voltage less that of its
 saturation voltage. The margins deck (benches/margins.sp) reads the fc_stage devices by name, so it
-runs on the schematic only, from the records configuration:
-`signoff sim signoff/records/crossings.toml margins --corner CORNER --schematic`. The CI deck of
+runs on the schematic only. The table below was made from the records configuration
+(`signoff sim signoff/records/crossings.toml margins --corner CORNER --schematic`). The check is
+now the margin row of signoff/margins.toml, at least 20 mV at tt, slow_cold, fast_hot and X2, with
+every leaf as its schematic. The CI deck of
 the dcgain row keeps only node and AC figures, so that it also runs on an extracted core.
 
 The table below gives the least margin in mV over the 0 V and 0.5 V output points, with the input
@@ -102,13 +139,14 @@ MCN     93.9    134.7      50.7
 Every device stays in saturation at the three corners. The least margin is 32 mV on the NMOS
 cascode MKN at fast_hot with 0.5 V at the output, where the folding node sits lowest.
 
-4. Not run
+5. Not run
 ----------
 
 The following crossings and runs were not made.
 
-- sf and fs process corners, ss with bcs passives, and ff at 1.32 V with wcs passives, to keep the
-  project to five corners.
+- sf and fs process corners, and ff at 1.32 V with wcs passives, to keep the project to six
+  corners.
+- Every bench but main at X3.
 - The 30-sample offset mismatch runs at X1 and X2. The offset figure at the crossings is one
   nominal sample.
-- The saturation margins at X1 and X2. The margins deck runs at the three locked corners.
+- The saturation margins at X1. The margin row runs at the three locked corners and at X2.
