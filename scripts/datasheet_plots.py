@@ -18,12 +18,18 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from plot_data import PlotError, figures, read_columns, read_sweep, spread  # noqa: E402
+from plot_data import (PlotError, figures, phase_ripple, read_columns, read_sweep,  # noqa: E402
+                       spread)
 
 CONFIG = "signoff/pewtersense.toml"
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
 MAX_PNG_BYTES = 100_000
+
+AMP_INSTANCE = "xdut inp inn outp outn vref ibias clk chop_en step_on vdd 0 amp"
+LOOP_SHORT   = "Vnoloop xdut.xcore.xrrl_vi xdut.xcore.xrrl_md 0"
+KICK_STEP_US = 238
+KICK_END_US  = 600
 
 
 # ------------------------------------------------------------------------------
@@ -37,12 +43,13 @@ def run(command, cwd, log, env=None):
     return pathlib.Path(log).read_text()
 
 
-def signoff_sim(root, work, bench, corner, extra=()):
+def signoff_sim(root, work, bench, corner, extra=(), folder=None):
     """Runs one bench at one corner in a folder of its own and returns its figures."""
-    out = work / f"{bench}.{corner}"
+    folder = folder or f"{bench}.{corner}"
+    out = work / folder
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out), "-j", "1"]
     command += list(extra)
-    run(command, root, work / f"{bench}.{corner}.log")
+    run(command, root, work / f"{folder}.log")
     if extra:
         return out, {}
     return out, figures((deck_folder(out, bench, corner) / "run.log").read_text())
@@ -223,6 +230,117 @@ def gain_error(doc, record, sweep):
     record.append(f"gain_error.png  model sweep record {sweep}")
 
 
+def ripple_loop(root, work, doc, record, samples, jobs):
+    # own folder, so that the offset curve can run beside it
+    out, _ = signoff_sim(root, work, "offset", "tt", ["--samples", str(samples), "-j", str(jobs)],
+                         folder="offset_ripple.tt")
+    folders = [out / "spec" / "offset" / f"tt_sample_{sample}" for sample in range(1, samples + 1)]
+    with_loop = []
+    for folder in folders:
+        found = figures((folder / "run.log").read_text()) if (folder / "run.log").is_file() else {}
+        if "ripple_mv" not in found:
+            raise PlotError(f"{folder}/run.log prints no ripple")
+        with_loop.append(found["ripple_mv"][0])
+
+    # Without the loop the ripple is steady once the supply ramp has settled, so each sample is
+    # screened over 100 to 200 us to keep the reruns short.
+    def screen(folder):
+        rerun(folder, [(AMP_INSTANCE, f"{AMP_INSTANCE}\n{LOOP_SHORT}"),
+                       ("tran 20n 700u 0 200n",
+                        "tran 20n 200u 0 200n\nlet vdiff = v(outp) - v(outn)\n"
+                        "wrdata screen.txt vdiff\nquit")], "screen")
+        time, (vdiff,) = read_columns(folder / "screen.txt", 1)
+        return abs(sum(phase_ripple(time, vdiff, [2, 3])) / 2) * 1e3
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        screened = list(pool.map(screen, folders))
+    chosen = max(range(samples), key=lambda index: screened[index])
+    folder = folders[chosen]
+
+    # chosen sample in full, with and without the loop
+    def full(name):
+        edits = [(AMP_INSTANCE, f"{AMP_INSTANCE}\n{LOOP_SHORT}")] if name == "noloop" else []
+        log = rerun(folder, edits + [("let vdiff = v(outp) - v(outn)",
+                                      f"let vdiff = v(outp) - v(outn)\nwrdata {name}.txt vdiff")], name)
+        found = figures(log)
+        if "ripple_mv" not in found:
+            raise PlotError(f"{folder}/{name}.log prints no ripple")
+        time, (vdiff,) = read_columns(folder / f"{name}.txt", 1)
+        return found["ripple_mv"][0], time, vdiff
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        traces = dict(zip(("loop", "noloop"), pool.map(full, ("loop", "noloop"))))
+
+    # the rerun with the loop must repeat the sample's own draw
+    if abs(traces["loop"][0] - with_loop[chosen]) > 0.01 + 0.01 * with_loop[chosen]:
+        raise PlotError(f"rerun of sample {chosen + 1} gives ripple_mv {traces['loop'][0]:.3f}, "
+                        f"its run {with_loop[chosen]:.3f}")
+
+    fig, ax = plt.subplots(figsize=(6.4, 3.6))
+    largest = 0
+    for name, label, colour in (("noloop", "without loop", "tab:red"), ("loop", "with loop", "tab:blue")):
+        ripple, time, vdiff = traces[name]
+        window = [(t * 1e6, v * 1e3) for t, v in zip(time, vdiff) if 200e-6 <= t <= 400e-6]
+        largest = max([largest] + [abs(point[1]) for point in window])
+        ax.plot([point[0] for point in window], [point[1] for point in window], color=colour,
+                linewidth=0.7, label=f"{label}, ripple_mv {ripple:.2f}")
+    ax.set_xlim(200, 400)
+    ax.set_ylim(-1.2 * largest, 1.6 * largest)
+    ax.set_xlabel("Time (us)")
+    ax.set_ylabel("OUTP - OUTN (mV)")
+    ax.grid(True, linewidth=0.3)
+    ax.legend(fontsize=8, loc="upper center", ncol=2)
+    ax.set_title(f"Inputs shorted at 0 V, mismatch sample {chosen + 1}, tt, 52 % duty, extracted core",
+                 fontsize=10)
+    save(fig, doc / "ripple_loop.png")
+    record.append(f"ripple_loop.png  offset at tt, {samples} samples: sample {chosen + 1} has the largest "
+                  f"ripple without the loop, {screened[chosen]:.2f} mV over 100 to 200 us in reruns to "
+                  f"200 us with xrrl_vi shorted to xrrl_md")
+    record.append(f"ripple_loop.png  offset at tt, sample {chosen + 1}: ripple_mv {traces['loop'][0]:.3f} "
+                  f"with the loop and {traces['noloop'][0]:.2f} without it, {min(with_loop):.3f} to "
+                  f"{max(with_loop):.3f} with the loop over the {samples} samples")
+
+
+def ripple_kick(root, work, doc, record):
+    step_period = KICK_STEP_US // 50
+    fig, ax = plt.subplots(figsize=(6.4, 3.6))
+    for corner in CORNERS:
+        out, _ = signoff_sim(root, work, "ripple", corner)
+        folder = deck_folder(out, "ripple", corner)
+        rerun(folder, [("Vinp   inp_s   0     50m",
+                        f"Vinp   inp_s   0     pwl(0 0 {KICK_STEP_US}u 0 {KICK_STEP_US + 0.01}u 50m)"),
+                       ("tran 20n 300u 0 200n",
+                        f"tran 20n {KICK_END_US}u 0 200n\nlet vdiff = v(outp) - v(outn)\n"
+                        "wrdata kick.txt vdiff\nquit")], "kick")
+        time, (vdiff,) = read_columns(folder / "kick.txt", 1)
+
+        # The period holding the step carries the step itself and is left out.
+        periods = [index for index in range(KICK_END_US // 50) if index != step_period]
+        ripple = [value * 1e3 for value in phase_ripple(time, vdiff, periods)]
+        after = [value for index, value in zip(periods, ripple) if index > step_period]
+        peak = max(after, key=abs)
+        above = [number for number, value in enumerate(after, 1) if abs(value) >= 1]
+        count = above[-1] if above else 0
+        if count == len(after):
+            raise PlotError(f"ripple at {corner} is still {abs(after[-1]):.2f} mV at {KICK_END_US} us")
+
+        ax.plot([index * 50 + 25 for index in periods], ripple, "o-", color=COLOURS[corner],
+                markersize=3, linewidth=0.8,
+                label=f"{corner}, peak {abs(peak):.2f} mV, {count} periods above 1 mV")
+        record.append(f"ripple_kick.png  ripple at {corner}, 0 to 50 mV at {KICK_STEP_US} us: "
+                      f"peak kick {abs(peak):.2f} mV, {count} periods above 1 mV after the step's own")
+    ax.axvline(KICK_STEP_US, color="grey", linestyle=":", linewidth=0.8)
+    for limit in (-1, 1):
+        ax.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
+    ax.set_xlabel("Chop period centre (us)")
+    ax.set_ylabel("Phase A less phase B mean (mV)")
+    ax.grid(True, linewidth=0.3)
+    ax.legend(fontsize=8)
+    ax.set_title(f"Ripple of each chop period, 0 to 50 mV input at {KICK_STEP_US} us (phase A), "
+                 "extracted core", fontsize=10)
+    save(fig, doc / "ripple_kick.png")
+
+
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
@@ -245,7 +363,7 @@ def main():
     parser.add_argument("--work", default="build/plots")
     parser.add_argument("--sweep", default="signoff/records/model_gain_error.csv")
     parser.add_argument("--samples", type=int, default=30)
-    parser.add_argument("--only", default="loop,noise,chopped,offset,sequence,gain")
+    parser.add_argument("--only", default="loop,noise,chopped,offset,sequence,gain,ripple,kick")
     parser.add_argument("--jobs", type=int, default=3)
     args = parser.parse_args()
 
@@ -263,6 +381,8 @@ def main():
         "offset": lambda record: offset_samples(root, work, doc, record, args.samples, args.jobs),
         "sequence": lambda record: test_sequence(root, work, doc, record),
         "gain": lambda record: gain_error(doc, record, pathlib.Path(args.sweep)),
+        "ripple": lambda record: ripple_loop(root, work, doc, record, args.samples, args.jobs),
+        "kick": lambda record: ripple_kick(root, work, doc, record),
     }
     chosen = [name for name in args.only.split(",") if name]
     unknown = [name for name in chosen if name not in jobs]
@@ -300,7 +420,8 @@ def main():
 
 
 NAMES = {"loop": "loop_gain.png", "noise": "noise.png", "chopped": "chopped_output.png",
-         "offset": "offset_samples.png", "sequence": "test_sequence.png", "gain": "gain_error.png"}
+         "offset": "offset_samples.png", "sequence": "test_sequence.png", "gain": "gain_error.png",
+         "ripple": "ripple_loop.png", "kick": "ripple_kick.png"}
 
 if __name__ == "__main__":
     main()

@@ -2,6 +2,7 @@
 # plot_data.py  readers and statistics for the datasheet curves
 # ==============================================================================
 
+import bisect
 import math
 import re
 
@@ -71,6 +72,42 @@ def read_sweep(path):
     if not curves:
         raise PlotError(f"{path} holds no rows")
     return curves
+
+
+def window_mean(time, values, start, stop):
+    """Time average from start to stop, the trace taken as straight between points."""
+    if not time or start < time[0] or stop > time[-1] or stop <= start:
+        raise PlotError(f"no trace over {start:g} to {stop:g} s")
+
+    # A jump written as two points at one time counts from its inner side at each end
+    def at(moment, after):
+        if after:
+            index = bisect.bisect_right(time, moment) - 1
+        else:
+            index = bisect.bisect_left(time, moment)
+        if time[index] == moment:
+            return values[index]
+        index = bisect.bisect_right(time, moment)
+        t0, t1 = time[index - 1], time[index]
+        return values[index - 1] + (values[index] - values[index - 1]) * (moment - t0) / (t1 - t0)
+
+    first = bisect.bisect_right(time, start)
+    last = bisect.bisect_left(time, stop)
+    points = [(start, at(start, True))] + list(zip(time[first:last], values[first:last]))
+    points.append((stop, at(stop, False)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def phase_ripple(time, values, periods, period=50e-6, duty=0.52):
+    """Phase A mean less phase B mean of each chop period listed, phase B (CLK high) first."""
+    ripple = []
+    for index in periods:
+        begin = index * period
+        edge = begin + duty * period
+        ripple.append(window_mean(time, values, edge, begin + period)
+                      - window_mean(time, values, begin, edge))
+    return ripple
 
 
 def spread(values):

@@ -9,7 +9,8 @@ import unittest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "scripts"))
 
-from plot_data import PlotError, figures, read_columns, read_sweep, spread  # noqa: E402
+from plot_data import (PlotError, figures, phase_ripple, read_columns, read_sweep, spread,  # noqa: E402
+                       window_mean)
 
 
 class TemporaryFile:
@@ -82,6 +83,33 @@ class Sweep(unittest.TestCase):
         with TemporaryFile("corner,vin_mv,vout_mv,gain_error_pct\n") as path:
             with self.assertRaises(PlotError):
                 read_sweep(path)
+
+
+class Means(unittest.TestCase):
+    def test_ramp_between_points(self):
+        # v = t on 0 to 4, read over 1.5 to 3.5
+        self.assertAlmostEqual(window_mean([0.0, 2.0, 4.0], [0.0, 2.0, 4.0], 1.5, 3.5), 2.5)
+
+    def test_step_on_repeated_time(self):
+        time, values = [0.0, 1.0, 1.0, 2.0], [0.0, 0.0, 1.0, 1.0]
+        self.assertAlmostEqual(window_mean(time, values, 0.5, 2.0), 2 / 3)
+
+    def test_outside_trace(self):
+        with self.assertRaises(PlotError):
+            window_mean([0.0, 1.0], [0.0, 1.0], 0.5, 1.5)
+
+    def test_square_wave_ripple(self):
+        # 1 in phase B (first 52 %), 3 in phase A, for two periods
+        time, values = [], []
+        for index in range(2):
+            begin = index * 50e-6
+            for moment, value in ((begin, 1.0), (begin + 26e-6, 1.0), (begin + 26e-6, 3.0),
+                                  (begin + 50e-6, 3.0)):
+                time.append(moment)
+                values.append(value)
+        ripple = phase_ripple(time, values, range(2))
+        self.assertAlmostEqual(ripple[0], 2.0)
+        self.assertAlmostEqual(ripple[1], 2.0)
 
 
 class Spread(unittest.TestCase):
