@@ -28,8 +28,8 @@ MAX_PNG_BYTES = 100_000
 
 AMP_INSTANCE = "xdut inp inn outp outn vref ibias clk chop_en step_on vdd 0 amp"
 LOOP_SHORT   = "Vnoloop xdut.xcore.xrrl_vi xdut.xcore.xrrl_md 0"
-KICK_STEP_US = 238
-KICK_END_US  = 600
+KICK_STEP_US = 288
+KICK_END_US  = 700
 
 
 # ------------------------------------------------------------------------------

@@ -76,8 +76,11 @@ def read_sweep(path):
 
 def window_mean(time, values, start, stop):
     """Time average from start to stop, the trace taken as straight between points."""
-    if not time or start < time[0] or stop > time[-1] or stop <= start:
+    # ends a rounding error past the trace are moved onto it
+    slack = 1e-6 * (stop - start)
+    if not time or stop <= start or start < time[0] - slack or stop > time[-1] + slack:
         raise PlotError(f"no trace over {start:g} to {stop:g} s")
+    start, stop = max(start, time[0]), min(stop, time[-1])
 
     # A jump written as two points at one time counts from its inner side at each end
     def at(moment, after):

@@ -98,6 +98,10 @@ class Means(unittest.TestCase):
         with self.assertRaises(PlotError):
             window_mean([0.0, 1.0], [0.0, 1.0], 0.5, 1.5)
 
+    def test_end_rounded_past_trace(self):
+        time = [0.0, 3e-4, 6e-4]
+        self.assertAlmostEqual(window_mean(time, [1.0, 1.0, 1.0], 5.5e-4, 11 * 50e-6 + 50e-6), 1.0)
+
     def test_square_wave_ripple(self):
         # 1 in phase B (first 52 %), 3 in phase A, for two periods
         time, values = [], []
