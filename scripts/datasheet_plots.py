@@ -5,6 +5,7 @@
 
 import argparse
 import datetime
+import math
 import os
 import pathlib
 import re
@@ -304,6 +305,7 @@ def ripple_loop(root, work, doc, record, samples, jobs):
 def ripple_kick(root, work, doc, record):
     step_period = KICK_STEP_US // 50
     fig, ax = plt.subplots(figsize=(6.4, 3.6))
+    shown = []
     for corner in CORNERS:
         out, _ = signoff_sim(root, work, "ripple", corner)
         folder = deck_folder(out, "ripple", corner)
@@ -314,11 +316,13 @@ def ripple_kick(root, work, doc, record):
                         "wrdata kick.txt vdiff\nquit")], "kick")
         time, (vdiff,) = read_columns(folder / "kick.txt", 1)
 
-        # The period holding the step carries the step itself and is left out.
-        periods = [index for index in range(KICK_END_US // 50) if index != step_period]
+        # The period holding the step carries the step itself and is left out of the curve.
+        periods = list(range(KICK_END_US // 50))
         ripple = [value * 1e3 for value in phase_ripple(time, vdiff, periods)]
-        after = [value for index, value in zip(periods, ripple) if index > step_period]
+        ripple[step_period] = float("nan")
+        after = ripple[step_period + 1:]
         peak = max(after, key=abs)
+        shown += [value for value in ripple if not math.isnan(value)]
         above = [number for number, value in enumerate(after, 1) if abs(value) >= 1]
         count = above[-1] if above else 0
         if count == len(after):
@@ -328,16 +332,20 @@ def ripple_kick(root, work, doc, record):
                 markersize=3, linewidth=0.8,
                 label=f"{corner}, peak {abs(peak):.2f} mV, {count} periods above 1 mV")
         record.append(f"ripple_kick.png  ripple at {corner}, 0 to 50 mV at {KICK_STEP_US} us: "
-                      f"peak kick {abs(peak):.2f} mV, {count} periods above 1 mV after the step's own")
+                      f"{abs(ripple[step_period - 1]):.2f} mV in the period before, peak kick "
+                      f"{abs(peak):.2f} mV, {count} periods above 1 mV after the step's own")
     ax.axvline(KICK_STEP_US, color="grey", linestyle=":", linewidth=0.8)
     for limit in (-1, 1):
         ax.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
     ax.set_xlabel("Chop period centre (us)")
     ax.set_ylabel("Phase A less phase B mean (mV)")
     ax.grid(True, linewidth=0.3)
-    ax.legend(fontsize=8)
-    ax.set_title(f"Ripple of each chop period, 0 to 50 mV input at {KICK_STEP_US} us (phase A), "
-                 "extracted core", fontsize=10)
+    # room for the legend below the curves
+    span = max(shown) - min(shown)
+    ax.set_ylim(min(shown) - 0.6 * span, max(shown) + 0.15 * span)
+    ax.legend(fontsize=8, loc="lower right")
+    ax.set_title(f"Ripple of each chop period, 50 mV input step at {KICK_STEP_US} us, extracted core",
+                 fontsize=10)
     save(fig, doc / "ripple_kick.png")
 
 
