@@ -60,9 +60,14 @@ xdut vdd 0 inp inn outp outn vref ibias clk rst_n test read_off read_on pewterse
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(read_off) v(read_on)
+save v(outp) v(outn) v(read_off) v(read_on) v(xdut.xamp.xcore.xrrl_vi) v(xdut.xamp.xcore.xrrl_md)
 tran 20n 1000u 0 5u
 let vstep = v(outn) - v(outp)
+
+* The ripple loop's correction is VI - MD, the integrator's voltage across Gm4.
+* It is read through the extracted core's net names and turned into input
+* microvolts with the ratio of an op run at tt, 39.1 uV of input for each mV.
+let rrl_mv = (v(xdut.xamp.xcore.xrrl_vi) - v(xdut.xamp.xcore.xrrl_md))*1e3
 
 let sequence = 1
 while sequence < 3
@@ -80,8 +85,17 @@ while sequence < 3
   let step_mv = (von - voff)*1e3
   print step_mv
 
+  * loop correction held through both windows
+  meas tran rrl_off avg rrl_mv from=$&off_from to=$&off_to
+  meas tran rrl_on  avg rrl_mv from=$&on_from  to=$&on_to
+  let rrl_off_uv  = rrl_off*39.1
+  let rrl_on_uv   = rrl_on*39.1
+  let rrl_hold_uv = rrl_on_uv - rrl_off_uv
+  print rrl_off_uv rrl_on_uv rrl_hold_uv
+
   * nothing carries over to the next sequence
   unlet off_to on_edge off_from on_from on_to voff von step_mv
+  unlet rrl_off rrl_on rrl_off_uv rrl_on_uv rrl_hold_uv
   let sequence = sequence + 1
 end
 .endc
