@@ -17,17 +17,18 @@ PMOS quad, the loop's tail stacks over its Gm3 and Gm4 pairs, and the phase driv
 follow: the NMOS cascodes on their sinks, the chopper sinks with their reference diode and the cmfb1
 loads, the two NMOS chopper quads, the loop's cascodes over its mirror and its switch row, and the
 phase driver. The rhigh sense array of cmfb1 is on the left, its lower end placed from the bottom of
-the NMOS rows, with its four cmim bypass capacitors under it and the loop's three cmim capacitors
-under those. The rppd level-shift array of chop_out lies under the transistor rows.
+the NMOS rows, with its four cmim bypass capacitors under it, the loop's sense pair under those
+and the two halves of the loop's integrating capacitor at the bottom. The rppd level-shift array of chop_out lies under the transistor rows.
 
 Each finger's gate and diffusion strip is tapped by a straight stub onto a bus of its net, gates
 on Metal2 above the row and strips on Metal3 below it. The buses run left onto one vertical Metal4
 trunk per net, between the sense array and the rows, and the resistor and capacitor terminals reach
 the same trunks on Metal3 lines of their own. The loop's differential trunks (OUTP and OUTN, SP3
-and SN3, DP3 and DN3, EP and EN, VI and MD) are placed pairwise between VR, VCN, T3, VO, T4 and VDD,
-and ENB runs with the phase lines on the far side of VDD. The cell measures 430.4 by 342.8 um
-(147,527 um2, core.area_um2 of the sign-off report). The loop adds two PMOS rows, three NMOS rows
-and the capacitor row, and its mirror row, with fingers 32 um long, widens the cell by 40 um.
+and SN3, DP3 and DN3, VI and MD, MP and MN) are placed pairwise between quiet lines (the sink stack
+midpoints, VR, T3, VO, T4 and VDD), and ENB runs with the phase lines on the far side of VDD. The
+cell measures 434.9 by 352.4 um (153,262 um2, core.area_um2 of the sign-off report). The loop adds
+two PMOS rows, three NMOS rows and two capacitor rows, and its mirror row, with fingers 32 um long,
+widens the cell by about 40 um.
 
 .. image:: core_layout.png
    :width: 100%
@@ -77,17 +78,19 @@ The arrangement of each matched group is given in the following table.
      - 80 rppd segments each (0.5 by 100 um), in the same pattern
    * - Capacitors CSP, CSN, CLP, CLN
      - 36 by 36 um cmim each, the two bypass pairs side by side under the sense array
-   * - Loop tail stacks MT31 to MT38, MT4 and reference stack MR1 to MR8
+   * - Loop tail stacks MT31 to MT34, MT4 and reference stack MR1 to MR4
      - one diffusion a stack with inner strips left open, in the row above the Gm3 and Gm4 pairs
    * - Gm3 pair M3P, M3N
      - four 4 by 8 um fingers in the order ABBA on shared T3 strips, between two separate dummy
        fingers of the same size with gate, source and drain on VDD
    * - Gm4 pair M4I, M4R
      - the same pattern on T4, beside the Gm3 pair
-   * - Mirror MMP, MMN
-     - four 0.5 by 32 um fingers in the order ABBA on shared VSS strips, between two VSS dummies
-   * - Loop cascodes MCP, MCN
-     - two single fingers side by side in the row above the mirror
+   * - Mirror MMP1, MMP2, MMN1, MMN2
+     - four single 0.5 by 32 um fingers in the order A B B A (the upper units on the pair drains,
+       the lower on VSS, joined through the MP and MN trunks), between two VSS dummies, so both
+       sides share a centroid
+   * - VR reference MRD1, MRD2
+     - one diffusion of two 1 by 32 um fingers in series, beside the Gm4 sinks
    * - Gm4 sinks MKP1, MKP2, MKN1, MKN2
      - one diffusion, the two stacks mirrored about a shared VSS strip
    * - Sense resets MSPB, MSPH, MSNB, MSNH
@@ -95,9 +98,10 @@ The arrangement of each matched group is given in the following table.
        both sides have the same switches in the same order
    * - Demodulator MDA1, MDB2, MDA2, MDB1
      - one quad with strips in the order DP3 MD DN3 VO DP3, as the chopper quads
-   * - Loop capacitors CSP, CSN (rrl) and CI
-     - 24 by 24 um cmim each for the sense pair, side by side at the left of a row under the bypass
-       pairs and tapped alike, and the 60 by 60 um CI on its own at the right end of that row
+   * - Loop capacitors CSP, CSN (rrl) and CIA, CIB
+     - 36 by 36 um cmim each for the sense pair, side by side in a row under the bypass pairs and
+       tapped alike, and the two 58 by 58 um halves of the integrator side by side in the row
+       below
 
 The sizes of the loop devices are listed once in the table rrl of layout/core.tcl, one line a
 device or matched group, and every row item and capacitor of the loop reads its size from there.
@@ -152,7 +156,7 @@ netlists followed by spice/core.spice.
 
 The kit's generator check limits a cmim to 30 um a side, so every cmim is drawn by the generator's
 draw procedure directly, in one cell for each size. The kit's rules allow up to 5625 um2, which
-covers the 60 um CI.
+covers the 58 um integrator halves.
 
 ``make layout-rules`` measures LU.b and the wide-metal spaces on the GDS with
 scripts/layout_rules.py. On the present core the largest N+ to substrate tie distance is 7.5 um

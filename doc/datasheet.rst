@@ -25,6 +25,14 @@ through an rppd ratio, so that a tester can check the gain path with two reading
 cancels the unchopped offset. A small SystemVerilog controller, placed and routed from the kit's
 standard cells, sequences the test.
 
+A ripple-reduction loop inside the chopped first stage removes the square wave that the unchopped
+offset would leave at the output. It senses OUTP and OUTN through cmim capacitors that are reset in
+one chop phase, so it sees only the difference between the two halves of each period, demodulates
+that difference with a chopped OTA, integrates it, and returns a correcting current through a small
+PMOS transconductor into the folding nodes, ahead of the output chopper, where the offset is still a
+DC current. The integrator holds while chopping is stopped, so the correction is the same in both
+readings of the test mode.
+
 Features:
 
 - Gain 10 V/V set by a ratio of matched rppd units, within 1 % at every corner
@@ -59,6 +67,7 @@ The amplifier's blocks and signals are arranged as follows.
               |            +----------- +          +--------------+
          chop_driver (CLK, chop_en)
          bias (IBIAS)    controller (CLK, RST_N, TEST) -> chop_en, step_on, READ_OFF, READ_ON
+   rrl: OUTP, OUTN -> sense -> demodulator -> integrator -> Gm4 -> folding nodes of fc_stage
 
 The blocks are listed in the following table.
 
@@ -86,6 +95,10 @@ The blocks are listed in the following table.
      - drawn core
    * - chop_driver
      - CLK buffer, non-overlapping phases, freeze when chop_en is low
+     - drawn core
+   * - rrl
+     - ripple-reduction loop: 36 um cmim sense pair reset in phase B, chopped OTA at 62 nA,
+       10 pF integrator held while chop_en is low, 0.25 uA PMOS pair into the folding nodes
      - drawn core
    * - stage2
      - NMOS common-source drivers, PMOS loads, Cc 4.0 pF and Rz 75 kOhm a side
@@ -369,8 +382,24 @@ frequency and its odd harmonics and which this analysis cannot show. The noise r
 .. image:: plots/noise.png
    :width: 80%
 
+The output over four chop periods at 0 V common mode, with the inputs shorted, is shown for the
+mismatch sample of the 30 at tt whose ripple without the loop is the largest, with the loop and with
+its integrator held at balance by a source in a rerun of the same deck. The ripple-reduction loop
+takes the square wave of that sample from @RLNO@ mV to @RLYES@ mV.
+
+.. image:: plots/ripple_loop.png
+   :width: 80%
+
+An output step while chopping kicks the loop, because the sense sees the step as a difference
+between the two halves of a period. The ripple of each chop period after the input steps from 0 to
+50 mV (0.5 V at the output) inside a phase A is shown at the three corners. The kick peaks at
+@KICK@ mV and falls below 1 mV within @KICKP@ periods.
+
+.. image:: plots/ripple_kick.png
+   :width: 80%
+
 The test sequence at tt (step bench) runs twice, first with 0 mV and then with 50 mV at the input
-from 700 us. It shows TEST, the internal chop_en and step_on, the flags and OUTN minus OUTP.
+from 560 us. It shows TEST, the internal chop_en and step_on, the flags and OUTN minus OUTP.
 
 .. image:: plots/test_sequence.png
    :width: 80%
@@ -418,6 +447,11 @@ chop_en rises, step_on off  F + 2.5   F + 125 us
 The tester averages OUTN minus OUTP over the READ_OFF window and over the READ_ON window and takes
 the difference. Each window opens 1.5 clocks after the change it follows, and the differential
 loop settles in a few microseconds, so both readings are settled and free of chop ripple. The
+ripple-reduction loop's integrator holds from chop_en falling to chop_en rising, so its correction
+is the same in both readings and cancels in their difference. The step bench reads it in each
+window: at tt it moves by less than 1.1 uV, input-referred, between READ_OFF and READ_ON. The
+correction is frozen as it stood when chopping stopped, so the input should be steady for
+200 us (four clocks) before TEST is raised. The
 difference is 200 mV within 2 % with the inputs shorted and with 50 mV across them (step row,
 section 4).
 
@@ -520,11 +554,11 @@ build`` with two cores.
 
 The chopped first stage (chop_in, fc_stage, chop_out, cmfb1, chop_driver and the ripple-reduction
 loop rrl) is one drawn cell, core, made by layout/core.tcl from the kit's Magic device generators.
-It measures 430.4 by 342.8 um (147,527 um2). Much of it is resistor body: the two 40 MOhm rhigh
+It measures 434.9 by 352.4 um (153,262 um2). Much of it is resistor body: the two 40 MOhm rhigh
 sense resistors of cmfb1 (80 segments of 0.5 by 167.5 um each) and the two rppd level-shift
 resistors of chop_out (80 segments of 0.5 by 100 um each), interleaved with dummy segments at both
-ends. The rest is four 36 by 36 um cmim bypass capacitors, the loop's two 24 um sense capacitors
-and its 60 um integrating capacitor, and the transistor rows. The input pair is drawn as 16 units
+ends. The rest is four 36 by 36 um cmim bypass capacitors, the loop's two 36 um sense capacitors
+and the two 58 um halves of its integrating capacitor, and the transistor rows. The input pair is drawn as 16 units
 in the order ABBA ABBA ABBA ABBA with a dummy unit at each end, and the chopper quads are drawn
 symmetric, so that both sides reach their phase lines through identical stubs. The other blocks are
 not drawn.
@@ -691,3 +725,17 @@ starts in RUN, chopping, once RST_N has been low. The benches hold RST_N low for
 84 us time constant of the cmfb1 sense resistors and their bypass capacitors (up to 8.2 mV at
 slow_cold between 300 us and 500 us after start-up, doc/notes/output_cm_settling.rst). It does not
 affect the differential output.
+
+10.6 Ripple-reduction loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At power-up the loop's integrator follows its reference node up with the supply, so it starts at
+balance and the start-up row holds with the loop in. The ripple then settles with the loop's time
+constant of about 50 us (rrl_settle row: within 150 us of an integrator 1.8 mV off balance, at the
+three corners, without overshoot). An output step while chopping kicks the ripple by up to about
+20 mV for a full-scale step (section 5), which decays within a few clock periods. While chop_en is
+low the integrator holds, and when chopping resumes it continues from the held state, so a change of
+the input during the test mode is corrected only after the test. The loop corrects only the
+difference between the two halves of each chop period, so it has a notch at 20 kHz and its odd
+harmonics. The shunt signal is slow, so the notch is harmless. With the loop, a CLK duty error
+turns only the small residual ripple into offset (section 10.4).

@@ -17,7 +17,10 @@ modulates the signal ahead of a PMOS-input folded cascode, whose common mode is 
 continuous-time resistive-sense CMFB, and an output chopper demodulates it at the folded-cascode
 output. A Miller-compensated common-source second stage with its own output CMFB follows. A
 production test mode stops chopping and injects a 20 mV input-referred step through an rppd
-ratio, sequenced by a small SystemVerilog controller.
+ratio, sequenced by a small SystemVerilog controller. A ripple-reduction loop inside the chopped
+first stage senses the chop-frequency square wave at the outputs through cmim capacitors,
+demodulates and integrates it, and cancels the first stage's offset at the folding nodes, where it
+is still a DC current. Its integrator holds while chopping is stopped for the test.
 
 ```
  INP -R1--+-----------------R2-------------------------------+-- OUTN
