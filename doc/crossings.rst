@@ -10,8 +10,9 @@ Corner crossings
 
 The sign-off runs every row at three locked corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V,
 -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Slow and cold is therefore
-already a locked corner. Three more crossings of the specification's ranges are used, so that the
-project runs six corners in all.
+already a locked corner. Two more corners are crossings of the specification's ranges, X2 and X3,
+so that the project uses five corners. X1 is not a corner of its own: it is slow_cold with its
+temperature raised to 85 C, as the noise_hot_low row runs it.
 
 The table below defines the three crossings.
 

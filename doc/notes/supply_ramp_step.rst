@@ -57,7 +57,9 @@ over the 5-minute bound of a run.
 
 The table below gives the figures of `signoff sim CONFIG main --corner C` with the changed bench,
 on the extracted core, and the CPU time of each run. X2 and X3 run from signoff/crossings.toml,
-the other corners from signoff/pewtersense.toml.
+the other corners from signoff/pewtersense.toml. These runs were made on the design of commit
+32ff971, before the ripple-reduction loop was added. The figures of the present design are those
+of the CI run named in the README.
 
 .. list-table::
    :header-rows: 1
