@@ -370,7 +370,8 @@ frequency and its odd harmonics and which this analysis cannot show. The noise r
    :width: 80%
 
 The test sequence at tt (step bench) runs twice, first with 0 mV and then with 50 mV at the input
-from 700 us. It shows TEST, the internal chop_en and step_on, the flags and OUTN minus OUTP.
+from 560 us. TEST is low across one rising edge between them, so the second sequence follows one
+clock of RUN. It shows TEST, the internal chop_en and step_on, the flags and OUTN minus OUTP.
 
 .. image:: plots/test_sequence.png
    :width: 80%
