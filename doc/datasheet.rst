@@ -399,7 +399,8 @@ between the two halves of a period. The ripple of each chop period after the inp
    :width: 80%
 
 The test sequence at tt (step bench) runs twice, first with 0 mV and then with 50 mV at the input
-from 560 us. It shows TEST, the internal chop_en and step_on, the flags and OUTN minus OUTP.
+from 560 us. TEST is low across one rising edge between them, so the second sequence follows one
+clock of RUN. It shows TEST, the internal chop_en and step_on, the flags and OUTN minus OUTP.
 
 .. image:: plots/test_sequence.png
    :width: 80%
