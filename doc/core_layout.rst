@@ -183,17 +183,13 @@ The following table gives the checks of signoff/core.toml, each from
    * - faults
      - the planted fault tests/faults/core_phase_swap.patch fails LVS
 
-LVS matches 148 devices and 92 nets in each netlist.
+LVS matches 124 devices and 16 ports in each netlist.
 
-The core bench holds CHOP_EN low, so the loop's hold switch MH is off and the integrator node VI
-has no DC path. Its operating point then sets the Gm4 input, and core_gain on the drawn core is
-62.89 dB at tt, 35.90 dB at slow_cold and 18.92 dB at fast_hot. The schematic core gives 19.01 dB
-at fast_hot, so the drawing is not the cause. In that schematic run VI sits at 260 mV against
-155 mV on MD. The figures below were taken before the loop was added.
-
-The next table gives the figures printed on the extracted core without the loop by the benches
-core (in signoff/core.toml) and stability (in signoff/pewtersense.toml), in the CI run at commit
-6f65b33.
+The core bench holds the choppers in phase B with chop_en high, so the loop's sense is reset and
+its integrator node VI is defined by the OTA, and a slow DC servo holds the stage at balance
+(doc/notes/core_bench_balance.rst). The next table gives the figures printed on the extracted core
+by the benches core (in signoff/core.toml) and stability (in signoff/pewtersense.toml), in the CI
+run at commit 178c51a.
 
 .. list-table::
    :header-rows: 1
@@ -206,24 +202,29 @@ core (in signoff/core.toml) and stability (in signoff/pewtersense.toml), in the 
      - fast_hot
    * - core_gain (dB)
      - at least 52
-     - 60.06
-     - 62.84
-     - 55.20
+     - 60.15
+     - 63.25
+     - 56.67
+   * - trim_uv, the servo's input trim (uV)
+     -
+     - 358
+     - 101
+     - 907
    * - pm_diff (deg)
      - at least 55
-     - 87.0
-     - 89.7
-     - 83.6
+     - 74.3
+     - 75.8
+     - 72.8
    * - pm_cmfb1 (deg)
      - at least 45
-     - 98.4
-     - 100.6
-     - 97.3
+     - 95.3
+     - 98.5
+     - 93.2
    * - pm_cmfb2 (deg)
      - at least 45
-     - 119.7
-     - 120.9
-     - 116.9
+     - 114.9
+     - 117.5
+     - 111.7
 
 The core_gain limit follows from the open-loop gain row of 70 dB, because the amplifier's open-loop
 gain in the first cut stood 18 to 21 dB above the first stage's.
@@ -232,7 +233,7 @@ extracted core at 84 kHz with 98.2 deg (runs before the bias change of the start
 of a device's body area, and with it its capacitance, at each end (a1 and a2). The schematic's
 single 13.4 mm device therefore loads G2P, G2N and CMS with the whole body capacitance, while the 80
 drawn segments spread it along the line. No run separated the two effects.
-``signoff sim signoff/pewtersense.toml offset --corner tt --samples 0`` runs on the extracted
-core and prints vos_uv = 0.28 uV without mismatch, and ``signoff sim signoff/pewtersense.toml main
---corner tt`` prints vout_mv = 249.66 mV and idd_ua = 19.54 uA (19.33 uA after the bias change). The 30-sample offset runs on the extracted core
-are given in the design review (tt from CI, slow_cold and fast_hot as records).
+In the CI run of commit 178c51a the main bench prints vout_mv = 249.57 mV and idd_ua =
+18.34 uA at tt on the extracted core, and the model bench's offset deck reads a chopped offset of
+3.2 uV without mismatch. The 30-sample offset and ripple runs on the extracted core are given in
+the design review (tt from CI, slow_cold and fast_hot as records).

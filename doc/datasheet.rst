@@ -36,8 +36,9 @@ readings of the test mode.
 Features:
 
 - Gain 10 V/V set by a ratio of matched rppd units, within 1 % at every corner
-- Untrimmed input offset below 100 uV at 3 sigma, 63.5 uV at tt (30 mismatch samples, extracted core)
-- Supply current 19.3 uA at tt, including the 1 uA bias reference
+- Untrimmed input offset below 100 uV at 3 sigma, 71.9 uV at tt (30 mismatch samples, extracted core)
+- Supply current 18.3 uA at tt, including the 1 uA bias reference
+- Output ripple at the chop frequency 0.65 mV at 3 sigma at tt, with the ripple-reduction loop
 - Input common mode 0 to 0.2 V, differential input 0 to 50 mV, differential output 0 to 0.5 V
 - Output common mode set by VREF
 - Chopping at the 20 kHz clock, with a test mode that freezes the choppers and applies a 200 mV
@@ -172,170 +173,187 @@ The top cell pewtersense has the following pins.
 The characteristics below hold with VREF at 0.40 V, IBIAS at 1.0 uA, a 20 kHz clock, 2 pF on each
 output, and the bench source impedances of section 10. Typical is the tt corner (1.2 V, 27 C).
 Minimum and maximum are taken over tt, slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot
-(ff, 1.32 V, 85 C, bcs passives), which are the corners of sign-off. X1 (ss, 1.08 V, 85 C, wcs
-passives) and X2 (ff, 1.08 V, 85 C, wcs passives) are the recorded crossings of doc/crossings.rst,
-run once outside CI at commit 6f65b33. Every other figure was printed by ``signoff run
-signoff/pewtersense.toml`` in the CI run at commit 7411a1a, except where a row names a record.
+(ff, 1.32 V, 85 C, bcs passives), which are the corners of sign-off. Every figure was printed by
+``signoff run signoff/pewtersense.toml`` in the CI run at commit 178c51a, except the maxima of the
+offset and ripple rows, which come from the 30-sample records at slow_cold and fast_hot on the
+extracted core (design review, records of the landed design), because sign-off runs the mismatch
+rows at tt only.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 17 9 9 9 8 8 8 10
+   :widths: 24 26 9 9 9 9 14
 
    * - Parameter
      - Conditions
      - Min
      - Typ
      - Max
-     - X1
-     - X2
      - Unit
      - Limit
    * - Closed-loop gain
      - 0 to 0.5 V output
-     - 9.979
-     - 9.989
-     - 9.993
+     - 9.974
      - 9.984
-     - 9.976
+     - 9.991
      - V/V
      - 9.9 to 10.1
    * - Input offset, 3 sigma
      - 0 V common mode, 30 samples
      -
-     - 63.5
-     - 63.8
-     -
-     -
+     - 71.9
+     - 79.8
      - uV
      - 100
    * - Input offset, 3 sigma
      - 0.2 V common mode, 30 samples
      -
-     - 28.9
-     - 29.5
-     -
-     -
+     - 38.2
+     - 47.6
      - uV
      - 100
    * - DC CMRR
-     - worst of 30 samples
-     - 77.8
-     -
-     -
-     -
+     - 30 samples, worst sample
+     - 75.8
+     - 75.9
      -
      - dB
      - 66 (stretch)
+   * - Output ripple, 3 sigma
+     - 0 V common mode, 30 samples, 52 % duty
+     -
+     - 0.65
+     - 1.14
+     - mV
+     - 1 (tt)
+   * - Output ripple, RMS
+     - 50 mV input, 52 % duty
+     - 0.10
+     - 0.15
+     - 0.32
+     - mV
+     - 1
+   * - Ripple loop settling
+     - integrator 1.8 mV off balance
+     - 150
+     - 150
+     - 150
+     - us
+     - 200
+   * - Ripple loop time constant
+     - settle bench
+     - 55
+     - 59
+     - 62
+     - us
+     -
    * - Open-loop DC gain
-     - 0 and 0.5 V output, 0 V common mode
-     - 74.5
-     - 81.8
-     - 85.9
-     - 77.7
-     - 73.4
+     - 0 and 0.5 V output
+     - 74.1
+     - 78.8
+     - 84.3
      - dB
      - at least 70
    * - Supply current
-     - 25 mV input, chopping, IBIAS included
-     - 17.70
-     - 19.33
-     - 21.04
-     - 17.73
-     - 20.01
+     - INN at 0 V, chopping
+     - 18.19
+     - 18.34
+     - 19.90
      - uA
-     - 20 at tt
+     - at most 20 (tt)
    * - Differential phase margin
      - choppers static
-     - 83.6
-     - 87.0
-     - 89.7
-     - 86.4
-     - 89.7
+     - 72.8
+     - 74.3
+     - 75.8
      - deg
      - at least 55
    * - First-stage CMFB phase margin
      - choppers static
-     - 97.3
-     - 98.4
-     - 100.6
-     - 99.1
-     - 99.7
+     - 93.2
+     - 95.3
+     - 98.5
      - deg
      - at least 45
    * - Output CMFB phase margin
      - choppers static
-     - 116.9
-     - 119.7
-     - 120.9
-     - 121.5
-     - 121.2
+     - 111.7
+     - 114.9
+     - 117.5
      - deg
      - at least 45
    * - Input-referred noise
      - 100 kHz, .noise estimate
+     - 41.0
+     - 47.3
+     - 52.2
+     - nV/rtHz
+     - at most 60
+   * - Input-referred noise
+     - 100 kHz, slow_cold at 85 C
+     -
+     -
+     - 56.0
+     - nV/rtHz
+     - at most 60
+   * - Input-referred noise
+     - 20 kHz, choppers held
      - 42.6
-     - 48.8
-     - 53.8
-     - 57.9
-     - 57.6
+     - 49.0
+     - 53.9
+     - nV/rtHz
+     - at most 60
+   * - Input-referred noise
+     - 20 kHz, slow_cold at 85 C
+     -
+     -
+     - 57.7
      - nV/rtHz
      - at most 60
    * - Test step
      - 0 and 50 mV input
-     - 199.51
-     - 199.70
-     - 199.70
-     - 199.52
-     - 199.42
+     - 199.46
+     - 199.63
+     - 199.63
      - mV
      - 196 to 204
    * - Differential output
-     - 25 mV input, whole circuit
-     - 249.41
-     - 249.66
-     - 249.75
-     - 249.52
-     - 249.32
+     - 25 mV input, chopping
+     - 249.33
+     - 249.57
+     - 249.73
      - mV
      - 247.5 to 252.5
    * - Start-up
      - supply ramp to settled output
      - 50
      - 50
-     - 50
-     - 50
-     - 50
+     - 100
      - us
      - at most 200
    * - Loop crossover
      - model bench
      - 159
-     - 180
-     - 216
-     -
-     -
+     - 178
+     - 220
      - kHz
      -
    * - Model against transistors
      - 10 mV step, settled output
-     - 0.046
-     - 0.053
-     - 0.066
-     -
-     -
+     - 0.062
+     - 0.097
+     - 0.145
      - %
      - at most 1
 
 Every row is simulated on the extracted core, with the other blocks as schematics and the
-controller as its routed standard cells. The loop crossover is a parameter of the model, taken by
-the model bench from a loop-gain run on the same netlists, and the last row compares the model with
-the transistors. The noise figures are estimates from .noise with the choppers held in one phase,
-because ngspice has no periodic noise analysis and its devices are silent in transient. The offset
-at slow_cold and fast_hot comes from 30-sample records on the extracted core at commit 6f65b33
-(design review, offset records), because sign-off runs the mismatch rows at tt only. The supply
-row of the specification binds at tt alone, and the supply current at fast_hot is 21.04 uA.
-The noise at X1 is held in CI by the row noise_hot_low. A blank entry under X1 or X2 was not run
-at that crossing.
+controller as its routed standard cells. The loop crossover and the ripple loop's time constant are
+parameters of the model, taken by the model bench from runs on the same netlists, and the last row
+compares the model with the transistors. The noise figures are estimates from .noise with the
+choppers held in one phase, because ngspice has no periodic noise analysis and its devices are
+silent in transient. The supply row of the specification binds at tt alone. The output ripple at
+fast_hot exceeds 1 mV in the 30-sample record, where the row, which runs at tt, holds 1 mV. The
+main output and the start-up at the crossings X2 and X3 are given in doc/crossings.rst and are held
+in CI by signoff/crossings.toml.
 
 5. Typical performance curves
 -----------------------------
@@ -347,7 +365,7 @@ doc/plots/runs.txt. The source of every curve but the gain error is the extracte
 other blocks as schematics and the controller as its routed standard cells.
 
 The differential loop gain and phase at the three corners come from the stability bench, with the
-loop broken at the opamp inputs and the choppers static. The loop crosses over at 159 to 216 kHz.
+loop broken at the opamp inputs and the choppers static. The loop crosses over at 159 to 220 kHz.
 
 .. image:: plots/loop_gain.png
    :width: 80%
@@ -385,7 +403,7 @@ frequency and its odd harmonics and which this analysis cannot show. The noise r
 The output over four chop periods at 0 V common mode, with the inputs shorted, is shown for the
 mismatch sample of the 30 at tt whose ripple without the loop is the largest, with the loop and with
 its integrator held at balance by a source in a rerun of the same deck. The ripple-reduction loop
-takes the square wave of that sample from @RLNO@ mV to @RLYES@ mV.
+takes the square wave of that sample from 11.8 mV to 0.52 mV.
 
 .. image:: plots/ripple_loop.png
    :width: 80%
@@ -393,7 +411,8 @@ takes the square wave of that sample from @RLNO@ mV to @RLYES@ mV.
 An output step while chopping kicks the loop, because the sense sees the step as a difference
 between the two halves of a period. The ripple of each chop period after the input steps from 0 to
 50 mV (0.5 V at the output) inside a phase A is shown at the three corners. The kick peaks at
-@KICK@ mV and falls below 1 mV within @KICKP@ periods.
+16.8 mV at slow_cold to 26.0 mV at fast_hot, and falls below 1 mV within four
+periods after the period of the step.
 
 .. image:: plots/ripple_kick.png
    :width: 80%
@@ -450,7 +469,8 @@ the difference. Each window opens 1.5 clocks after the change it follows, and th
 loop settles in a few microseconds, so both readings are settled and free of chop ripple. The
 ripple-reduction loop's integrator holds from chop_en falling to chop_en rising, so its correction
 is the same in both readings and cancels in their difference. The step bench reads it in each
-window: at tt it moves by less than 1.1 uV, input-referred, between READ_OFF and READ_ON. The
+window: input-referred, it moves by at most 1.0 uV at tt, 1.4 uV at slow_cold and 4.4 uV at
+fast_hot between READ_OFF and READ_ON, in the CI run of section 4. The
 correction is frozen as it stood when chopping stopped, so the input should be steady for
 200 us (four clocks) before TEST is raised. The
 difference is 200 mV within 2 % with the inputs shorted and with 50 mV across them (step row,
@@ -644,7 +664,9 @@ time_step_ns           ns      integration step, 100 ns                       fi
 =====================  ======  =============================================  ==============
 
 The parameters and the comparison at each corner are given in the next table, from the model
-bench in the CI run named in section 4. The offsets are for nominal devices, so they are the systematic part only.
+bench in the CI run named in section 4. The offsets are for nominal devices, so they are the systematic part only. The
+unchopped offset is read with chop_en low, the loop's integrator held as it stood, so it carries
+the loop's held correction of the systematic first-stage offset.
 Most of the remaining error is the 10 Ohm source resistance of each input, which the model leaves
 out.
 
@@ -654,18 +676,20 @@ Figure                 tt           slow_cold    fast_hot
 k_vv                   10.000       10.000       10.000
 beta_vv                0.086958     0.086958     0.086958
 step_ratio_vv          0.49977      0.49937      0.49981
-aol_db                 82.58        86.36        76.44
-crossover_khz          179.75       215.64       159.08
-pm_deg                 87.03        89.73        83.57
-offset_uv              0.278        0.172        0.390
-offset_unchopped_uv    0.00002      0.00003      -0.00017
-vocm_offset_mv         -3.59        0.88         -3.85
-vout_low_v             0.0022       0.0019       0.0030
-vout_high_v            0.862        0.844        0.867
-gain_vv                9.9915       9.9945       9.9827
-vout_model_mv          99.918       99.947       99.831
-vout_spice_mv          99.865       99.901       99.766
-error_pct              0.053        0.046        0.066
+aol_db                 79.88        84.76        75.16
+crossover_khz          178.29       220.31       159.08
+pm_deg                 74.35        75.76        72.84
+offset_uv              3.22         1.68         6.47
+offset_unchopped_uv    -429.2       -129.6       -1060.9
+rrl_tau_us             59.2         62.4         55.4
+rrl_residue            0.0043       0.0018       0.0128
+vocm_offset_mv         15.58        8.23         19.68
+vout_low_v             0.0021       0.0025       0.0024
+vout_high_v            0.863        0.845        0.873
+gain_vv                9.9884       9.9934       9.9800
+vout_model_mv          99.948       99.962       99.931
+vout_spice_mv          99.852       99.899       99.786
+error_pct              0.097        0.062        0.145
 =====================  ===========  ===========  ===========
 
 The loop run also prints the phase margin (pm_deg), which the model does not use. The swing limits
@@ -733,8 +757,8 @@ affect the differential output.
 At power-up the loop's integrator follows its reference node up with the supply, so it starts at
 balance and the start-up row holds with the loop in. The ripple then settles with the loop's time
 constant of about 50 us (rrl_settle row: within 150 us of an integrator 1.8 mV off balance, at the
-three corners, without overshoot). An output step while chopping kicks the ripple by up to about
-20 mV for a full-scale step (section 5), which decays within a few clock periods. While chop_en is
+three corners, without overshoot). An output step while chopping kicks the ripple by up to 26 mV for
+a full-scale step (section 5), which decays below 1 mV within four clock periods. While chop_en is
 low the integrator holds, and when chopping resumes it continues from the held state, so a change of
 the input during the test mode is corrected only after the test. The loop corrects only the
 difference between the two halves of each chop period, so it has a notch at 20 kHz and its odd

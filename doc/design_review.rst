@@ -221,3 +221,164 @@ sample completed. The figures are given in the table below, beside the tt figure
      - 63.6 uV
      - 29.5 uV
      - 77.7 dB
+
+Review of the landed design
+---------------------------
+
+The landed design was read again as netlists and waveforms, with its rows and the runs behind them.
+The cases below came out of that reading, with the fix taken and the row or run that covers each.
+Every figure named CI is from the CI run of commit 178c51a named in section 1 of the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4.1
+     - The offset row is set by fbnet's ratio mismatch, while DR9 and R2.1 blamed the chopper
+       residue and the duty error.
+     - wrong attribution, missing user rule
+     - DR9 and R2.1 corrected. The datasheet's application notes give the input-path rule: a
+       mismatch dR between the two input paths adds (VREF minus Vicm)/11 times dR/R1 of offset,
+       36 uV for 30 Ohm at 0 V common mode.
+     - DR9 and R2.1 above. Datasheet, section 10.1
+   * - R4.2
+     - The output carried a 20 kHz square wave of the unchopped offset, 17.8 mV at 3 sigma on the
+       landed core at 52 % duty.
+     - 4 % of full scale at the output
+     - Ripple-reduction loop rrl inside the drawn core (datasheet, section 2). The offset bench
+       prints ripple_mv, the difference of the half-period means over the last two periods of each
+       common-mode window.
+     - ripple row, 0.65 mV at 3 sigma (30 samples, tt, extracted core, CI). The landed core
+       without the loop, 17.8 mV in a recorded run (below)
+   * - R4.3
+     - The noise row missed the chopped amplifier's low-frequency noise, 55.9 to 65.6 nV/rtHz at
+       20 kHz with the choppers held.
+     - unbounded in-band noise
+     - Input pair 384/2 um in 16 units, sinks and CMFB shares as stacks of two long units
+       (common-centroid rows). benches/noise.sp prints vn_chop_nv.
+     - noise_chop row (53.9 nV/rtHz worst, CI) and noise_chop_hot_low (57.7 nV/rtHz, CI)
+   * - R4.4
+     - MNPC at -96 mV of margin at slow_cold and the input pair at -9.6 mV at ff, 1.08 V, 85 C,
+       because NCAS and PCAS were IR drops across rppd.
+     - tail current and input range
+     - NCAS and PCAS are diodes of stacked units that follow the devices (PCAS six PMOS units,
+       NCAS its NMOS copy), the PBIAS reference a copy of the sink stack.
+     - margin row of signoff/margins.toml at four corners
+   * - R4.5
+     - The stage2 driver had -0.25 mV of margin at fast_hot with 0.5 V output.
+     - gain at full scale
+     - Drivers of 7 fingers of 0.45/0.35 um, whose higher threshold lifts the stage2 gates. The
+       output chopper's level-shift sinks mirror a local diode so they saturate at that level.
+     - margin row (stage2 M1 25.8 mV at fast_hot)
+   * - R4.6
+     - The step bench took 14.6 minutes of one core at each corner, and CI 23 minutes.
+     - CI time
+     - Both test sequences run in one 1 ms transient, the second starting one clock after the
+       first. RST_N and TEST come from edges with 1 ns breakpoints, as the clock does, and the
+       truncation tolerance is raised, since the readings are means of settled outputs. The
+       figures match the former bench within 0.001 mV.
+     - step row at 0 and 50 mV at every corner. 216, 191 and 210 s of one core at tt, slow_cold
+       and fast_hot, and 17.3 minutes for the whole CI run on 8 cores (CI)
+   * - R4.7
+     - DR5 and the input-noise note said the dcgain bench prints the saturation margins, which it
+       has not done since R3.8.
+     - wrong record
+     - Both now name the margins bench of signoff/margins.toml.
+     - DR5 above. Doc/notes/input_noise.rst
+   * - R4.8
+     - The sinks and CMFB shares were mirrored, not common-centroid, and the trunks were ordered by
+       first use, so the two sides had different neighbours.
+     - layout matching
+     - Six sink rows in the order P N N P P N N P P N, swapped in alternate rows, with the CMFB
+       stacks at the middle of each row. A fixed trunk list with each pair between quiet lines.
+     - DRC and LVS of signoff/core.toml. Doc/core_layout.rst
+   * - R4.9
+     - A loop could settle its half-period means while leaving a sawtooth inside each half.
+     - ripple with signal
+     - benches/ripple.sp at 50 mV and 52 % duty prints the RMS of OUTP minus OUTN about its
+       whole-period mean, the 2 us after each CLK edge left out.
+     - ripple_signal row (0.32 mV RMS worst, CI)
+   * - R4.10
+     - An AC-coupled sense gives the integrator no DC path at t = 0, and the offset bench read its
+       figures at 50.5 % duty.
+     - offset rows unproven with the loop
+     - The offset bench starts from a 20 us supply ramp, reads after the loop has settled, and runs
+       at 52 % duty, the tolerance the README and the datasheet give.
+     - offset row -71.7 to 71.9 uV and offset_high row -35.8 to 38.2 uV at 3 sigma (CI)
+   * - R4.11
+     - The loop's settling was unproven, since nominal devices have no offset to settle from.
+     - start-up and test mode
+     - benches/settle.sp starts the integrator 46 mV off balance by .ic (1.8 mV at the input) and
+       prints the settling time, the overshoot and the time constant. The model bench takes the
+       time constant from the same stimulus.
+     - rrl_settle row (150 us worst, CI. No overshoot at the three corners)
+   * - R4.12
+     - The margins were read on the landed design only at tt and by hand.
+     - headroom unproven at corners
+     - signoff/margins.toml (kind models, every leaf as its schematic, tt, slow_cold, fast_hot and
+       fast_hot_low) runs benches/margins.sp at 0 and 0.5 V output and both common modes. The
+       chop_out reference diode MDR is not read, because in weak inversion at ff and 85 C its vds
+       equals its vgs of about 0.10 V, below the model's vdss but above 3 kT/q.
+     - margin row, 20.03 mV least (CI)
+   * - R4.13
+     - A planted fault in a drawn block typed only in its schematic changes nothing the rows
+       simulate.
+     - blind fault
+     - tests/faults/rrl_demod_swap.patch swaps the loop demodulator's phases in xschem/rrl.sch and in
+       layout/core.tcl alike, and its build step rebuilds the GDS.
+     - rrl_settle row fails under the fault (CI)
+   * - R4.14
+     - The main bench at ss devices with bcs passives, 1.08 V and -40 C stopped with "Timestep
+       too small" at node ibias 7.9 us into the supply ramp.
+     - start-up unproven at a crossing
+     - The stop is numerical and the circuit starts there (doc/notes/supply_ramp_step.rst): the
+       controller's nodes all resolve at once near 0.42 V of supply, and a rejected step restarted
+       from a state that sends the transistor models to NaN. The main bench puts a breakpoint every
+       50 ns through the supply ramp and drives RST_N from an edge with 1 ns breakpoints.
+       signoff/crossings.toml runs it at that corner (slow_cold_bcs) and at X2 (fast_hot_low).
+     - startup_crossing and main_crossing rows of signoff/crossings.toml (100 us and 249.64 mV at slow_cold_bcs, 50 us and 249.44 mV at fast_hot_low, CI)
+
+The 30-sample offset and ripple records on the extracted core with the loop were made with
+``signoff sim signoff/pewtersense.toml offset --corner CORNER --samples 30`` on 2026-12-25 at
+commit 0924ed1, which has the circuit and layout of the CI run. Every sample completed. The ripple
+without the loop comes from the same command at tt on the landed core (commit 32ff971, extracted,
+no loop), with the offset bench at 52 % duty and its ripple read over 250 to 350 us. The figures
+are given in the table below, beside those of the CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vos_uv, 3 sigma
+     - vos_high_uv, 3 sigma
+     - ripple_mv, 3 sigma
+     - cmrr_db, worst sample
+   * - tt, landed core without the loop
+     - -74.0 to 73.5 uV
+     - -48.4 to 46.7 uV
+     - 17.8 mV (largest sample 14.3 mV)
+     -
+   * - tt (CI run)
+     - -71.7 to 71.9 uV
+     - -35.8 to 38.2 uV
+     - 0.65 mV
+     - 75.9 dB
+   * - slow_cold
+     - -66.0 to 64.9 uV
+     - -30.7 to 31.8 uV
+     - 0.47 mV
+     - 76.2 dB
+   * - fast_hot
+     - -76.7 to 79.8 uV
+     - -42.4 to 47.6 uV
+     - 1.14 mV (one sample over 1 mV)
+     - 75.8 dB
+
+The ripple row holds its 30 samples at tt. At fast_hot the record exceeds the 1 mV aim, because
+the integrator node leaks at 85 C and the loop settles with a systematic 0.4 mV of ripple there
+(rrl_settle residue). The README lists it among the known weak spots.

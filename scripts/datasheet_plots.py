@@ -119,7 +119,8 @@ def noise_spectrum(root, work, doc, record):
         out, found = signoff_sim(root, work, "noise", corner)
         folder = deck_folder(out, "noise", corner)
         sweep = "noise v(outp,outn) vinp dec 10 100 1meg\nsetplot noise1\nwrdata noise.txt inoise_spectrum"
-        rerun(folder, [("noise v(outp,outn) vinp lin 1 100k 100k", sweep), ("print vn_nv", "")], "plot")
+        rerun(folder, [("noise v(outp,outn) vinp lin 2 20k 100k", sweep), ("print vn_chop_nv", ""),
+                        ("print vn_nv", "")], "plot")
         frequency, (density,) = read_columns(folder / "noise.txt", 1)
         ax.loglog(frequency, [value * 1e9 for value in density], color=COLOURS[corner],
                   label=f"{corner}, {found['vn_nv'][0]:.1f} nV/rtHz at 100 kHz")

@@ -116,8 +116,9 @@ T {VR, the sense reset level: a replica
 of the mirror diode MD at its density
 (twice the width for twice the current),
 so the OTA pair keeps its headroom} 160 780 0 0 0.2 0.2 {}
-T {0.86 pF, blocks DC;
-the ripple step lands on SP3} 540 180 0 0 0.2 0.2 {}
+T {1.9 pF, blocks DC; large against the
+Gm3 gate, so most of the ripple step
+lands on SP3} 540 180 0 0 0.2 0.2 {}
 T {matched to CSP} 940 180 0 0 0.2 0.2 {}
 T {reset to VR in phase B} 480 380 0 0 0.2 0.2 {}
 T {matched} 880 380 0 0 0.2 0.2 {}

@@ -21,5 +21,6 @@ Fix
 
 The bench holds the choppers in phase B with chop_en high and closes a DC servo from G2P-G2N
 back to the inputs, with its corner far below the 1 Hz reading. It prints the input trim the
-servo applies (trim_uv: 294 uV at tt, 104 uV at slow_cold, 446 uV at fast_hot). core_gain then
-reads 62.7, 66.1 and 57.3 dB. In normal operation the loop itself removes this offset.
+servo applies. In the CI run of commit 178c51a that is 358 uV at tt, 101 uV at slow_cold and
+907 uV at fast_hot, and core_gain reads 60.2, 63.2 and 56.7 dB. In normal operation the loop itself
+removes this offset.
