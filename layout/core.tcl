@@ -604,10 +604,10 @@ foreach net $trunks {
     }
 }
 
-# The loop's integrator nets carry labels with their flat schematic names, so a
-# testbench reaches them by one name whether or not LVS has named the nets (a
-# planted fault's build has no LVS).
-foreach {net name} {VI xrrl_vi MD xrrl_md} {
+# The loop's integrator and OTA output nets and the folding nodes carry labels
+# with their flat schematic names, so a testbench reaches them by one name
+# whether or not LVS has named the nets (a planted fault's build has no LVS).
+foreach {net name} {VI xrrl_vi MD xrrl_md VO xrrl_vo FOLDP FOLDP FOLDN FOLDN} {
     lassign $span($net) lo hi
     set tx [trunk_x $net]
     box values [f [expr {$tx - 0.15}]]um [f [expr {$lo - 0.15}]]um [f [expr {$tx + 0.15}]]um [f [expr {$lo + 0.15}]]um
