@@ -563,29 +563,28 @@ proc capacitor {x0 yb top bottom {size 36}} {
     }
 }
 
-# bypass pairs under the sense resistors
-set cap_y [expr {$line_y - 3.0 - 37.2}]
-set line_y [expr {$cap_y - 4.5}]
+# level shift, 80 segments of 100 um each side, under the sense resistors. Its
+# ring clears their terminal lines, and its own lines run below it.
+set shift_y [expr {$line_y - 1.0 - 102.72}]
+resistor_pair rppd shift 80 100 -165 $shift_y {HP G2P HN G2N}
+
+# The capacitors lie over the sense resistors in three rows: the bypass pairs,
+# the loop's sense pair and the two halves of its integrator. cmim sits on
+# Metal5 and TopMetal1, clear of the resistor layers. Each row is set along so
+# that no Metal4 tab line runs into a tab of a row below.
+set cap_y [expr {219.7 - 37.2 - 1.0}]
 capacitor -165 $cap_y G2P CMS
 capacitor -126 $cap_y G2N CMS
 capacitor  -87 $cap_y HP  G2P
 capacitor  -48 $cap_y HN  G2N
 
-# Loop capacitors under the bypass pairs: the sense pair side by side, and below
-# it the two halves of the integrator side by side.
-set loop_cap_y [expr {$line_y - 3.0 - ($rrl(CS) + 1.2)}]
-set line_y [expr {$loop_cap_y - 4.5}]
-capacitor -165 $loop_cap_y OUTP SP3 $rrl(CS)
-capacitor [expr {-165 + $rrl(CS) + 3.0}] $loop_cap_y OUTN SN3 $rrl(CS)
-set integ_y [expr {$line_y - 3.0 - ($rrl(CI) + 1.2)}]
-set line_y [expr {$integ_y - 4.5}]
-capacitor -165 $integ_y VI MD $rrl(CI)
-capacitor [expr {-165 + $rrl(CI) + 4.2}] $integ_y VI MD $rrl(CI)
+set loop_cap_y [expr {$cap_y - 6.0 - ($rrl(CS) + 1.2)}]
+capacitor -155 $loop_cap_y OUTP SP3 $rrl(CS)
+capacitor [expr {-155 + $rrl(CS) + 3.0}] $loop_cap_y OUTN SN3 $rrl(CS)
 
-# level shift, 80 segments of 100 um each side, under the transistor rows.
-# Its terminal lines run below the capacitor lines, so every line has its own height.
-set shift_y [expr {$nmos_bottom - 4.5 - 100.86}]
-resistor_pair rppd shift 80 100 $column_x $shift_y {HP G2P HN G2N}
+set integ_y [expr {$loop_cap_y - 6.0 - ($rrl(CI) + 1.2)}]
+capacitor -165 $integ_y VI MD $rrl(CI)
+capacitor [expr {-165 + $rrl(CI) + 7.0}] $integ_y VI MD $rrl(CI)
 
 # ------------------------------------------------------------------------------
 # Trunks and ports
