@@ -51,11 +51,15 @@ xdut inp inn outp outn vref ibias clk chop_en step_on vdd 0 amp
 *                 fc_stage MSN2 MSP2 MCN2 MCP2 MUN1 to MUN3 MUP1 to MUP3,
 *                 chop_out MR1 to MR3,
 *                 rrl MR1 to MR3 MT31 to MT33 MKP2 MKN2 MRD2 MMP2 MMN2
-*   diode         chop_out MDR
-* The top unit of each stack stands for the stack. MDR runs in weak inversion
-* with vds equal to its vgs, about 0.10 V at ff and 85 C. That is below the
-* kit's vdss there but above 3 kT/q, so its current is within 4 % of the
-* saturated value and the error is common to both sinks.
+* The top unit of each stack stands for the stack.
+*
+* Diodes are printed apart as diode_*_mv and left out of min_margin_mv:
+*   bias MREF MPD, the tops of the PCAS and NCAS stacks MPC6 and MNC9,
+*   chop_out MDR, cmfb1 MLA MLB MRN, cmfb2 M4 M5 M7
+* A diode's vds equals its own gate voltage, so its figure reads the level
+* of the diode and not headroom. In weak inversion at ff and 85 C it falls
+* below the kit's vdss (MDR near 0.10 V) while its current stays within a
+* few percent of the saturated value.
 
 .control
 set num_threads=1
@@ -72,7 +76,7 @@ foreach cm 0 0.2
     print vout_dc_mv
 
     * bias
-    foreach dev xmref xmnpc xmnp xmnq xmnc9
+    foreach dev xmnpc xmnp xmnq
       let m = (abs(@n.xdut.xbias.{$dev}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.{$dev}.nsg13_lv_nmos[vdss]))*1e3
       let bias_{$dev}_mv = m
       print bias_{$dev}_mv
@@ -80,7 +84,7 @@ foreach cm 0 0.2
         let min_margin_mv = m
       end
     end
-    foreach dev xmpd xmpc6 xmpn6
+    foreach dev xmpn6
       let m = (abs(@n.xdut.xbias.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.{$dev}.nsg13_lv_pmos[vdss]))*1e3
       let bias_{$dev}_mv = m
       print bias_{$dev}_mv
@@ -134,14 +138,6 @@ foreach cm 0 0.2
         let min_margin_mv = m
       end
     end
-    foreach dev xmla xmlb xmrn
-      let m = (abs(@n.xdut.xcore.xcmfb.{$dev}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xcmfb.{$dev}.nsg13_lv_nmos[vdss]))*1e3
-      let cmfb1_{$dev}_mv = m
-      print cmfb1_{$dev}_mv
-      if m < min_margin_mv
-        let min_margin_mv = m
-      end
-    end
 
     * stage2
     foreach dev xm1 xm2
@@ -162,7 +158,7 @@ foreach cm 0 0.2
     end
 
     * cmfb2
-    foreach dev xm1 xm2 xm3 xm7
+    foreach dev xm1 xm2 xm3
       let m = (abs(@n.xdut.xcmfb2.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcmfb2.{$dev}.nsg13_lv_pmos[vdss]))*1e3
       let cmfb2_{$dev}_mv = m
       print cmfb2_{$dev}_mv
@@ -170,7 +166,7 @@ foreach cm 0 0.2
         let min_margin_mv = m
       end
     end
-    foreach dev xm4 xm5 xm6
+    foreach dev xm6
       let m = (abs(@n.xdut.xcmfb2.{$dev}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcmfb2.{$dev}.nsg13_lv_nmos[vdss]))*1e3
       let cmfb2_{$dev}_mv = m
       print cmfb2_{$dev}_mv
@@ -196,6 +192,28 @@ foreach cm 0 0.2
         let min_margin_mv = m
       end
     end
+
+    * diodes, judged by no row
+    foreach dev xmref xmnc9
+      let diode_bias_{$dev}_mv = (abs(@n.xdut.xbias.{$dev}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.{$dev}.nsg13_lv_nmos[vdss]))*1e3
+      print diode_bias_{$dev}_mv
+    end
+    foreach dev xmpd xmpc6
+      let diode_bias_{$dev}_mv = (abs(@n.xdut.xbias.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.{$dev}.nsg13_lv_pmos[vdss]))*1e3
+      print diode_bias_{$dev}_mv
+    end
+    let diode_chopout_xmdr_mv = (abs(@n.xdut.xcore.xchopout.xmdr.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xchopout.xmdr.nsg13_lv_nmos[vdss]))*1e3
+    print diode_chopout_xmdr_mv
+    foreach dev xmla xmlb xmrn
+      let diode_cmfb1_{$dev}_mv = (abs(@n.xdut.xcore.xcmfb.{$dev}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xcmfb.{$dev}.nsg13_lv_nmos[vdss]))*1e3
+      print diode_cmfb1_{$dev}_mv
+    end
+    foreach dev xm4 xm5
+      let diode_cmfb2_{$dev}_mv = (abs(@n.xdut.xcmfb2.{$dev}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcmfb2.{$dev}.nsg13_lv_nmos[vdss]))*1e3
+      print diode_cmfb2_{$dev}_mv
+    end
+    let diode_cmfb2_xm7_mv = (abs(@n.xdut.xcmfb2.xm7.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcmfb2.xm7.nsg13_lv_pmos[vdss]))*1e3
+    print diode_cmfb2_xm7_mv
   end
 end
 
