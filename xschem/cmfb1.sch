@@ -117,7 +117,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1400 80 0 0 {name=MRP l=4u w=1u ng=1 m=1 model=sg
 T {replica feed,
 1 unit} 1515 52 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1380 80 0 0 {name=l7 sig_type=std_logic lab=PBIAS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 500 0 0 {name=MRN l=0.35u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 500 0 0 {name=MRN l=3.4u w=0.86u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {stage2 driver
 replica, 1/7} 1515 472 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1340 300 0 0 {name=l8 sig_type=std_logic lab=VREP}

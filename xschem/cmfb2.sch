@@ -73,7 +73,7 @@ C {lab_pin.sym} 720 -130 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 720 -70 0 1 {name=l42 lab=PLG}
 C {lab_pin.sym} 720 -100 0 1 {name=l43 lab=VDD}
 C {lab_pin.sym} 680 -100 0 0 {name=l44 lab=PLG}
-T {PMOS unit diode, 1:15 to stage2 load} 760 -110 0 0 0.2 0.2 {}
+T {PMOS unit diode, 1:21 to stage2 load} 760 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -600 -100 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} -600 -130 0 1 {name=l45 lab=CMS}
 C {lab_pin.sym} -600 -70 0 1 {name=l46 lab=VSS}
