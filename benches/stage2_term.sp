@@ -42,18 +42,21 @@ xdut inp inn outp outn vref ibias clk chop_en step_on vdd 0 amp
 .control
 set num_threads=1
 
-* nominal output
-op
-let vo_ref = v(outp) - v(outn)
-set vo_ref_text = $&vo_ref
+* The shift is about 10 uV at the outputs, under the deck's reltol of 1e-4 of
+* 0.4 V, so both points are solved to 1e-6 and read as a +-1 mV difference.
+option reltol=1e-6 vntol=1e-9
 
-* 1 mV in series with M1's gate
+* 1 mV in series with M1's gate, each sign
 * The kit's PSP instance takes delvto as a shift of its flat-band voltage.
 * Source and bulk both sit at VSS, so a delvto of -1 mV acts exactly as a
 * +1 mV source in series with the gate.
+alter @n.xdut.xstage2.xm1.nsg13_lv_nmos[delvto] = 1e-3
+op
+let vo_minus = v(outp) - v(outn)
+set vo_minus_text = $&vo_minus
 alter @n.xdut.xstage2.xm1.nsg13_lv_nmos[delvto] = -1e-3
 op
-let stage2_shift_uv = (v(outp) - v(outn) - $vo_ref_text)/10*1e6
+let stage2_shift_uv = (v(outp) - v(outn) - $vo_minus_text)/2/10*1e6
 print stage2_shift_uv
 
 * pair sigma from the drivers' areas
