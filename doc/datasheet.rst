@@ -102,7 +102,7 @@ The blocks are listed in the following table.
        10 pF integrator held while chop_en is low, 0.25 uA PMOS pair into the folding nodes
      - drawn core
    * - stage2
-     - NMOS common-source drivers, PMOS loads, Cc 4.0 pF and Rz 75 kOhm a side
+     - NMOS common-source drivers of 20.5 um2, PMOS loads, Cc 4.0 pF and Rz 124 kOhm a side
      - schematic
    * - cmfb2
      - rhigh sense of the outputs, PMOS-pair error amplifier against VREF, mirror onto the loads
