@@ -380,7 +380,7 @@ row n {
     {4 16 {SKP VSS SKN} {SBIAS SBIAS}}
     {4 16 {SBIAS VSS} {SBIAS}}
     {1 4 {DUMA VSS CMC} {DUMA CMC}}
-    {0.45 0.35 {VREP VSS} {VREP}}
+    {0.86 3.4 {VREP VSS} {VREP}}
 }
 
 # chopper quads
