@@ -43,13 +43,14 @@ xdut inp inn outp outn vref ibias clk chop_en step_on vdd 0 amp
 * ------------------------------------------------------------------------------
 * Integrator off balance
 * ------------------------------------------------------------------------------
-* Nominal devices have no offset to settle from, so VI starts 46 mV above MD.
-* Through Gm4 that is 1.8 mV at the input (an op run with VI forced 50 mV above
-* MD moves the output by 19.6 mV at tt). MD returns to its own level at once and
-* VI follows it through CI, so only the difference matters.
+* Nominal devices have no offset to settle from, so VI starts 22 mV above MD.
+* Through Gm4 that is 1.8 mV at the input (an op run with VI forced 25 mV above
+* MD moves the output by 20.4 mV at tt). The common-mode feedback returns MD to
+* its own level at once and VI follows it through CI, so only the difference
+* matters.
 * The nets carry the names of the extracted core (xrrl_vi), where the rows run,
 * so a --schematic run of this deck finds no such nodes.
-.ic v(xdut.xcore.xrrl_vi)=0.196 v(xdut.xcore.xrrl_md)=0.15
+.ic v(xdut.xcore.xrrl_vi)=0.172 v(xdut.xcore.xrrl_md)=0.15
 
 .control
 set num_threads=1

@@ -43,11 +43,11 @@ xdut inp inn outp outn vref ibias clk chop_en step_on vdd 0 amp
 * ------------------------------------------------------------------------------
 * Integrator off balance
 * ------------------------------------------------------------------------------
-* VI starts 46 mV above MD, about 1.8 mV at the input, as in the settle bench.
+* VI starts 22 mV above MD, about 1.8 mV at the input, as in the settle bench.
 * Only the difference matters, since MD returns to its own level at once.
 * The nets carry the names of the extracted core (xrrl_vi), where the rows run,
 * so a --schematic run of this deck finds no such nodes.
-.ic v(xdut.xcore.xrrl_vi)=0.196 v(xdut.xcore.xrrl_md)=0.15
+.ic v(xdut.xcore.xrrl_vi)=0.172 v(xdut.xcore.xrrl_md)=0.15
 
 .control
 set num_threads=1
