@@ -46,16 +46,26 @@ xdut inp inn outp outn vref ibias clk chop_en step_on vdd 0 amp
 * Left out, because they are not meant to be saturated:
 *   switches      chop_in MA1 MA2 MB1 MB2, chop_out MA1 MA2 MB1 MB2 MC1 to MC4,
 *                 every device of chop_driver, rrl MSPB MSPH MSNB MSNH,
-*                 MDA1 MDA2 MDB1 MDB2 MH MHD MIP MIN
+*                 MDA1 MDA2 MDB1 MDB2 MH MHM MHT MIP MIN
 *   inner units   bias MREF2 MNP2 MNC1 to MNC8 MPC1 to MPC5 MPN1 to MPN5,
 *                 fc_stage MSN2 MSP2 MCN2 MCP2 MUN1 to MUN3 MUP1 to MUP3,
 *                 chop_out MR1 to MR3,
-*                 rrl MR1 to MR3 MT31 to MT33 MKP2 MKN2 MRD2 MMP2 MMN2
+*                 rrl MR1 to MR3 MKP2 MKN2 MRD2
+*   in triode     rrl MLP2 MLN2 MCD2, the lower halves of the self-cascoded
+*                 loads and of their common-mode diode
 *   diode         chop_out MDR
 * The top unit of each stack stands for the stack. MDR runs in weak inversion
 * with vds equal to its vgs, about 0.10 V at ff and 85 C. That is below the
 * kit's vdss there but above 3 kT/q, so its current is within 4 % of the
 * saturated value and the error is common to both sinks.
+
+* ------------------------------------------------------------------------------
+* rrl integrator forcing, open until the rrl reads
+* ------------------------------------------------------------------------------
+Vrlvi  rlvi    0     0
+Rrlvi  rlvi    xdut.xcore.xrrl.vi 1e15
+Vrlmd  rlmd    0     0
+Rrlmd  rlmd    xdut.xcore.xrrl.md 1e15
 
 .control
 set num_threads=1
@@ -179,23 +189,47 @@ foreach cm 0 0.2
       end
     end
 
-    * rrl
-    foreach dev xmr4 xmt34 xm3p xm3n xmt4 xm4i xm4r
-      let m = (abs(@n.xdut.xcore.xrrl.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xrrl.{$dev}.nsg13_lv_pmos[vdss]))*1e3
-      let rrl_{$dev}_mv = m
-      print rrl_{$dev}_mv
-      if m < min_margin_mv
-        let min_margin_mv = m
+    * rrl, with the integrator where the loop can leave it: VI at MD and VI
+    * 26 mV above and below MD, a 3-sigma correction (25.0 to 26.1 mV over the
+    * three corners), about the common mode of VI and MD
+    let rrl_cm = (v(xdut.xcore.xrrl.vi) + v(xdut.xcore.xrrl.md))/2
+    set rrl_cm_v = "$&rrl_cm"
+    foreach corr 0 0.026 -0.026
+      let vi_forced = $rrl_cm_v + ($corr)/2
+      let md_forced = $rrl_cm_v - ($corr)/2
+      alter vrlvi dc = $&vi_forced
+      alter vrlmd dc = $&md_forced
+      alter rrlvi = 1
+      alter rrlmd = 1
+      op
+      let rrl_vi_md_mv = (v(xdut.xcore.xrrl.vi) - v(xdut.xcore.xrrl.md))*1e3
+      print rrl_vi_md_mv
+      foreach dev xmr4 xmlap xmlan xmt3 xm3p xm3n xmtc xmca xmcb xmcr1 xmcr2 xmt4 xm4i xm4r
+        let m = (abs(@n.xdut.xcore.xrrl.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xrrl.{$dev}.nsg13_lv_pmos[vdss]))*1e3
+        let rrl_{$dev}_mv = m
+        print rrl_{$dev}_mv
+        if m < min_margin_mv
+          let min_margin_mv = m
+        end
+      end
+      foreach dev xmlp xmln xmkp1 xmkn1
+        let m = (abs(@n.xdut.xcore.xrrl.{$dev}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xrrl.{$dev}.nsg13_lv_nmos[vdss]))*1e3
+        let rrl_{$dev}_mv = m
+        print rrl_{$dev}_mv
+        if m < min_margin_mv
+          let min_margin_mv = m
+        end
+      end
+
+      * diodes, printed apart: VR, the loads' common-mode diode and the
+      * sense amplifiers, which CLK high holds in their reset
+      foreach dev xmrd1 xmcd xmap xman
+        let rrl_diode_{$dev}_mv = (abs(@n.xdut.xcore.xrrl.{$dev}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xrrl.{$dev}.nsg13_lv_nmos[vdss]))*1e3
+        print rrl_diode_{$dev}_mv
       end
     end
-    foreach dev xmrd1 xmmp1 xmmn1 xmkp1 xmkn1
-      let m = (abs(@n.xdut.xcore.xrrl.{$dev}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xrrl.{$dev}.nsg13_lv_nmos[vdss]))*1e3
-      let rrl_{$dev}_mv = m
-      print rrl_{$dev}_mv
-      if m < min_margin_mv
-        let min_margin_mv = m
-      end
-    end
+    alter rrlvi = 1e15
+    alter rrlmd = 1e15
   end
 end
 
