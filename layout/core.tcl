@@ -56,13 +56,22 @@ set trunk_pitch 1.0
 set trunks {
     VSS G2P G2N CMS HP HN NBIAS VIP VIM NCAS XP XN PBIAS FOLDP FOLDN TAIL FP FN
     PCAS SRCP SRCN CTAIL SKP SKN SBIAS VREP CMC DUMA CMC_FB SINK_SP SINK_SN SINK_CP SINK_CN
-    OUTP OUTN VR SP3 SN3 T3 DP3 DN3 VO VI MD T4 MP MN
+    OUTP OUTN VR GP GN CM3 SP3 SN3 T3 TC VO VOM VI MD T4
     VDD PHA PHB PHA_N PHB_N CHOP_EN ENB CLK WANT_A WANT_B PRE_A PRE_B DLY_A DLY_B
 }
 array set span {}
 
+# The loop OTA's drains DP3 and DN3 are switched every half period, and their
+# capacitance acts as a resistor between VO and VOM. They get short trunks of
+# their own between the Gm3 pair (last PMOS row) and the demodulator (first
+# NMOS row), in the gap left of the rows. Nets inside one row only get a bus
+# between their own taps.
+array set local_trunk {DP3 63.0 DN3 63.8}
+set local_nets {LP LN LD KP KN}
+
 proc trunk_x {net} {
-    global trunks trunk_pitch
+    global trunks trunk_pitch local_trunk
+    if {[info exists local_trunk($net)]} {return $local_trunk($net)}
     set i [lsearch -exact $trunks $net]
     if {$i < 0} {error "net $net has no trunk"}
     return [expr {0.5 + $i * $trunk_pitch}]
@@ -70,6 +79,7 @@ proc trunk_x {net} {
 
 proc tap_trunk {net y} {
     global span
+    if {$net eq "VSS"} {lappend ::vss_stacks $y}
     if {[info exists span($net)]} {
         lassign $span($net) lo hi
         if {$y < $lo} {set lo $y}
@@ -86,6 +96,7 @@ proc tap_trunk {net y} {
 # ------------------------------------------------------------------------------
 set column_x 65.0
 set cursor 230.0
+set vss_stacks {}
 set cell_gap 1.2
 
 # Each item is {w l strips gates}: strips lists the net of each diffusion strip
@@ -129,7 +140,8 @@ proc row {type items} {
         lassign [box values] bx1 by1 bx2 by2
         select clear
         set cx [expr {($bx1 + $bx2) / 2.0}]
-        set pitch [expr {$l + 0.38}]
+        # The generator widens the contact pitch of fingers narrower than 0.3 um.
+        if {$w < 0.3} {set pitch [expr {$l + 0.44}]} else {set pitch [expr {$l + 0.38}]}
         set strip_bottom [expr {$by1 + 0.25 + $well}]
         set gate_y [expr {$by1 + $w + 0.40 + $well}]
 
@@ -138,7 +150,12 @@ proc row {type items} {
             if {$net eq "-"} continue
             set gx [expr {$cx + ($k - ($nf - 1) / 2.0) * $pitch}]
             set by [expr {$top + 0.5 + [lsearch -exact $gatenets $net] * 0.6}]
-            vwire m1 $gx $gate_y $by 0.2
+            # a narrow finger's strip contact sits close under its gate contact
+            if {$w < 0.3} {
+                vwire m1 $gx [expr {$gate_y + 0.1}] $by 0.2
+            } else {
+                vwire m1 $gx $gate_y $by 0.2
+            }
             rect via1 [expr {$gx - 0.1}] [expr {$by - 0.1}] [expr {$gx + 0.1}] [expr {$by + 0.1}]
             rect m1 [expr {$gx - 0.13}] [expr {$by - 0.2}] [expr {$gx + 0.13}] [expr {$by + 0.2}]
             lappend gate_tap($net) $gx
@@ -152,6 +169,7 @@ proc row {type items} {
                 # The generator's strip Metal1 on a narrow finger is too small to hold
                 # a via, so the tap moves down onto a pad of its own below the diffusion.
                 set sy [expr {$strip_bottom - 0.08}]
+                if {$w < 0.3} {set sy [expr {$strip_bottom - 0.2}]}
                 rect m1 [expr {$sx - 0.13}] [expr {$sy - 0.22}] [expr {$sx + 0.13}] [expr {$sy + 0.22}]
             }
             set by [expr {$y0 - 0.5 - [lsearch -exact $stripnets $net] * 0.6}]
@@ -165,17 +183,26 @@ proc row {type items} {
     set right [expr {$x - $cell_gap}]
 
     # buses onto their trunks
+    global local_nets
     foreach net $gatenets {
         set by [expr {$top + 0.5 + [lsearch -exact $gatenets $net] * 0.6}]
-        set tx [tap_trunk $net $by]
         set far [tcl::mathfunc::max {*}$gate_tap($net)]
+        if {[lsearch -exact $local_nets $net] >= 0} {
+            hwire m2 $by [tcl::mathfunc::min {*}$gate_tap($net)] $far
+            continue
+        }
+        set tx [tap_trunk $net $by]
         hwire m2 $by $tx $far
         stack $tx $by 2 4
     }
     foreach net $stripnets {
         set by [expr {$y0 - 0.5 - [lsearch -exact $stripnets $net] * 0.6}]
-        set tx [tap_trunk $net $by]
         set far [tcl::mathfunc::max {*}$strip_tap($net)]
+        if {[lsearch -exact $local_nets $net] >= 0} {
+            hwire m3 $by [tcl::mathfunc::min {*}$strip_tap($net)] $far
+            continue
+        }
+        set tx [tap_trunk $net $by]
         hwire m3 $by $tx $far
         stack $tx $by 3 4
     }
@@ -226,19 +253,24 @@ proc region_ties {type right} {
 # ------------------------------------------------------------------------------
 # w per finger, l and stack units in um, capacitor sides in um
 set rrl(MR)   {1    4     4}   ;# MR1 to MR4
-set rrl(MT3)  {1    4     4}   ;# MT31 to MT34
-set rrl(MT4)  {1    4}         ;# MT4
-set rrl(M3)   {4    8}         ;# M3P M3N
-set rrl(M4)   {4    2}         ;# M4I M4R
+set rrl(MT3)  {0.5  98}        ;# MT3 MTC
+set rrl(MT4)  {1    4}         ;# MT4, two fingers
+set rrl(MLA)  {1    11}        ;# MLAP MLAN
+set rrl(M3)   {0.5  8}         ;# M3P M3N, two fingers a side
+set rrl(MC)   {1    8}         ;# MCA MCB MCR1 MCR2
+set rrl(M4)   {4    2}         ;# M4I M4R, four fingers a side
 set rrl(MIP)  {0.5  0.5}       ;# MIP
-set rrl(MRD)  {1    32    2}   ;# MRD1 MRD2
-set rrl(MK)   {1    4     2}   ;# MKP1 MKP2 MKN1 MKN2
-set rrl(MM)   {0.5  32}        ;# MMP1 MMP2 MMN1 MMN2
+set rrl(MRD)  {1    56    2}   ;# MRD1 MRD2
+set rrl(MA)   {0.5  64}        ;# MAP MAN
+set rrl(MK)   {1    4}         ;# MKP1 MKP2 MKN1 MKN2, two fingers each
+set rrl(ML)   {4    4}         ;# MLP MLN MCD
+set rrl(ML2)  {0.15 64}        ;# MLP2 MLN2 MCD2
 set rrl(MS)   {0.5  0.5}       ;# MSPB MSPH MSNB MSNH
-set rrl(MDA)  {0.5  0.5}       ;# MDA1 MDA2 MDB1 MDB2
-set rrl(MH)   {0.3  0.13}      ;# MH MHD
+set rrl(MDA)  {0.15 0.13}      ;# MDA1 MDA2 MDB1 MDB2
+set rrl(MH)   {0.3  0.13}      ;# MH MHM MHT
 set rrl(MIN)  {0.5  0.5}       ;# MIN
-set rrl(CS)   36               ;# CSP CSN
+set rrl(CS)   26               ;# CSP CSN
+set rrl(CF)   8.8              ;# CFP CFN
 set rrl(CI)   58               ;# CIA CIB
 
 proc sized {key strips gates} {
@@ -314,11 +346,6 @@ row p {
     {1 0.5 {HP FP HN FN HP} {PHA_N PHB_N PHA_N PHB_N}}
 }
 
-# loop tail stacks and VR reference, over the Gm3 and Gm4 pairs and the ENB inverter
-row p [list [series MT3 VDD T3 PBIAS] [sized MT4 {VDD T4} {PBIAS}] [series MR VDD VR PBIAS]]
-row p [concat [pair M3 T3 DP3 DN3 SP3 SN3 VDD] [pair M4 T4 FOLDP FOLDN VI MD VDD] \
-    [list [sized MIP {ENB VDD} {CHOP_EN}]]]
-
 # phase driver
 row p {
     {1 0.13 {VDD WANT_A VDD} {CLK CHOP_EN}}
@@ -328,6 +355,23 @@ row p {
     {1 0.13 {PHA VDD PHB} {DLY_A DLY_B}}
     {1 0.13 {PHA_N VDD PHB_N} {PHA PHB}}
 }
+
+# loop tails, Gm3 and its common-mode feedback, on one long diffusion
+row p [list [sized MT3 {T3 VDD TC} {PBIAS PBIAS}]]
+
+# VR reference stack, Gm4 tail, sense loads and the ENB inverter
+row p [list [series MR VDD VR PBIAS] [sized MT4 {T4 VDD T4} {PBIAS PBIAS}] \
+    [sized MLA {SN3 VDD SP3} {PBIAS PBIAS}] [sized MIP {ENB VDD} {CHOP_EN}]]
+
+# Gm3 pair, its common-mode pair (VO and VOM against VR) and Gm4 in ABBA ABBA,
+# as the last PMOS row, just over the demodulator
+lassign $rrl(M4) w4 l4
+row p [concat [pair M3 T3 DP3 DN3 SP3 SN3 VDD] \
+    [list [sized MC {VSS TC CM3 TC VSS} {VO VR VR VOM}]] \
+    [list [list $w4 $l4 {VDD VDD} {VDD}] \
+          [list $w4 $l4 {FOLDP T4 FOLDN T4 FOLDP T4 FOLDN T4 FOLDP} {VI MD MD VI VI MD MD VI}] \
+          [list $w4 $l4 {VDD VDD} {VDD}]]]
+
 lassign [region_ties p $row_right] wx1 wy1 wx2 wy2
 rect nwell [expr {$wx1 - 0.55}] [expr {$wy1 - 0.55}] [expr {$wx2 + 0.55}] [expr {$wy2 + 0.55}]
 set cursor [expr {$cursor - 2.0}]
@@ -338,6 +382,14 @@ set cursor [expr {$cursor - 2.0}]
 set row_right 0
 set tie_rows [list $cursor]
 set cursor [expr {$cursor - 0.6}]
+
+# Demodulator quad, hold switches and the self-cascoded OTA loads, as the first
+# NMOS row, just under the Gm3 pair
+row n [list \
+    [sized MDA {DP3 VOM DN3 VO DP3} {PHA PHB PHA PHB}] \
+    [sized MH {VI VO VOM MD} {CHOP_EN ENB CHOP_EN}] \
+    [sized ML {DP3 LP} {CM3}] [sized ML2 {LP VSS LN} {CM3 CM3}] [sized ML {LN DN3} {CM3}] \
+    [sized MIN {ENB VSS} {CHOP_EN}]]
 
 # NMOS cascodes interleaved by side
 row n {
@@ -389,21 +441,14 @@ row n {
     {0.5 0.13 {XP VIP XN VIM XP} {PHA PHB PHA PHB}}
 }
 
-# Gm4 sinks mirrored about VSS and the VR reference stack
-row n [list [mirrored MK FOLDP VSS FOLDN NBIAS] [series MRD VR VSS VR]]
+# Gm4 sinks, two fingers a level, and the VR reference stack
+row n [list [sized MK {FOLDP KP FOLDP} {NBIAS NBIAS}] [sized MK {KP VSS KP} {NBIAS NBIAS}] \
+    [sized MK {KN VSS KN} {NBIAS NBIAS}] [sized MK {FOLDN KN FOLDN} {NBIAS NBIAS}] \
+    [series MRD VR VSS VR]]
 
-# OTA mirror, two-unit stacks a side in the order A B B A (upper units on the
-# pair drains, lower on VSS) between dummies, so both sides share a centroid
-set mirror_dummy [list {*}$rrl(MM) {VSS VSS} {VSS}]
-row n [list $mirror_dummy [sized MM {DP3 MP} {MD}] [sized MM {DN3 MN} {MD}] \
-    [sized MM {MN VSS} {MD}] [sized MM {MP VSS} {MD}] $mirror_dummy]
-
-# sense resets, demodulator quad, hold switch with its dummy, ENB inverter
-row n [list \
-    [sized MS {VR SP3 VR SN3 VR} {PHB ENB PHB ENB}] \
-    [sized MDA {DP3 MD DN3 VO DP3} {PHA PHB PHA PHB}] \
-    [sized MH {VI VO} {CHOP_EN}] [sized MH {MD MD} {CHOP_EN}] \
-    [sized MIN {ENB VSS} {CHOP_EN}]]
+# sense amplifiers mirrored about VSS, the load common-mode diode, sense resets
+row n [list [sized MA {SN3 VSS SP3} {GP GN}] [sized ML {CM3 LD} {CM3}] [sized ML2 {LD VSS} {CM3}] \
+    [sized MS {SN3 GP SN3} {PHB ENB}] [sized MS {SP3 GN SP3} {PHB ENB}]]
 
 # phase driver
 row n {
@@ -514,11 +559,31 @@ proc resistor_pair {kind name half l x0 y0 nets} {
     terminal $a_end [seg_x [lindex $order(A) end]] $head_bottom
 }
 
-# cmfb1 sense, 80 segments of 167.5 um each side, left of the trunks. The array
-# hangs from the bottom of the NMOS rows, because its terminal lines cross the
-# VSS trunk, which carries a via stack at every tie row, and must stay below the
-# last one.
-resistor_pair rhigh sense 80 167.5 -165 [expr {$nmos_bottom + 47.7}] {G2P CMS G2N CMS}
+# An array placed at y0 has its ring's VSS stack 1.25 um below y0 and its four
+# terminal lines under that. The lines cross the VSS trunk, which carries a via
+# stack at every tie row, so the array moves down until each of them clears.
+proc clear_of_ties {y0} {
+    global vss_stacks
+    while 1 {
+        set ring [expr {$y0 - 1.25}]
+        set ok 1
+        foreach s $vss_stacks {
+            set d [expr {abs($ring - $s)}]
+            if {$d > 0.01 && $d < 0.6} {set ok 0}
+            for {set k 1} {$k <= 4} {incr k} {
+                if {abs($y0 - 1.5 - 0.6 * $k - $s) < 0.6} {set ok 0}
+            }
+        }
+        if {$ok} {return $y0}
+        set y0 [expr {$y0 - 0.1}]
+    }
+}
+
+# cmfb1 sense, 80 segments of 167.5 um each side, left of the trunks, with its
+# ring level with the top of the PMOS rows
+set sense_height 168.72
+set sense_y [clear_of_ties [expr {230.8 - 1.5 - $sense_height}]]
+resistor_pair rhigh sense 80 167.5 -165 $sense_y {G2P CMS G2N CMS}
 
 # ------------------------------------------------------------------------------
 # Capacitors
@@ -539,59 +604,83 @@ proc cmim_cell {size} {
 
 # Each plate leaves from the bottom edge on its own tab: the bottom plate on
 # Metal5, the top plate on TopMetal1 through TopVia1 onto a separate Metal5 pad.
-# The tabs sit at 8/36 of the side from the centre.
+# The tabs sit at 8/36 of the side from the centre, and at least 2 um from it.
+# The procedure returns each tab as {net x y}, top plate first.
+set tab_lines {}
 proc capacitor {x0 yb top bottom {size 36}} {
-    global line_y
+    global tab_lines
     set cell [cmim_cell $size]
     box values [f $x0]um [f $yb]um [f $x0]um [f $yb]um
     getcell $cell
     set cx [expr {$x0 + ($size + 1.2) / 2.0}]
-    set d [expr {$size * 8.0 / 36.0}]
-    if {$d < 2.0} {error "cmim of $size um is too small for its tabs"}
+    set d [expr {max(2.0, $size * 8.0 / 36.0)}]
     rect m5 [expr {$cx + $d}] [expr {$yb - 2.0}] [expr {$cx + $d + 1.0}] $yb
     rect m6 [expr {$cx - $d - 1.0}] [expr {$yb - 3.5}] [expr {$cx - $d + 1.0}] [expr {$yb + 1.0}]
     rect via5 [expr {$cx - $d - 0.33}] [expr {$yb - 2.95}] [expr {$cx - $d + 0.33}] [expr {$yb - 2.29}]
     rect m5 [expr {$cx - $d - 0.4}] [expr {$yb - 4.2}] [expr {$cx - $d + 0.4}] [expr {$yb - 2.2}]
+    set tabs {}
     foreach {net x y} [list $top [expr {$cx - $d}] [expr {$yb - 3.9}] $bottom [expr {$cx + $d + 0.5}] [expr {$yb - 1.7}]] {
+        foreach other $tab_lines {
+            if {abs($other - $x) < 1.0} {error "tab line at $x runs into another at $other"}
+        }
+        lappend tab_lines $x
         stack $x $y 4 5
-        set line_y [expr {$line_y - 0.6}]
-        vwire m4 $x $y $line_y
-        stack $x $line_y 3 4
-        set tx [tap_trunk $net $line_y]
-        hwire m3 $line_y $tx $x
-        stack $tx $line_y 3 4
+        lappend tabs [list $net $x $y]
     }
+    return $tabs
+}
+
+# A tab runs down on Metal4 to a Metal3 line of its own below the arrays, and
+# the line runs onto the net's trunk.
+proc tab_line {tab} {
+    global line_y
+    lassign $tab net x y
+    set line_y [expr {$line_y - 0.6}]
+    vwire m4 $x $y $line_y
+    stack $x $line_y 3 4
+    set tx [tap_trunk $net $line_y]
+    hwire m3 $line_y $tx $x
+    stack $tx $line_y 3 4
 }
 
 # level shift, 80 segments of 100 um each side, under the sense resistors. Its
 # ring clears their terminal lines, and its own lines run below it.
-set shift_y [expr {$line_y - 1.0 - 102.72}]
+set shift_y [clear_of_ties [expr {$line_y - 1.0 - 102.72}]]
 resistor_pair rppd shift 80 100 -165 $shift_y {HP G2P HN G2N}
 
 # The capacitors lie over the sense resistors in three rows: the bypass pairs,
-# the loop's sense pair and the two halves of its integrator. cmim sits on
-# Metal5 and TopMetal1, clear of the resistor layers. Each row is set along so
-# that no Metal4 tab line runs into a tab of a row below.
-set cap_y [expr {219.7 - 37.2 - 1.0}]
-capacitor -165 $cap_y G2P CMS
-capacitor -126 $cap_y G2N CMS
-capacitor  -87 $cap_y HP  G2P
-capacitor  -48 $cap_y HN  G2N
+# the loop's sense and feedback pairs and the two halves of its integrator.
+# cmim sits on Metal5 and TopMetal1, clear of the resistor layers. Each row is
+# set along so that no Metal4 tab line runs into a tab of a row below.
+set cap_y [expr {$sense_y + $sense_height - 37.2 - 1.0}]
+foreach {x top bottom} {-165 G2P CMS -126 G2N CMS -87 HP G2P -48 HN G2N} {
+    foreach tab [capacitor $x $cap_y $top $bottom] {tab_line $tab}
+}
 
 set loop_cap_y [expr {$cap_y - 6.0 - ($rrl(CS) + 1.2)}]
-capacitor -155 $loop_cap_y OUTP SP3 $rrl(CS)
-capacitor [expr {-155 + $rrl(CS) + 3.0}] $loop_cap_y OUTN SN3 $rrl(CS)
+lassign [capacitor -152 $loop_cap_y OUTP GP $rrl(CS)] outp_tab gp_tab
+lassign [capacitor -122 $loop_cap_y OUTN GN $rrl(CS)] outn_tab gn_tab
+lassign [capacitor  -91 $loop_cap_y SN3 GP $rrl(CF)] sn3_tab gpf_tab
+lassign [capacitor  -78 $loop_cap_y SP3 GN $rrl(CF)] sp3_tab gnf_tab
 
 set integ_y [expr {$loop_cap_y - 6.0 - ($rrl(CI) + 1.2)}]
-capacitor -165 $integ_y VI MD $rrl(CI)
-capacitor [expr {-165 + $rrl(CI) + 7.0}] $integ_y VI MD $rrl(CI)
+lassign [capacitor -165 $integ_y VI MD $rrl(CI)] via_tab mda_tab
+lassign [capacitor [expr {-165 + $rrl(CI) + 8.0}] $integ_y VI MD $rrl(CI)] vib_tab mdb_tab
+
+# The loop's lines run in this order, so each sense net has the same kind of
+# neighbour on both sides: the output pair, then GP between MD and SN3 (which
+# only adds to CFP), VI, and GN between SP3 and MD.
+foreach tab [list $outp_tab $outn_tab $mda_tab $gp_tab $gpf_tab $sn3_tab $via_tab \
+                 $sp3_tab $gnf_tab $gn_tab $mdb_tab $vib_tab] {
+    tab_line $tab
+}
 
 # ------------------------------------------------------------------------------
 # Trunks and ports
 # ------------------------------------------------------------------------------
 set ports {VIP VIM G2P G2N OUTP OUTN CMC CMC_FB CLK CHOP_EN NBIAS PBIAS NCAS PCAS VDD VSS}
 if {[trunk_x [lindex $trunks end]] > $column_x - 3.0} {error "trunks run into the transistor column"}
-foreach net $trunks {
+foreach net [concat $trunks [array names local_trunk]] {
     if {![info exists span($net)]} {error "trunk $net is never used"}
     lassign $span($net) lo hi
     set tx [trunk_x $net]
