@@ -56,7 +56,7 @@ set trunk_pitch 1.0
 set trunks {
     VSS G2P G2N CMS HP HN NBIAS VIP VIM NCAS XP XN PBIAS FOLDP FOLDN TAIL FP FN
     PCAS SRCP SRCN CTAIL SKP SKN SBIAS VREP CMC DUMA CMC_FB SINK_SP SINK_SN SINK_CP SINK_CN
-    OUTP OUTN VR GP GN CM3 SP3 SN3 T3 TC VO VOM VI MD T4
+    OUTP OUTN VR GP GN T3 SP3 SN3 TC CM3 VO VOM VI MD T4
     VDD PHA PHB PHA_N PHB_N CHOP_EN ENB CLK WANT_A WANT_B PRE_A PRE_B DLY_A DLY_B
 }
 array set span {}
@@ -102,7 +102,16 @@ set cell_gap 1.2
 # Each item is {w l strips gates}: strips lists the net of each diffusion strip
 # from left to right ("-" for an inner node of a stack), gates the net of each
 # finger. Cells share their bottom edge.
-proc row {type items} {
+# An optional order lists nets whose buses come first, in that order, so that a
+# sensitive bus gets chosen neighbours.
+proc by_order {nets order} {
+    set first {}
+    foreach n $order {if {[lsearch -exact $nets $n] >= 0} {lappend first $n}}
+    foreach n $nets {if {[lsearch -exact $first $n] < 0} {lappend first $n}}
+    return $first
+}
+
+proc row {type items {order {}}} {
     global column_x cursor cell_gap rowcount
     incr rowcount
     if {$type eq "p"} {set well 0.13} else {set well 0.0}
@@ -118,6 +127,8 @@ proc row {type items} {
         if {$h > $height} {set height $h}
     }
 
+    set gatenets [by_order $gatenets $order]
+    set stripnets [by_order $stripnets $order]
     set top [expr {$cursor - 0.5 - [llength $gatenets] * 0.6}]
     set y0 [expr {$top - $height}]
     set bottom [expr {$y0 - 0.5 - [llength $stripnets] * 0.6}]
@@ -253,7 +264,8 @@ proc region_ties {type right} {
 # ------------------------------------------------------------------------------
 # w per finger, l and stack units in um, capacitor sides in um
 set rrl(MR)   {1    4     4}   ;# MR1 to MR4
-set rrl(MT3)  {0.5  98}        ;# MT3 MTC
+set rrl(MT3)  {0.5  75}        ;# MT3
+set rrl(MTC)  {0.5  98}        ;# MTC
 set rrl(MT4)  {1    4}         ;# MT4, two fingers
 set rrl(MLA)  {1    11}        ;# MLAP MLAN
 set rrl(M3)   {0.5  8}         ;# M3P M3N, two fingers a side
@@ -356,8 +368,8 @@ row p {
     {1 0.13 {PHA_N VDD PHB_N} {PHA PHB}}
 }
 
-# loop tails, Gm3 and its common-mode feedback, on one long diffusion
-row p [list [sized MT3 {T3 VDD TC} {PBIAS PBIAS}]]
+# loop tails, Gm3 and its common-mode feedback
+row p [list [sized MT3 {T3 VDD} {PBIAS}] [sized MTC {VDD TC} {PBIAS}]]
 
 # VR reference stack, Gm4 tail, sense loads and the ENB inverter
 row p [list [series MR VDD VR PBIAS] [sized MT4 {T4 VDD T4} {PBIAS PBIAS}] \
@@ -370,7 +382,8 @@ row p [concat [pair M3 T3 DP3 DN3 SP3 SN3 VDD] \
     [list [sized MC {VSS TC CM3 TC VSS} {VO VR VR VOM}]] \
     [list [list $w4 $l4 {VDD VDD} {VDD}] \
           [list $w4 $l4 {FOLDP T4 FOLDN T4 FOLDP T4 FOLDN T4 FOLDP} {VI MD MD VI VI MD MD VI}] \
-          [list $w4 $l4 {VDD VDD} {VDD}]]]
+          [list $w4 $l4 {VDD VDD} {VDD}]]] \
+    {VO VOM MD SP3 SN3 VI VR VDD DP3 T3 DN3 VSS TC CM3 FOLDP T4 FOLDN}
 
 lassign [region_ties p $row_right] wx1 wy1 wx2 wy2
 rect nwell [expr {$wx1 - 0.55}] [expr {$wy1 - 0.55}] [expr {$wx2 + 0.55}] [expr {$wy2 + 0.55}]
@@ -387,9 +400,11 @@ set cursor [expr {$cursor - 0.6}]
 # NMOS row, just under the Gm3 pair
 row n [list \
     [sized MDA {DP3 VOM DN3 VO DP3} {PHA PHB PHA PHB}] \
+    [sized ML {DP3 LP} {CM3}] [sized ML {DN3 LN} {CM3}] \
     [sized MH {VI VO VOM MD} {CHOP_EN ENB CHOP_EN}] \
-    [sized ML {DP3 LP} {CM3}] [sized ML2 {LP VSS LN} {CM3 CM3}] [sized ML {LN DN3} {CM3}] \
-    [sized MIN {ENB VSS} {CHOP_EN}]]
+    [sized ML2 {LP VSS LN} {CM3 CM3}] [sized ML {CM3 LD} {CM3}] [sized ML2 {LD VSS} {CM3}] \
+    [sized MIN {ENB VSS} {CHOP_EN}]] \
+    {PHA PHB CHOP_EN ENB CM3 DP3 DN3 VO VOM VI MD VSS LP LN LD}
 
 # NMOS cascodes interleaved by side
 row n {
@@ -446,9 +461,12 @@ row n [list [sized MK {FOLDP KP FOLDP} {NBIAS NBIAS}] [sized MK {KP VSS KP} {NBI
     [sized MK {KN VSS KN} {NBIAS NBIAS}] [sized MK {FOLDN KN FOLDN} {NBIAS NBIAS}] \
     [series MRD VR VSS VR]]
 
-# sense amplifiers mirrored about VSS, the load common-mode diode, sense resets
-row n [list [sized MA {SN3 VSS SP3} {GP GN}] [sized ML {CM3 LD} {CM3}] [sized ML2 {LD VSS} {CM3}] \
-    [sized MS {SN3 GP SN3} {PHB ENB}] [sized MS {SP3 GN SP3} {PHB ENB}]]
+# sense amplifiers mirrored about VSS
+row n [list [sized MA {SN3 VSS SP3} {GP GN}]] {GP GN SN3 VSS SP3}
+
+# Sense resets in a short row of their own, away from the loads' gate CM3:
+# a phase line beside CM3 kicks the loads on every edge.
+row n [list [sized MS {GP SN3 GP} {PHB ENB}] [sized MS {GN SP3 GN} {PHB ENB}]] {PHB ENB SN3 GP GN SP3}
 
 # phase driver
 row n {
@@ -632,13 +650,16 @@ proc capacitor {x0 yb top bottom {size 36}} {
 
 # A tab runs down on Metal4 to a Metal3 line of its own below the arrays, and
 # the line runs onto the net's trunk.
-proc tab_line {tab} {
+# A line may run on past its tab to a common left end, so that neighbouring
+# lines run side by side over the same length.
+proc tab_line {tab {left {}}} {
     global line_y
     lassign $tab net x y
     set line_y [expr {$line_y - 0.6}]
     vwire m4 $x $y $line_y
     stack $x $line_y 3 4
     set tx [tap_trunk $net $line_y]
+    if {$left ne "" && $left < $x} {set x $left}
     hwire m3 $line_y $tx $x
     stack $tx $line_y 3 4
 }
@@ -667,12 +688,19 @@ set integ_y [expr {$loop_cap_y - 6.0 - ($rrl(CI) + 1.2)}]
 lassign [capacitor -165 $integ_y VI MD $rrl(CI)] via_tab mda_tab
 lassign [capacitor [expr {-165 + $rrl(CI) + 8.0}] $integ_y VI MD $rrl(CI)] vib_tab mdb_tab
 
-# The loop's lines run in this order, so each sense net has the same kind of
-# neighbour on both sides: the output pair, then GP between MD and SN3 (which
-# only adds to CFP), VI, and GN between SP3 and MD.
-foreach tab [list $outp_tab $outn_tab $mda_tab $gp_tab $gpf_tab $sn3_tab $via_tab \
-                 $sp3_tab $gnf_tab $gn_tab $mdb_tab $vib_tab] {
-    tab_line $tab
+# The loop's lines run from one left end in this order, with VSS lines between
+# the groups: a sense line beside the other side's amplifier output would add to
+# that side's feedback capacitor, and lower the sense gain by as much.
+proc shield_line {left} {
+    global line_y
+    set line_y [expr {$line_y - 0.6}]
+    set tx [tap_trunk VSS $line_y]
+    hwire m3 $line_y $tx $left
+    stack $tx $line_y 3 4
+}
+foreach tab [list $outp_tab $outn_tab $vib_tab $mda_tab S $gp_tab $gpf_tab S $sn3_tab $via_tab \
+                 $sp3_tab S $gnf_tab $gn_tab S $mdb_tab] {
+    if {$tab eq "S"} {shield_line -160.0} else {tab_line $tab -160.0}
 }
 
 # ------------------------------------------------------------------------------

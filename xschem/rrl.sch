@@ -185,7 +185,7 @@ N 1240 800 1260 800 {lab=VSS}
 C {lab_pin.sym} 1260 800 0 0 {name=l64 sig_type=std_logic lab=VSS}
 T {matched} 1280 760 0 0 0.2 0.2 {}
 T {Gm3 and its loads} 1760 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 100 0 0 {name=MT3 l=98u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 100 0 0 {name=MT3 l=75u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1840 130 1840 150 {lab=T3}
 C {lab_pin.sym} 1840 150 0 0 {name=l65 sig_type=std_logic lab=T3}
 N 1840 70 1840 50 {lab=VDD}
@@ -194,9 +194,10 @@ N 1800 100 1780 100 {lab=PBIAS}
 C {lab_pin.sym} 1780 100 0 1 {name=l67 sig_type=std_logic lab=PBIAS}
 N 1840 100 1860 100 {lab=VDD}
 C {lab_pin.sym} 1860 100 0 0 {name=l68 sig_type=std_logic lab=VDD}
-T {tail, about 6 nA: bounds the integrator's
+T {tail, about 7 nA: bounds the integrator's
 step after an output step, yet slews
-1.8 mV away in four periods} 1880 60 0 0 0.2 0.2 {}
+1.8 mV away in four periods with the
+wiring of the drawn core} 1880 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 300 0 0 {name=M3P l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1840 330 1840 350 {lab=DP3}
 C {lab_pin.sym} 1840 350 0 0 {name=l69 sig_type=std_logic lab=DP3}
@@ -269,7 +270,7 @@ N 2500 100 2480 100 {lab=PBIAS}
 C {lab_pin.sym} 2480 100 0 1 {name=l95 sig_type=std_logic lab=PBIAS}
 N 2540 100 2560 100 {lab=VDD}
 C {lab_pin.sym} 2560 100 0 0 {name=l96 sig_type=std_logic lab=VDD}
-T {as MT3} 2580 60 0 0 0.2 0.2 {}
+T {about 5 nA} 2580 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2520 300 0 0 {name=MCA l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2540 330 2540 350 {lab=VSS}
 C {lab_pin.sym} 2540 350 0 0 {name=l97 sig_type=std_logic lab=VSS}
