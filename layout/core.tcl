@@ -268,7 +268,7 @@ set rrl(MT3)  {0.5  75}        ;# MT3
 set rrl(MTC)  {0.5  98}        ;# MTC
 set rrl(MT4)  {1    4}         ;# MT4, two fingers
 set rrl(MLA)  {1    11}        ;# MLAP MLAN
-set rrl(M3)   {0.5  8}         ;# M3P M3N, two fingers a side
+set rrl(M3)   {1    8}         ;# M3P M3N, drains face each other
 set rrl(MC)   {1    8}         ;# MCA MCB MCR1 MCR2
 set rrl(M4)   {4    2}         ;# M4I M4R, four fingers a side
 set rrl(MIP)  {0.5  0.5}       ;# MIP
@@ -376,9 +376,12 @@ row p [list [series MR VDD VR PBIAS] [sized MT4 {T4 VDD T4} {PBIAS PBIAS}] \
     [sized MLA {SN3 VDD SP3} {PBIAS PBIAS}] [sized MIP {ENB VDD} {CHOP_EN}]]
 
 # Gm3 pair, its common-mode pair (VO and VOM against VR) and Gm4 in ABBA ABBA,
-# as the last PMOS row, just over the demodulator
+# as the last PMOS row, just over the demodulator. The Gm3 devices are single
+# fingers with their drains side by side next to the DP3 and DN3 trunks, since
+# every fF on those switched nodes adds to the loop's residue; their mismatch
+# is chopped.
 lassign $rrl(M4) w4 l4
-row p [concat [pair M3 T3 DP3 DN3 SP3 SN3 VDD] \
+row p [concat [list [sized M3 {T3 DP3} {SP3}] [sized M3 {DN3 T3} {SN3}]] \
     [list [sized MC {VSS TC CM3 TC VSS} {VO VR VR VOM}]] \
     [list [list $w4 $l4 {VDD VDD} {VDD}] \
           [list $w4 $l4 {FOLDP T4 FOLDN T4 FOLDP T4 FOLDN T4 FOLDP} {VI MD MD VI VI MD MD VI}] \
@@ -679,10 +682,12 @@ foreach {x top bottom} {-165 G2P CMS -126 G2N CMS -87 HP G2P -48 HN G2N} {
 }
 
 set loop_cap_y [expr {$cap_y - 6.0 - ($rrl(CS) + 1.2)}]
-lassign [capacitor -152 $loop_cap_y OUTP GP $rrl(CS)] outp_tab gp_tab
-lassign [capacitor -122 $loop_cap_y OUTN GN $rrl(CS)] outn_tab gn_tab
-lassign [capacitor  -91 $loop_cap_y SN3 GP $rrl(CF)] sn3_tab gpf_tab
-lassign [capacitor  -78 $loop_cap_y SP3 GN $rrl(CF)] sp3_tab gnf_tab
+# The sense pair sits over one CMS line each, at its middle, and the feedback
+# pair between lines, so both sides have the same lines under their plates.
+lassign [capacitor -150 $loop_cap_y OUTP GP $rrl(CS)] outp_tab gp_tab
+lassign [capacitor -112 $loop_cap_y OUTN GN $rrl(CS)] outn_tab gn_tab
+lassign [capacitor  -73 $loop_cap_y SN3 GP $rrl(CF)] sn3_tab gpf_tab
+lassign [capacitor  -54 $loop_cap_y SP3 GN $rrl(CF)] sp3_tab gnf_tab
 
 set integ_y [expr {$loop_cap_y - 6.0 - ($rrl(CI) + 1.2)}]
 lassign [capacitor -165 $integ_y VI MD $rrl(CI)] via_tab mda_tab
