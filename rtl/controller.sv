@@ -18,7 +18,8 @@ module controller (
         HOLD     = 3'd1,
         READ_OFF = 3'd2,
         STEP     = 3'd3,
-        READ_ON  = 3'd4
+        READ_ON  = 3'd4,
+        EXIT     = 3'd5
     } state_t;
 
     state_t state;
@@ -43,18 +44,21 @@ module controller (
     // -------------------------------------------------------------------------
     // Sequence
     // -------------------------------------------------------------------------
-    // A TEST release in any test state returns to RUN at once.
+    // A TEST release in any test state passes through EXIT, which drops the
+    // step and keeps chopping stopped two more clocks, so the ripple loop never
+    // sees the step leave the output.
     always_comb begin
         state_next = state;
         case (state)
             RUN:      if (test_sync)  state_next = HOLD;
-            HOLD:     if (!test_sync) state_next = RUN;
+            HOLD:     if (!test_sync) state_next = EXIT;
                       else if (count) state_next = READ_OFF;
-            READ_OFF: if (!test_sync) state_next = RUN;
+            READ_OFF: if (!test_sync) state_next = EXIT;
                       else if (count) state_next = STEP;
-            STEP:     if (!test_sync) state_next = RUN;
+            STEP:     if (!test_sync) state_next = EXIT;
                       else if (count) state_next = READ_ON;
-            READ_ON:  if (!test_sync) state_next = RUN;
+            READ_ON:  if (!test_sync) state_next = EXIT;
+            EXIT:     if (count)      state_next = RUN;
             default:                  state_next = RUN;
         endcase
     end

@@ -16,7 +16,7 @@ module logic_tb;
     localparam real STEP_SPAN  = 0.02;
     localparam int  MAX_CLOCKS = 2000;      // bound on the whole run
 
-    typedef enum {RUN, HOLD, READ_OFF, STEP, READ_ON, MALFORMED} state_t;
+    typedef enum {RUN, HOLD, READ_OFF, STEP, READ_ON, EXIT, MALFORMED} state_t;
 
     // -------------------------------------------------------------------------
     // Model
@@ -83,7 +83,8 @@ module logic_tb;
     // Reference sequence
     // -------------------------------------------------------------------------
     // Written from the state table: TEST is seen two rising edges after it is
-    // sampled, HOLD, READ_OFF and STEP last two clocks, a release returns to RUN.
+    // sampled, HOLD, READ_OFF, STEP and EXIT last two clocks, and a release
+    // passes through EXIT to RUN.
     state_t expected = RUN;
     int     expected_clocks = 0;
     logic   seen_first = 1'b0;
@@ -109,8 +110,10 @@ module logic_tb;
             next = expected;
             if (expected == RUN) begin
                 if (seen) next = HOLD;
+            end else if (expected == EXIT) begin
+                if (expected_clocks == 1) next = RUN;
             end else if (!seen) begin
-                next = RUN;
+                next = EXIT;
             end else if (expected != READ_ON && expected_clocks == 1) begin
                 next = successor(expected);
             end
@@ -120,6 +123,24 @@ module logic_tb;
             seen            <= seen_first;
         end
     end
+
+    // HOLD and EXIT drive the same outputs, so the outputs name a state only
+    // up to that pair.
+    function automatic logic [3:0] outputs_of(input state_t state);
+        case (state)
+            RUN:      return 4'b1000;
+            HOLD:     return 4'b0000;
+            READ_OFF: return 4'b0010;
+            STEP:     return 4'b0100;
+            READ_ON:  return 4'b0101;
+            EXIT:     return 4'b0000;
+            default:  return 4'bxxxx;
+        endcase
+    endfunction
+
+    function automatic bit shows(input state_t state);
+        return {chop_en, step_on, read_off, read_on} === outputs_of(state);
+    endfunction
 
     function automatic state_t observed();
         case ({chop_en, step_on, read_off, read_on})
@@ -141,7 +162,7 @@ module logic_tb;
         #(HALF / 2.0);
         shown = observed();
         if (scoring)
-            check(shown == expected,
+            check(shows(expected),
                   $sformatf("outputs chop_en %b step_on %b READ_OFF %b READ_ON %b read as %s, expected %s",
                             chop_en, step_on, read_off, read_on, shown.name(), expected.name()));
     end
@@ -272,7 +293,7 @@ module logic_tb;
         while ($realtime < first + (8 + read_on_clocks) * PERIOD - HALF / 2.0) to_quarter();
         release_edge = next_rise();
         test = 1'b0;
-        wait_until(release_edge + 3.0 * PERIOD);
+        wait_until(release_edge + 5.0 * PERIOD);
 
         check(near(chop_fall, first + 2.5 * PERIOD),
               $sformatf("%s: chop_en fell at %s, expected %s", name, us(chop_fall), us(first + 2.5 * PERIOD)));
@@ -289,9 +310,11 @@ module logic_tb;
                         us(first + 8.0 * PERIOD)));
         check(near(on_fall, release_edge + 2.0 * PERIOD),
               $sformatf("%s: READ_ON fell at %s, expected %s", name, us(on_fall), us(release_edge + 2.0 * PERIOD)));
-        check(near(step_fall, release_edge + 2.5 * PERIOD) && near(chop_rise, release_edge + 2.5 * PERIOD),
-              $sformatf("%s: step_on fell at %s and chop_en rose at %s, expected both at %s", name, us(step_fall),
-                        us(chop_rise), us(release_edge + 2.5 * PERIOD)));
+        check(near(step_fall, release_edge + 2.5 * PERIOD),
+              $sformatf("%s: step_on fell at %s, expected %s", name, us(step_fall), us(release_edge + 2.5 * PERIOD)));
+        check(near(chop_rise, release_edge + 4.5 * PERIOD),
+              $sformatf("%s: chop_en rose at %s, expected %s after 2 clocks of EXIT", name, us(chop_rise),
+                        us(release_edge + 4.5 * PERIOD)));
         check(chop_edges == 2 && step_edges == 2 && off_edges == 2 && on_edges == 2,
               $sformatf("%s: edges chop_en %0d step_on %0d READ_OFF %0d READ_ON %0d, expected 2 each", name,
                         chop_edges, step_edges, off_edges, on_edges));
@@ -345,14 +368,18 @@ module logic_tb;
             sampled++;
         end while (state == RUN ? sampled <= clock : !(expected == state && expected_clocks == clock));
         shown = observed();
-        check(shown == state, $sformatf("%s: outputs read as %s before the release", name, shown.name()));
+        check(shows(state), $sformatf("%s: outputs read as %s before the release", name, shown.name()));
 
         release_edge = next_rise();
         test = 1'b0;
-        wait_until(release_edge + 2.5 * PERIOD + HALF / 2.0);
+        wait_until(release_edge + 4.5 * PERIOD + HALF / 2.0);
         check_run(name);
-        check(near(chop_rise, release_edge + 2.5 * PERIOD),
-              $sformatf("%s: chop_en rose at %s, expected %s", name, us(chop_rise), us(release_edge + 2.5 * PERIOD)));
+        check(near(chop_rise, release_edge + 4.5 * PERIOD),
+              $sformatf("%s: chop_en rose at %s, expected %s", name, us(chop_rise), us(release_edge + 4.5 * PERIOD)));
+        if (step_edges > 0)
+            check(near(step_fall, release_edge + 2.5 * PERIOD) && step_fall < chop_rise,
+                  $sformatf("%s: step_on fell at %s, expected %s, before chop_en rose", name, us(step_fall),
+                            us(release_edge + 2.5 * PERIOD)));
         clocks(3);
         check_run($sformatf("%s, 3 clocks on", name));
     endtask
@@ -362,7 +389,8 @@ module logic_tb;
     // -------------------------------------------------------------------------
     // RST_N falls in the middle of the CLK-high phase, so that a return to RUN
     // that waited for an edge would be seen. TEST stays high through the reset
-    // and the whole sequence must run again after the release.
+    // and the whole sequence must run again after the release. EXIT is reached
+    // by a release in READ_OFF, and TEST is raised again in its first clock.
     task automatic reset_in(input state_t state);
         string   name;
         realtime first;
@@ -370,6 +398,12 @@ module logic_tb;
         name = $sformatf("reset in %s", state.name());
         clocks(4);
         test = 1'b1;
+        if (state == EXIT) begin
+            while (expected != READ_OFF) to_quarter();
+            test = 1'b0;
+            while (expected != EXIT) to_quarter();
+            test = 1'b1;
+        end
         while (!(expected == state && (state == RUN || expected_clocks == 0))) to_quarter();
         @(posedge clk);
         #(HALF / 2.0);
@@ -392,7 +426,8 @@ module logic_tb;
     // -------------------------------------------------------------------------
     // A pulse between two rising edges is never sampled and is ignored. A
     // pulse across one rising edge is a TEST of one clock: one clock of HOLD
-    // (chop_en low for exactly one clock, no flag, no step), then RUN.
+    // and two of EXIT (chop_en low for exactly three clocks, no flag, no
+    // step), then RUN.
     task automatic short_pulses();
         realtime first;
 
@@ -416,14 +451,49 @@ module logic_tb;
         test = 1'b1;
         #30000;
         test = 1'b0;
-        clocks(6);
-        check(chop_edges == 2 && near(chop_fall, first + 2.5 * PERIOD) && near(chop_rise, first + 3.5 * PERIOD),
+        clocks(8);
+        check(chop_edges == 2 && near(chop_fall, first + 2.5 * PERIOD) && near(chop_rise, first + 5.5 * PERIOD),
               $sformatf("30 us pulse across a rising edge: chop_en fell at %s and rose at %s (%0d edges), expected %s and %s",
-                        us(chop_fall), us(chop_rise), chop_edges, us(first + 2.5 * PERIOD), us(first + 3.5 * PERIOD)));
+                        us(chop_fall), us(chop_rise), chop_edges, us(first + 2.5 * PERIOD), us(first + 5.5 * PERIOD)));
         check(step_edges == 0 && off_edges == 0 && on_edges == 0,
               $sformatf("30 us pulse across a rising edge: edges step_on %0d READ_OFF %0d READ_ON %0d, expected none",
                         step_edges, off_edges, on_edges));
-        check_run("30 us pulse across a rising edge, 6 clocks on");
+        check_run("30 us pulse across a rising edge, 8 clocks on");
+    endtask
+
+    // -------------------------------------------------------------------------
+    // TEST raised again in EXIT
+    // -------------------------------------------------------------------------
+    // TEST low across one rising edge in READ_ON. EXIT still runs its two
+    // clocks, RUN chops for one clock, and a whole sequence follows.
+    task automatic test_in_exit();
+        string   name;
+        realtime release_edge;
+
+        name = "TEST raised again in EXIT";
+        clocks(4);
+        clear_edges();
+        test = 1'b1;
+        while (expected != READ_ON) to_quarter();
+        release_edge = next_rise();
+        test = 1'b0;
+        to_quarter();
+        test = 1'b1;
+        wait_until(release_edge + 8.0 * PERIOD + HALF / 2.0);
+
+        check(near(on_fall, release_edge + 2.0 * PERIOD),
+              $sformatf("%s: READ_ON fell at %s, expected %s", name, us(on_fall), us(release_edge + 2.0 * PERIOD)));
+        check(near(step_fall, release_edge + 2.5 * PERIOD),
+              $sformatf("%s: step_on fell at %s, expected %s", name, us(step_fall), us(release_edge + 2.5 * PERIOD)));
+        check(near(chop_rise, release_edge + 4.5 * PERIOD) && near(chop_fall, release_edge + 5.5 * PERIOD),
+              $sformatf("%s: chop_en rose at %s and fell at %s, expected %s and %s", name, us(chop_rise),
+                        us(chop_fall), us(release_edge + 4.5 * PERIOD), us(release_edge + 5.5 * PERIOD)));
+        check(near(off_rise, release_edge + 7.0 * PERIOD),
+              $sformatf("%s: READ_OFF rose at %s, expected %s", name, us(off_rise), us(release_edge + 7.0 * PERIOD)));
+
+        test = 1'b0;
+        clocks(8);
+        check_run($sformatf("%s, 8 clocks after the release", name));
     endtask
 
     // -------------------------------------------------------------------------
@@ -460,8 +530,11 @@ module logic_tb;
         end
         part_done("TEST releases");
 
+        test_in_exit();
+        part_done("TEST again in EXIT");
+
         state = RUN;
-        repeat (5) begin
+        repeat (6) begin
             reset_in(state);
             state = state.next();
         end

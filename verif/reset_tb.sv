@@ -94,7 +94,7 @@ module reset_tb;
         repeat (12) @(negedge clk);
         #(HALF / 2.0);
         test = 1'b0;
-        repeat (6) @(negedge clk);
+        repeat (8) @(negedge clk);
         #(HALF / 2.0 + 1.0);
 
         counting = 1'b0;
