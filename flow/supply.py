@@ -11,21 +11,26 @@ import subprocess
 import sys
 from pathlib import Path
 
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+
 DECK = """\
 * routed controller, supply current at 20 kHz in RUN
 .lib {models}/cornerMOSlv.lib mos_tt
 .include {netlist}
+.include {benches}/chop_clock.spice
+.include {benches}/logic_edge.spice
 .temp 27
 .options method=gear reltol=1e-4
 .param vdd  = 1.2
 .param tper = 50u
-.param tedge = 10n
 
-* Supply, clock, reset and test request as in the whole-circuit benches
+* Supply, clock, reset and test request as in the whole-circuit benches. The
+* clock and reset edges carry a breakpoint every 1 ns, because a step rejected
+* across a cell's transition stops the run with a time step too small.
 Vdd    vdd     0     {{vdd}}
-Vclk   clk_s   0     pulse(0 {{vdd}} {{tper/2}} {{tedge}} {{tedge}} {{tper/2-tedge}} {{tper}})
+Xclk   clk_s   chop_clock vdd={{vdd}} tper={{tper}} duty=0.5
 Rclk   clk_s   clk   1k
-Vrst   rst_s   0     pwl(0 0 5u 0 {{5u+tedge}} {{vdd}})
+Xrst   rst_s   0     logic_edge vdd={{vdd}} t=5u
 Rrst   rst_s   rst_n 1k
 Rtest  test    0     1k
 
@@ -70,7 +75,7 @@ def main(argv=None):
         return 1
 
     deck = folder / "supply.sp"
-    deck.write_text(DECK.format(models=kit / "models", osdi=kit / "osdi", netlist=netlist))
+    deck.write_text(DECK.format(models=kit / "models", osdi=kit / "osdi", netlist=netlist, benches=BENCHES))
     run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     log = run.stdout + run.stderr
     (folder / "supply.log").write_text(log)
