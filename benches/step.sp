@@ -31,8 +31,8 @@ Xrst   rst_s   0       logic_edge vdd={vdd} t=10u
 Rrst   rst_s   rst_n   1k
 
 * TEST is low across the rising edge at 450 us only. The first sequence then
-* leaves READ_ON at 550 us, after its reading window, and the second starts
-* after one clock of RUN.
+* leaves READ_ON at 550 us, after its reading window, passes EXIT until 650 us,
+* and the second starts after one clock of RUN.
 Xtest1 test_s  test_a  logic_edge vdd={vdd} t=20u
 Xtest2 test_a  test_b  logic_edge vdd={vdd} t=415u dir=-1
 Xtest3 test_b  0       logic_edge vdd={vdd} t=465u
@@ -61,23 +61,25 @@ xdut vdd 0 inp inn outp outn vref ibias clk rst_n test read_off read_on pewterse
 .control
 set num_threads=1
 save v(outp) v(outn) v(read_off) v(read_on) v(xdut.xamp.xcore.xrrl_vi) v(xdut.xamp.xcore.xrrl_md)
-tran 20n 1000u 0 5u
+tran 20n 1050u 0 5u
 let vstep = v(outn) - v(outp)
 
-* The ripple loop's correction is VI - MD, the integrator's voltage across Gm4.
-* It is read through the extracted core's net names and turned into input
-* microvolts with the ratio of an op run at tt, 39.1 uV of input for each mV.
+* The ripple loop's correction is VI - MD, the integrator's voltage across Gm4,
+* as the integrator holds it while chopping is stopped. It is read through the
+* extracted core's net names and turned into input microvolts with the ratio
+* of an op run at tt, 39.1 uV of input for each mV.
 let rrl_mv = (v(xdut.xamp.xcore.xrrl_vi) - v(xdut.xamp.xcore.xrrl_md))*1e3
 
 let sequence = 1
 while sequence < 3
 
-  * reading windows, the second half of READ_OFF and of READ_ON
+  * reading windows, the last clock of READ_OFF and the first of READ_ON, which
+  * opens 1.5 clocks after step_on rose
   meas tran off_to  when v(read_off)=0.5 fall=$&sequence
   meas tran on_edge when v(read_on)=0.5  rise=$&sequence
   let off_from = off_to - 50u
-  let on_from  = on_edge + 50u
-  let on_to    = on_edge + 100u
+  let on_from  = on_edge
+  let on_to    = on_edge + 50u
 
   * readings
   meas tran voff avg vstep from=$&off_from to=$&off_to
@@ -85,7 +87,7 @@ while sequence < 3
   let step_mv = (von - voff)*1e3
   print step_mv
 
-  * loop correction held through both windows
+  * loop correction held in each window, and its drift between them
   meas tran rrl_off avg rrl_mv from=$&off_from to=$&off_to
   meas tran rrl_on  avg rrl_mv from=$&on_from  to=$&on_to
   let rrl_off_uv  = rrl_off*39.1
