@@ -429,7 +429,7 @@ clock of RUN. It shows TEST, the internal chop_en and step_on, the flags and OUT
 
 In normal operation the first stage is chopped at the CLK rate. A production test is requested by
 holding TEST high. The controller then stops chopping, flags a reading without the step and one with
-it, and returns to normal operation when TEST is released. The step adds 200 mV to OUTN minus OUTP
+it, removes the step when TEST is released, and resumes chopping two clocks later. The step adds 200 mV to OUTN minus OUTP
 (it reads as a negative input of 20 mV), so the difference between the two readings is the step
 alone, free of the unchopped offset that both share.
 
@@ -444,6 +444,7 @@ HOLD      0        0        none      2 clocks                 100 us
 READ_OFF  0        0        READ_OFF  2 clocks                 100 us
 STEP      0        1        none      2 clocks                 100 us
 READ_ON   0        1        READ_ON   until TEST is seen low
+EXIT      0        0        none      2 clocks, then RUN       100 us
 ========  =======  =======  ========  =======================  ==========
 
 The state and the flags change on rising edges of CLK. chop_en and step_on are launched on the
@@ -460,8 +461,9 @@ READ_OFF rises              E + 4     E + 200 us
 READ_OFF falls              E + 6     E + 300 us
 step_on rises (STEP)        E + 6.5   E + 325 us
 READ_ON rises               E + 8     E + 400 us
-READ_ON falls               F + 2     F + 100 us
-chop_en rises, step_on off  F + 2.5   F + 125 us
+READ_ON falls (EXIT)        F + 2     F + 100 us
+step_on falls               F + 2.5   F + 125 us
+chop_en rises (RUN)         F + 4.5   F + 225 us
 ==========================  ========  ==============
 
 The tester averages OUTN minus OUTP over the READ_OFF window and over the READ_ON window and takes
@@ -476,13 +478,17 @@ correction is frozen as it stood when chopping stopped, so the input should be s
 difference is 200 mV within 2 % with the inputs shorted and with 50 mV across them (step row,
 section 4).
 
-A release of TEST in any state returns the controller to RUN two rising edges after F. Because the
-release passes the same synchroniser, the sequence can still enter its next state in those two
-clocks (a release sampled in the first clock of STEP is followed by one clock of READ_ON). A flag is
+A release of TEST in any test state moves the controller to EXIT two rising edges after F, and EXIT
+returns it to RUN two clocks later. The step is therefore off the output two clocks before the
+choppers and the ripple-reduction loop start again, so the loop never takes the step for ripple.
+Because the release passes the same synchroniser, the sequence can still enter its next state in
+the first two clocks (a release sampled in the first clock of STEP is followed by one clock of
+READ_ON). EXIT always runs its two clocks. A TEST seen high again in EXIT starts a new sequence
+after one clock of RUN. A flag is
 raised only in its own state, so a reading under it is valid, but readings should be taken while
 TEST is held high. A TEST pulse between two rising edges is never sampled and is ignored. A pulse
-across one rising edge enters HOLD for exactly one clock and returns to RUN with no flag and no
-step, which leaves the first stage unchopped for 50 us. RST_N is asynchronous and active low. While
+across one rising edge enters HOLD for exactly one clock and EXIT for two, and returns to RUN with
+no flag and no step, which leaves the first stage unchopped for 150 us. RST_N is asynchronous and active low. While
 it is low the controller is in RUN with chop_en high, step_on low and both flags low, and the
 synchroniser is cleared.
 
@@ -493,27 +499,28 @@ Yosys to the kit's standard cells in the bench's own folder. The routed controll
 the same sequence at transistor level in the step bench. The testbench compares the outputs with the state table a quarter clock
 before every rising edge, checks that chop_en and step_on move only while CLK is low and that the
 flags never overlap, and times every edge against the table above. The following table gives the
-figures of the logic bench in the CI run named in section 4.
+figures of ``signoff sim signoff/pewtersense.toml logic`` on the controller with the EXIT state.
 
 ===================================================  ======  ======
 Part of the testbench (each controller)              Checks  Failed
 ===================================================  ======  ======
-Whole sequences at 0 and 50 mV input                 85      0
-TEST released in each state, first and second clock  251     0
-Reset in each state, then a whole sequence           253     0
-Short TEST pulses                                    25      0
-Total                                                614     0
+Whole sequences at 0 and 50 mV input                 91      0
+TEST released in each state, first and second clock  277     0
+TEST raised again in EXIT                            48      0
+Reset in each state, then a whole sequence           327     0
+Short TEST pulses                                    27      0
+Total                                                770     0
 ===================================================  ======  ======
 
 The reset test starts every input unknown, applies reset and counts each output that is neither 0
-nor 1 at every clock over 24 clocks, on the RTL and on the standard cells, with TEST driven low from
+nor 1 at every clock over 26 clocks, on the RTL and on the standard cells, with TEST driven low from
 reset and with TEST unknown until after the release. All four runs count 0 (logic_reset row). The
 step difference from the model is 199.73 mV in every sequence.
 
 7. Controller
 -------------
 
-The controller is the only logic of the IP (rtl/controller.sv, 9 registers). It is synthesised,
+The controller is the only logic of the IP (rtl/controller.sv, 10 registers). It is synthesised,
 placed, routed and filled by the kit's stock OpenROAD flow through flow/run.sh. ``make build``
 runs the script in build/flow and turns the routed netlist into the subcircuit that the
 whole-circuit benches simulate at transistor level from the kit's standard-cell netlists, so that
@@ -539,15 +546,15 @@ The SDC (flow/constraint.sdc) sets the 50 us clock with 0.2 ns of setup and 0.05
 uncertainty, and derates every cell and net delay by 0.95 early and 1.05 late. TEST and RST_N are
 asynchronous to CLK, so each path from them to its first register is bounded to 5 ns and has no
 hold check. chop_en and step_on are checked against the falling edge of CLK, so that they can
-never move before CLK has fallen. The next table gives the routed controller's figures from the
-flow bench in the CI run named in section 4. The slacks are those of OpenSTA on the final database
+never move before CLK has fallen. The next table gives the routed controller's figures from
+``signoff sim signoff/pewtersense.toml flow`` on the controller with the EXIT state. The slacks are those of OpenSTA on the final database
 and parasitics, in one session for each Liberty corner.
 
 ==========================================  ==============  ==============
 Figure                                      slow            fast
 ==========================================  ==============  ==============
-Worst setup slack                           4.241 ns        4.689 ns
-Worst hold slack                            0.247 ns        0.076 ns
+Worst setup slack                           4.224 ns        4.678 ns
+Worst hold slack                            0.246 ns        0.075 ns
 ==========================================  ==============  ==============
 
 The worst setup slack is that of the 5 ns bound on RST_N at a register's recovery check, and every
@@ -558,14 +565,14 @@ synchroniser flops at the fast corner. The block's other figures are given in th
 Figure                                          Value
 ==============================================  ======================================
 Detailed-route, antenna and slew violations     0, 0 and 0
-Cells, fill excluded                            52 (and 293 fill cells)
-Cell area                                       829.2 um2
-Block size                                      79.97 by 79.97 um (6,394 um2)
-Supply current at 20 kHz in RUN, tt             0.016 uA
+Cells, fill excluded                            68 (and 410 fill cells)
+Cell area                                       1,017.9 um2
+Block size                                      85.56 by 85.56 um (7,320 um2)
+Supply current at 20 kHz in RUN, tt             0.019 uA
 ==============================================  ======================================
 
-The 52 cells hold the 9 registers, 30 logic gates and inverters, 7 port and repair buffers, and a
-clock tree of 3 buffers and 3 inverters. The supply current is the mean over four chop periods of an
+The 68 cells hold the 10 registers, the next-state logic, the port and repair buffers and the
+clock tree. The supply current is the mean over four chop periods of an
 ngspice transient of the routed netlist at tt, with the benches' clock edges and the SDC's loads, so
 the controller adds less than 0.1 % to the supply current. The flow adds about a minute to ``make
 build`` with two cores.
