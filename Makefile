@@ -7,6 +7,11 @@ XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES     := bias chop_in fc_stage chop_out cmfb1 chop_driver rrl stage2 cmfb2 fbnet stepgen
 NETLISTS   := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# The configurations with few runs go one after another on two cores, beside
+# the one that holds the mismatch samples, each into its own log.
+LARGE_CONFIGS := signoff/pewtersense.toml
+SMALL_CONFIGS := $(filter-out $(LARGE_CONFIGS),$(CONFIGS))
+SMALL_CORES   := 2
 TOOLS      := xschem ngspice iverilog yosys openroad klayout signoff python3 magic
 PYTHON     := $(or $(PYTHON_EXE),python3)
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -104,11 +109,29 @@ test: build
 	$(MAKE) --no-print-directory unit || status=1; \
 	$(MAKE) --no-print-directory layout-rules || status=1; \
 	for config in $(CONFIGS); do \
-	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
-	  code=$${PIPESTATUS[0]}; \
-	  last=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \
+	  name=$$(basename $$config .toml); \
+	  rm -f build/$$name.signoff.log build/$$name.signoff.code; \
+	done; \
+	( for config in $(SMALL_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run -j $(SMALL_CORES) $$config > build/$$name.signoff.log 2>&1; \
+	    echo $$? > build/$$name.signoff.code; \
+	  done ) & \
+	small=$$!; \
+	for config in $(LARGE_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config 2>&1 | tee build/$$name.signoff.log; \
+	  echo $${PIPESTATUS[0]} > build/$$name.signoff.code; \
+	done; \
+	wait $$small; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  log=build/$$name.signoff.log; \
+	  case " $(SMALL_CONFIGS) " in *" $$config "*) echo; echo "== $$config"; cat $$log;; esac; \
+	  code=$$(cat build/$$name.signoff.code 2>/dev/null || echo 1); \
+	  last=$$(tail -n 1 $$log 2>/dev/null); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
-	  [ $$code -eq 0 ] || status=1; \
+	  [ "$$code" -eq 0 ] || status=1; \
 	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
