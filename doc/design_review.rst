@@ -382,3 +382,61 @@ are given in the table below, beside those of the CI run.
 The ripple row holds its 30 samples at tt. At fast_hot the record exceeds the 1 mV aim, because
 the integrator node leaks at 85 C and the loop settles with a systematic 0.4 mV of ripple there
 (rrl_settle residue). The README lists it among the known weak spots.
+
+Review of the landed ripple-reduction loop
+------------------------------------------
+
+The landed loop was read as netlists, benches and layout and run beyond its rows. The cases below
+are those that the test sequence, the ripple rows and the CI time answer. The loop's own repair
+(sense gain, hold switch on VO, step response) is covered by the rows rrl_residue, ripple_kick,
+rrl_hold_drift and ripple_resume.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5.3
+     - The offset bench printed the ripple's magnitude, so the 3-sigma statistic read about 2.6
+       sigma of a zero-mean spread and hid the sign of a one-sided residue.
+     - ripple rows read low
+     - ripple_mv and ripple_high_mv are printed signed, phase A mean less phase B mean, and the
+       ripple rows hold them within -1 to 1 mV.
+     - rows ripple (tt) and ripple_fast_hot, 30 samples each
+   * - R5.7
+     - The step bench's reading of VI - MD was named as the unchopped offset, which it is not.
+     - records
+     - The step bench names it rrl_off_uv and rrl_on_uv, the loop's correction held in each
+       reading window, and rrl_hold_uv their difference.
+     - step bench
+   * - R5.8
+     - On TEST low the controller dropped step_on and raised chop_en on the same falling edge, so
+       the 200 mV step left the output in the first phase A after the hold, as the sense came out
+       of reset.
+     - ripple after every test
+     - State EXIT: on TEST low, step_on falls first and chop_en stays low for two more clocks, then
+       RUN, from every test state. The logic bench checks every release, a reset in EXIT and a TEST
+       raised again in EXIT, on the RTL and on the standard cells.
+     - logic_bench and logic_reset rows (770 checks on each controller, 0 failed); step row;
+       hold bench
+   * - R5.9
+     - With nominal devices the OTA sits near balance in the hold, so no nominal bench could show
+       the hold's effect on the loop.
+     - hold unproven
+     - benches/hold.sp injects the OTA's 3-sigma output offset current into VO while the phases are
+       frozen, once of each sign, and drives chop_en and step_on with the controller's timing. On
+       the landed loop the ripple after resume reads -1.16 to -1.63 mV at the three corners
+       (doc/notes/loop_hold_resume.rst).
+     - rows rrl_hold_drift and ripple_resume at every corner
+   * - R5.11
+     - With 30 offset samples added at fast_hot, the configurations run one after another would
+       pass the 25-minute bound.
+     - CI time
+     - The three configurations with few runs go one after another on two cores beside
+       signoff/pewtersense.toml. The offset bench reads two whole periods at each common mode
+       and stops at 550 us instead of 700 us. CPU per bench is given in the README.
+     - CI time of the next run
