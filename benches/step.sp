@@ -5,6 +5,7 @@
 
 .include $ROOT/benches/chop_clock.spice
 .include $ROOT/benches/logic_edge.spice
+.include $ROOT/benches/edge_steps.spice
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/amp.spice
 .include $ROOT/build/controller/controller.spice
@@ -27,6 +28,11 @@ Rref   vref_s  vref  100
 * ------------------------------------------------------------------------------
 Xclk   clk_s   chop_clock vdd={vdd} tper={tper} duty=0.5
 Rclk   clk_s   clk     1k
+
+* The routed controller's flops switch in the middle of each CLK edge. With
+* 1 ns steps there, a rejected step restarted from the rejected state and the
+* run stopped with a time step too small at a few edges (tt, slow_cold).
+Xsteps edge_steps tper={tper} duty=0.5
 Xrst   rst_s   0       logic_edge vdd={vdd} t=10u
 Rrst   rst_s   rst_n   1k
 
