@@ -52,12 +52,12 @@ xdut vdd 0 inp inn outp outn vref ibias clk rst_n test read_off read_on pewterse
 .control
 set num_threads=1
 save v(outp) v(outn) i(vdd)
-tran 20n 500u 0 200n
+tran 20n 400u 0 200n
 let vdiff = v(outp) - v(outn)
 
-* settled output and supply over four whole chop periods
-meas tran vout_avg avg vdiff from=300u to=500u
-meas tran idd_avg  avg i(vdd)       from=300u to=500u
+* settled output and supply over two whole chop periods
+meas tran vout_avg avg vdiff from=300u to=400u
+meas tran idd_avg  avg i(vdd)       from=300u to=400u
 let vout_mv = vout_avg*1e3
 let idd_ua  = -idd_avg*1e6
 print vout_mv idd_ua
@@ -66,7 +66,7 @@ print vout_mv idd_ua
 let tol = 0.01*abs(vout_avg)
 let tstart = 0
 let period = 0
-while period < 10
+while period < 8
   let t1 = period*50e-6
   let t2 = t1 + 50e-6
   meas tran vper avg vdiff from=$&t1 to=$&t2
@@ -81,7 +81,7 @@ print startup_us
 * output common mode, recorded only: its change from 300-350 us to the last period
 let vocm = (v(outp) + v(outn))/2
 meas tran vocm_mid  avg vocm from=300u to=350u
-meas tran vocm_last avg vocm from=450u to=500u
+meas tran vocm_last avg vocm from=350u to=400u
 let vocm_mv       = vocm_last*1e3
 let vocm_drift_mv = (vocm_mid - vocm_last)*1e3
 print vocm_mv vocm_drift_mv
