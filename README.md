@@ -57,7 +57,7 @@ routed netlist of the OpenROAD flow at transistor level.
 |---|---|---|---|---|
 | offset, 0 V common mode, 3 sigma, 30 samples | -100 to 100 uV | -71.7 to 71.9 uV | (runs at tt only) | extracted core |
 | offset_high, 0.2 V common mode, 3 sigma, 30 samples | -100 to 100 uV | -35.8 to 38.2 uV | (runs at tt only) | extracted core |
-| ripple, 0 V common mode, 3 sigma, 30 samples | at most 1 mV | 0.65 mV | (runs at tt only) | extracted core |
+| ripple, 0 V common mode, 3 sigma, 30 samples | -1 to 1 mV, signed since | 0.65 mV, printed as a magnitude then | (runs at tt only) | extracted core |
 | gain, 0 to 0.5 V output | 9.9 to 10.1 V/V | 9.984 V/V | 9.974 V/V, fast_hot | extracted core |
 | dc_gain, 0 and 0.5 V output | at least 70 dB | 78.8 dB | 74.1 dB, fast_hot | extracted core |
 | supply, INN at 0 V | at most 20 uA | 18.34 uA | (tt only) | extracted core |
@@ -179,7 +179,11 @@ make        # builds everything and runs the main bench at the typical corner
 make test   # everything that CI runs: the build, the own tests, the layout rules and signoff run
 ```
 
-`make test` runs `signoff run` on every configuration in signoff/ and prints signoff/pending last.
+`make test` runs `signoff run` on signoff/pewtersense.toml, which holds the mismatch samples, and
+beside it the three configurations with few runs (core, margins and crossings) one after another
+on two cores. Each configuration's output goes to build/NAME.signoff.log, and the verdict of each
+is checked as its last line and its exit code. The logs of the three small configurations are
+printed after the main one, and signoff/pending last.
 `bash .ci/run` installs the Debian packages that the build uses and calls `make test`. It fails when
 a configuration ends in SIGNOFF FAIL or cannot be read. SIGNOFF OPEN means that everything that
 failed is on the pending list, which is not a sign-off.
@@ -205,13 +209,43 @@ three corners and then the model over the full input range, 0 to 50 mV in 1 mV s
 signoff/records/model_gain_error.csv. `make plots` makes the datasheet's curves in doc/plots/ from
 reruns of the benches, and lists each run in doc/plots/runs.txt. Neither target is part of CI.
 
-The longest single run is the step bench, one 1 ms transient of the whole circuit on backward
-Euler with the routed controller's standard cells at transistor level, through two test sequences
-(0 and 50 mV at the input). It took 3.2 to 3.6 minutes of one core at each corner in the CI run
-of section 1 (216 s at tt, from its deck's and its log's file times). The main bench takes about 3.3 minutes of one core, the
-offset bench about 1.5 minutes for each of its 30 mismatch samples on the extracted core, and the
-model bench under 2 minutes at each corner. The whole of `bash .ci/run` took 17.3 minutes on 8
-cores.
+The CPU time of each bench is given in the following table. Each run was timed with
+`/usr/bin/time` around `signoff sim signoff/pewtersense.toml BENCH --corner tt` (user plus sys,
+which includes that run's extraction of the core). The offset figure is the mean of its 30 samples
+at tt. The runs in CI count every corner, sample and planted fault.
+
+| Bench | One run at tt | Runs in CI | Core-minutes in CI |
+|---|---|---|---|
+| main (400 us) | 194 s | 3 corners | 9.7 |
+| gain | 72 s | 3 corners, and 3 under the fbnet fault | 7.2 |
+| dcgain | 13 s | 3 corners | 0.6 |
+| stability | 19 s | 3 corners, and 3 under the Miller capacitor fault | 1.9 |
+| noise | 6 s | 3 corners and slow_cold at 85 C | 0.4 |
+| step | 397 s | 3 corners (352 s at slow_cold, 425 s at fast_hot) | 19.6 |
+| offset (550 us), each sample | 72 s | 30 samples at tt and 30 at fast_hot (71 s each there) | 71.2 |
+| ripple | 48 s | 3 corners | 2.4 |
+| settle | 50 s | 3 corners, and 3 under the demodulator fault | 5.0 |
+| hold | 152 s | 3 corners (148 s at fast_hot, 146 s at slow_cold) | 7.4 |
+| residue and kick | not in the tree yet | 6, taken at 90 s each | 9.0 |
+| model | 134 s | 3 corners | 6.7 |
+| logic | 3 s | 1, and 1 under the synchroniser fault | 0.1 |
+| flow | 93 s | 1 | 1.5 |
+| signoff/pewtersense.toml | | | 142.8 |
+
+The build, the own tests, the layout rules and the three small configurations took 15.3
+core-minutes in the CI run of section 1, which gives about 158 core-minutes for the whole of
+`bash .ci/run`. The same per-run figures summed over the rows of that CI run give 90 core-minutes
+against the 80.7 that it measured, because the runs above were timed on a machine shared with
+other work, so the projection at the CI run's rate is about 144 core-minutes, against a bound of
+150. At 8 cores the main configuration then takes about 18 minutes, with the small ones beside it
+on two cores, and the build about 3 minutes more, against a bound of 25 minutes.
+
+The offset bench stops at 550 us (from 700 us) and reads two whole periods at each common mode,
+and the main bench stops at 400 us (from 500 us). Both gave the CI run's figures at tt: offset
+-72.1 to 71.8 uV, offset_high -35.7 to 38.1 uV and cmrr 75.7 dB over 30 samples, and main
+249.57 mV with 18.40 uA and a start-up of 50 us. The step bench is the longest single run. Its
+breakpoints every 0.1 ns through each CLK edge (doc/notes/controller_supply_edges.rst) make it
+6.6 minutes at tt, past the 5 minutes that the plan allows one run.
 
 ## 4. Tree
 
@@ -232,17 +266,27 @@ cores.
 
 ## 5. Open items
 
-signoff/pending is empty at this commit. Every row of the specification and every row of the
-project's own is met at its corners, and all five planted faults are caught, in the CI run of
-section 1.
+Every row of section 1 was met at its corners, and all five planted faults were caught, in the CI
+run of section 1. Since then the controller has the EXIT state, the ripple is printed signed, the
+offset and ripple rows also run their 30 samples at fast_hot, and the rows of the loop's repair
+(rrl_residue, ripple_kick, rrl_hold_drift, ripple_resume) and the hold bench have been added.
+signoff/pending lists the rows that the landed loop does not meet yet and the rows whose benches
+are not in the tree yet.
+
+The pending rows are given in the following table.
+
+| Row | State |
+|---|---|
+| ripple_fast_hot | -1.141 to 0.183 mV at 3 sigma over 30 samples at fast_hot, every sample negative (doc/notes/ripple_residue_sign.rst) |
+| ripple_resume | -1.16 mV at tt, -1.18 mV at slow_cold and -1.63 mV at fast_hot on the hold bench (doc/notes/loop_hold_resume.rst) |
+| rrl_residue | its bench, benches/residue.sp, is not in the tree yet |
+| ripple_kick | its bench, benches/kick.sp, is not in the tree yet |
+
+The rows offset_fast_hot (-76.8 to 79.4 uV), ripple at tt (-0.695 to 0.346 mV) and rrl_hold_drift
+(3.4 uV largest, at fast_hot) are met on the landed loop, each by `signoff sim` of its bench.
 
 The known weak spots below are recorded outside the pending list, because no row binds them.
 
-- The ripple row runs its 30 samples at tt. The recorded 30-sample run at fast_hot on the extracted
-  core reads 1.14 mV at 3 sigma, over the 1 mV that the row holds at tt, with one sample outside.
-  At 85 C the hold switch and the junctions on the integrator node leak, and the loop then settles
-  with a systematic 0.4 mV of ripple (the rrl_settle residue at fast_hot). The slow_cold record
-  reads 0.47 mV (doc/design_review.rst).
 - An output step while chopping kicks the loop's ripple by up to 26 mV (0.5 V step at fast_hot),
   which decays below 1 mV within four clock periods (datasheet, section 5). A test sequence started within that time freezes the
   kick until the test ends.
@@ -252,14 +296,16 @@ The known weak spots below are recorded outside the pending list, because no row
 - The output common mode keeps a tail with the 84 us time constant of the cmfb1 sense resistors and
   their bypass capacitors after start-up. Halving it needs smaller bypass capacitors in the drawn
   core (doc/notes/output_cm_settling.rst).
-- The supply current stands 1.66 uA under its 20 uA row at tt, and reaches 19.90 uA at fast_hot,
-  where the specification does not bound it.
-- The worst hold slack of the controller is 0.076 ns, between the two synchroniser flops at the
+- The supply current stands 1.66 uA under its 20 uA row at tt, and reaches 20.02 uA at fast_hot
+  with the controller of the EXIT state (main bench, `--corner fast_hot`), where the specification
+  does not bound it.
+- The worst hold slack of the controller is 0.075 ns, between the two synchroniser flops at the
   fast corner, timed with the flow's one nominal parasitic extraction.
 - chop_en and step_on move 0.24 ns or more after CLK falls at the controller's pin. That this
   covers chop_driver's own delay is shown by the whole-circuit benches, not by timing.
-- A TEST pulse that spans one rising edge of CLK stops chopping for one clock (50 us) with no flag
-  raised, so the output carries the unchopped offset for that clock.
+- A TEST pulse that spans one rising edge of CLK stops chopping for three clocks (one of HOLD and
+  two of EXIT, 150 us) with no flag raised, so the output carries the unchopped offset for that
+  time.
 - The model's open-loop gain does not change with the output level, so its gain-error curve holds
   no nonlinearity. The transistor gain row covers 0 to 0.5 V at each corner.
 - Only five corners are used, so sf, fs and ss with bcs passives away from the main bench are not
