@@ -34,7 +34,7 @@
 * ------------------------------------------------------------------------------
 * The OTA's 3-sigma output offset current in the frozen phase: 1.48, 1.75 and
 * 1.31 nA at tt, slow_cold and fast_hot, from the sensitivity of the output
-* current to 1 mV on each gate (schematic op runs, VO held) and the kit's
+* current to 1 mV on each gate (schematic op runs) and the kit's
 * delvto sigma (0.275 mV for each 8/8 um Gm3 device, 0.975 mV for each
 * 0.5/32 um mirror device). The pair alone gives 1.03, 1.23 and 0.92 nA. The
 * largest is used at every corner. While chopping, the demodulator swaps the

@@ -438,5 +438,6 @@ rrl_hold_drift and ripple_resume.
      - CI time
      - The three configurations with few runs go one after another on two cores beside
        signoff/pewtersense.toml. The offset bench reads two whole periods at each common mode
-       and stops at 550 us instead of 700 us. CPU per bench is given in the README.
+       and stops at 550 us instead of 700 us, and the main bench stops at 400 us. CPU per bench
+       is given in the README.
      - CI time of the next run
