@@ -46,13 +46,14 @@ xdut inp inn outp outn vref ibias clk chop_en step_on vdd 0 amp
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 20n 550u 0 200n
+tran 20n 500u 0 200n
 let vdiff = v(outp) - v(outn)
 
-* two whole chop periods at the end of each common mode. The loop has settled
-* for three time constants by the first; the second needs only the amplifier.
+* Two whole chop periods at the end of the first common mode, by when the loop
+* has settled, and one at the end of the second, which needs only the amplifier
+* to follow the common-mode step.
 meas tran vo_low  avg vdiff from=300u to=400u
-meas tran vo_high avg vdiff from=450u to=550u
+meas tran vo_high avg vdiff from=450u to=500u
 let vos_uv = vo_low/10*1e6
 let vos_high_uv = vo_high/10*1e6
 let cmrr_db = 20*log10(0.2/abs((vo_high - vo_low)/10))
@@ -66,10 +67,8 @@ meas tran low_b2  avg vdiff from=350u to=376u
 meas tran low_a2  avg vdiff from=376u to=400u
 meas tran high_b1 avg vdiff from=450u to=476u
 meas tran high_a1 avg vdiff from=476u to=500u
-meas tran high_b2 avg vdiff from=500u to=526u
-meas tran high_a2 avg vdiff from=526u to=550u
 let ripple_mv = (low_a1 - low_b1 + low_a2 - low_b2)/2*1e3
-let ripple_high_mv = (high_a1 - high_b1 + high_a2 - high_b2)/2*1e3
+let ripple_high_mv = (high_a1 - high_b1)*1e3
 print ripple_mv ripple_high_mv
 .endc
 .end

@@ -22,6 +22,8 @@ box 0 0 0 0
 proc f {v} {format %.3f $v}
 
 proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {set t $x1; set x1 $x2; set x2 $t}
+    if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}
     box values [f $x1]um [f $y1]um [f $x2]um [f $y2]um
     paint $layer
 }
@@ -623,28 +625,31 @@ proc cmim_cell {size} {
     return $name
 }
 
-# Each plate leaves from the bottom edge on its own tab: the bottom plate on
-# Metal5, the top plate on TopMetal1 through TopVia1 onto a separate Metal5 pad.
-# The tabs sit at 8/36 of the side from the centre, and at least 2 um from it.
-# The procedure returns each tab as {net x y}, top plate first.
-set tab_lines {}
-proc capacitor {x0 yb top bottom {size 36}} {
+# Each plate leaves from the bottom edge (or the top edge) on its own tab: the
+# bottom plate on Metal5, the top plate on TopMetal1 through TopVia1 onto a
+# separate Metal5 pad. The tabs sit at 8/36 of the side from the centre, and at
+# least 2 um from it. The procedure returns each tab as {net x y}, top plate
+# first.
+set tab_lines(down) {}
+set tab_lines(up) {}
+proc capacitor {x0 yb top bottom {size 36} {side down}} {
     global tab_lines
     set cell [cmim_cell $size]
     box values [f $x0]um [f $yb]um [f $x0]um [f $yb]um
     getcell $cell
     set cx [expr {$x0 + ($size + 1.2) / 2.0}]
     set d [expr {max(2.0, $size * 8.0 / 36.0)}]
-    rect m5 [expr {$cx + $d}] [expr {$yb - 2.0}] [expr {$cx + $d + 1.0}] $yb
-    rect m6 [expr {$cx - $d - 1.0}] [expr {$yb - 3.5}] [expr {$cx - $d + 1.0}] [expr {$yb + 1.0}]
-    rect via5 [expr {$cx - $d - 0.33}] [expr {$yb - 2.95}] [expr {$cx - $d + 0.33}] [expr {$yb - 2.29}]
-    rect m5 [expr {$cx - $d - 0.4}] [expr {$yb - 4.2}] [expr {$cx - $d + 0.4}] [expr {$yb - 2.2}]
+    if {$side eq "down"} {set e $yb; set s -1.0} else {set e [expr {$yb + $size + 1.2}]; set s 1.0}
+    rect m5 [expr {$cx + $d}] [expr {$e + $s * 2.0}] [expr {$cx + $d + 1.0}] $e
+    rect m6 [expr {$cx - $d - 1.0}] [expr {$e + $s * 3.5}] [expr {$cx - $d + 1.0}] [expr {$e - $s * 1.0}]
+    rect via5 [expr {$cx - $d - 0.33}] [expr {$e + $s * 2.95}] [expr {$cx - $d + 0.33}] [expr {$e + $s * 2.29}]
+    rect m5 [expr {$cx - $d - 0.4}] [expr {$e + $s * 4.2}] [expr {$cx - $d + 0.4}] [expr {$e + $s * 2.2}]
     set tabs {}
-    foreach {net x y} [list $top [expr {$cx - $d}] [expr {$yb - 3.9}] $bottom [expr {$cx + $d + 0.5}] [expr {$yb - 1.7}]] {
-        foreach other $tab_lines {
+    foreach {net x y} [list $top [expr {$cx - $d}] [expr {$e + $s * 3.9}] $bottom [expr {$cx + $d + 0.5}] [expr {$e + $s * 1.7}]] {
+        foreach other $tab_lines($side) {
             if {abs($other - $x) < 1.0} {error "tab line at $x runs into another at $other"}
         }
-        lappend tab_lines $x
+        lappend tab_lines($side) $x
         stack $x $y 4 5
         lappend tabs [list $net $x $y]
     }
@@ -655,6 +660,17 @@ proc capacitor {x0 yb top bottom {size 36}} {
 # the line runs onto the net's trunk.
 # A line may run on past its tab to a common left end, so that neighbouring
 # lines run side by side over the same length.
+proc tab_line_up {tab} {
+    global line_top
+    lassign $tab net x y
+    set line_top [expr {$line_top + 0.6}]
+    vwire m4 $x $y $line_top
+    stack $x $line_top 3 4
+    set tx [tap_trunk $net $line_top]
+    hwire m3 $line_top $tx $x
+    stack $tx $line_top 3 4
+}
+
 proc tab_line {tab {left {}}} {
     global line_y
     lassign $tab net x y
@@ -672,26 +688,29 @@ proc tab_line {tab {left {}}} {
 set shift_y [clear_of_ties [expr {$line_y - 1.0 - 102.72}]]
 resistor_pair rppd shift 80 100 -165 $shift_y {HP G2P HN G2N}
 
-# The capacitors lie over the sense resistors in three rows: the bypass pairs,
-# the loop's sense and feedback pairs and the two halves of its integrator.
-# cmim sits on Metal5 and TopMetal1, clear of the resistor layers. Each row is
-# set along so that no Metal4 tab line runs into a tab of a row below.
-set cap_y [expr {$sense_y + $sense_height - 37.2 - 1.0}]
+# The capacitors lie over the sense resistors in three rows: the bypass pairs
+# at the top, with their tabs and lines above the array, then the loop's sense
+# and feedback pairs and the two halves of its integrator, with their lines
+# below. cmim sits on Metal5 and TopMetal1, clear of the resistor layers. A line
+# of the loop that runs under a capacitor runs under the loop's own integrator,
+# the OUTP side under CIA and the OUTN side under CIB at the same place, so no
+# bypass line reaches a sense plate.
+set sense_top [expr {$sense_y + $sense_height}]
+set cap_y [expr {$sense_top - 37.2 - 1.0}]
+set line_top [expr {$sense_top + 4.4}]
 foreach {x top bottom} {-165 G2P CMS -126 G2N CMS -87 HP G2P -48 HN G2N} {
-    foreach tab [capacitor $x $cap_y $top $bottom] {tab_line $tab}
+    foreach tab [capacitor $x $cap_y $top $bottom 36 up] {tab_line_up $tab}
 }
 
-set loop_cap_y [expr {$cap_y - 6.0 - ($rrl(CS) + 1.2)}]
-# The sense pair sits over one CMS line each, at its middle, and the feedback
-# pair between lines, so both sides have the same lines under their plates.
-lassign [capacitor -150 $loop_cap_y OUTP GP $rrl(CS)] outp_tab gp_tab
-lassign [capacitor -112 $loop_cap_y OUTN GN $rrl(CS)] outn_tab gn_tab
-lassign [capacitor  -73 $loop_cap_y SN3 GP $rrl(CF)] sn3_tab gpf_tab
-lassign [capacitor  -54 $loop_cap_y SP3 GN $rrl(CF)] sp3_tab gnf_tab
+set loop_cap_y [expr {$cap_y - 2.0 - ($rrl(CS) + 1.2)}]
+lassign [capacitor -163 $loop_cap_y OUTP GP $rrl(CS)] outp_tab gp_tab
+lassign [capacitor -133 $loop_cap_y SN3 GP $rrl(CF)] sn3_tab gpf_tab
+lassign [capacitor  -98 $loop_cap_y OUTN GN $rrl(CS)] outn_tab gn_tab
+lassign [capacitor  -68 $loop_cap_y SP3 GN $rrl(CF)] sp3_tab gnf_tab
 
 set integ_y [expr {$loop_cap_y - 6.0 - ($rrl(CI) + 1.2)}]
 lassign [capacitor -165 $integ_y VI MD $rrl(CI)] via_tab mda_tab
-lassign [capacitor [expr {-165 + $rrl(CI) + 8.0}] $integ_y VI MD $rrl(CI)] vib_tab mdb_tab
+lassign [capacitor -100 $integ_y VI MD $rrl(CI)] vib_tab mdb_tab
 
 # The loop's lines run from one left end in this order, with VSS lines between
 # the groups: a sense line beside the other side's amplifier output would add to
