@@ -53,13 +53,14 @@ proc stack {x y from to} {
 # ------------------------------------------------------------------------------
 # Each differential pair of trunks sits side by side between quiet lines (supply,
 # bias, a common-mode net or a slow loop node), so both sides of a pair see the
-# same neighbours. The phase lines, the clock and ENB keep to the far side of VDD.
+# same neighbours. The phase lines, the clock and ENB keep to the far side of VDD,
+# and CHOP_EN, still while chopping, comes last, beside the DP3 and DN3 trunks.
 set trunk_pitch 1.0
 set trunks {
     VSS G2P G2N CMS HP HN NBIAS VIP VIM NCAS XP XN PBIAS FOLDP FOLDN TAIL FP FN
     PCAS SRCP SRCN CTAIL SKP SKN SBIAS VREP CMC DUMA CMC_FB SINK_SP SINK_SN SINK_CP SINK_CN
     OUTP OUTN VR GP GN T3 SP3 SN3 TC CM3 VO VOM VI MD T4
-    VDD PHA PHB PHA_N PHB_N CHOP_EN ENB CLK WANT_A WANT_B PRE_A PRE_B DLY_A DLY_B
+    VDD PHA PHB PHA_N PHB_N ENB CLK WANT_A WANT_B PRE_A PRE_B DLY_A DLY_B CHOP_EN
 }
 array set span {}
 
