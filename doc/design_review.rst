@@ -71,8 +71,9 @@ R2.2. The table gives the failing case, its severity, the fix taken, and the row
      - At fast_hot the stage2 term and the chopper residue bring the offset to 91 to 95 uV at 3 sigma.
      - risk to the offset row off the typical corner
      - stage2 drivers of 20 um2 or more and the higher first-stage gain of DR4. The recorded runs later
-       showed that neither term sets the offset. It is fbnet's ratio mismatch, which is the same at every
-       corner (R4.1).
+       showed fbnet's ratio mismatch as the largest term (R4.1), but not the only one. With the drivers
+       at 1.1 um2 (R4.5) the offset grew with the corner, 66.0, 71.9 and 79.8 uV at slow_cold, tt and
+       fast_hot, until the drivers went back to 20.5 um2 (R5.1).
      - recorded mismatch runs of 30 samples at slow_cold and fast_hot on the extracted core (table below)
    * - R2.1
      - The chopped offset appears at the output as a square wave of about 24 mV at 3 sigma. A clock duty error
@@ -81,7 +82,8 @@ R2.2. The table gives the failing case, its severity, the fix taken, and the row
      - breaks the offset row in use
      - CLK duty is specified as 50 % within 0.5 %, the offset budget carries the 24 uV that this allows, and the
        offset bench runs at 50.5 %. An exact 50 % clock later gave nearly the same offset sigma (19.7 uV
-       against about 20 uV), so the duty term is small and fbnet's ratio mismatch sets the offset (R4.1).
+       against about 20 uV), so the duty term is small and fbnet's ratio mismatch is the largest term
+       (R4.1).
      - offset row (offset bench at 50.5 % duty)
    * - R2.2
      - The step reads as a negative input, so step on minus step off of OUTP - OUTN is -200 mV, which the row's
@@ -239,7 +241,7 @@ Every figure named CI is from the CI run of commit 178c51a named in section 1 of
      - Fix
      - Covered by
    * - R4.1
-     - The offset row is set by fbnet's ratio mismatch, while DR9 and R2.1 blamed the chopper
+     - fbnet's ratio mismatch is the largest term of the offset, while DR9 and R2.1 blamed the chopper
        residue and the duty error.
      - wrong attribution, missing user rule
      - DR9 and R2.1 corrected. The datasheet's application notes give the input-path rule: a
@@ -387,9 +389,10 @@ Review of the landed ripple-reduction loop
 ------------------------------------------
 
 The landed loop was read as netlists, benches and layout and run beyond its rows. The cases below
-are those that the test sequence, the ripple rows and the CI time answer. The loop's own repair
-(sense gain, hold switch on VO, step response) is covered by the rows rrl_residue, ripple_kick,
-rrl_hold_drift and ripple_resume.
+came out of that reading, with the fix taken and the row or run that covers each. Each new bench
+was first run on the landed loop, where its row fails, and the landed figures are given beside the
+new ones. Figures marked schematic come from ``signoff sim ... --schematic`` runs, the others from
+the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -400,6 +403,31 @@ rrl_hold_drift and ripple_resume.
      - Severity
      - Fix
      - Covered by
+   * - R5.1
+     - A headroom repair had made the stage2 drivers 1.1 um2, so their mismatch, an unchopped term
+       after chop_out, moved the input by 17.6, 12.6 and 26.6 uV at 3 sigma at tt, slow_cold and
+       fast_hot, and the offset grew with the corner.
+     - main figure at fast_hot
+     - Drivers of 7 fingers of 0.86/3.4 um (20.5 um2) with the cmfb1 replica MRN as one such
+       finger. The gate level that the short channel gave is won back at the low output by 21 load
+       units in place of 15, which lift the output common mode. The term falls to 4.2, 2.9 and
+       6.1 uV (benches/stage2_term.sp, schematic). The repair costs 22 mV of output common mode
+       (417 to 440 mV at tt), 0.5 to 1.2 dB of dc_gain (74.1 to 72.9 dB at fast_hot, schematic)
+       and 25 degrees of pm_cmfb2 (122 to 97 degrees), with Rz at 124 kOhm to keep pm_diff.
+     - rows offset_fast_hot and ripple_fast_hot (30 samples at fast_hot); margin row; the
+       stage2_term bench of signoff/margins.toml
+   * - R5.2
+     - The loop had no gain ahead of its demodulator and a single-ended integrator, whose OTA
+       delivered a standing 69 pA at fast_hot, found to be gate current of the mirror on MD
+       (doc/notes/loop_gate_current.rst). The ripple settled one-sided, -1.14 mV at 3 sigma at
+       fast_hot.
+     - ripple row at hot corners
+     - An auto-zeroed common-source sense stage a side with a gain of about 9 (CSP and CFP), a
+       fully differential OTA with self-cascoded loads under common-mode feedback, and an
+       integrator across VI and MD whose every gate and switch has a twin on the other side.
+     - row rrl_residue: 2.0 to 2.9 mV on the landed loop, 0.04 to 0.08 mV on the schematic, and
+       up to 0.34 mV on the extracted core, so the row stays pending
+       (doc/notes/core_loop_wiring.rst); rows ripple and ripple_fast_hot
    * - R5.3
      - The offset bench printed the ripple's magnitude, so the 3-sigma statistic read about 2.6
        sigma of a zero-mean spread and hid the sign of a one-sided residue.
@@ -407,6 +435,28 @@ rrl_hold_drift and ripple_resume.
      - ripple_mv and ripple_high_mv are printed signed, phase A mean less phase B mean, and the
        ripple rows hold them within -1 to 1 mV.
      - rows ripple (tt) and ripple_fast_hot, 30 samples each
+   * - R5.4
+     - The margin row's least figure was a diode (bias MREF), and the loop's OTA was read at its
+       open-loop static point.
+     - margin row measures a diode
+     - Every diode-connected device is printed apart (diode_*_mv) and left out of the least margin.
+       The loop's devices are read with VI at MD and at MD plus and minus the 26 mV of a 3-sigma
+       correction.
+     - margin row of signoff/margins.toml at four corners
+   * - R5.5
+     - In the test-mode hold the OTA ran open loop and its output went to a rail, so the off hold
+       switch leaked into VI.
+     - test step and ripple after each test
+     - MH and its twin MHM open when chopping stops, and MHT joins VO to VOM, so the OTA's output
+       stays at the integrator's level.
+     - rows rrl_hold_drift and ripple_resume (hold bench) and the step row
+   * - R5.6
+     - A 50 mV input step while chopping kicked the ripple to 21.97, 16.54 and 25.78 mV at tt,
+       slow_cold and fast_hot (kick bench on the landed core).
+     - ripple after every change of the laser bias
+     - The Gm3 tail is about 7 nA, so the integrator's jump in the half period of a step is
+       bounded, while the sense gain keeps the loop's speed.
+     - row ripple_kick: 3.12 mV at tt and 4.44 mV at fast_hot on the extracted core
    * - R5.7
      - The step bench's reading of VI - MD was named as the unchopped offset, which it is not.
      - records
@@ -432,6 +482,14 @@ rrl_hold_drift and ripple_resume.
        the landed loop the ripple after resume reads -1.16 to -1.63 mV at the three corners
        (doc/notes/loop_hold_resume.rst).
      - rows rrl_hold_drift and ripple_resume at every corner
+   * - R5.10
+     - The settle bench preset VI off balance on nominal devices, so both signs read a balanced
+       die's residue.
+     - residue unproven
+     - benches/residue.sp puts plus and minus 1.8 mV times gm1 (141 to 197 nA over the corners)
+       between FOLDP and FOLDN, which are labelled in the drawn core, so the loop holds a real
+       correction of each sign. The .ic preset stays for the settling row.
+     - row rrl_residue at every corner
    * - R5.11
      - With 30 offset samples added at fast_hot, the configurations run one after another would
        pass the 25-minute bound.
@@ -441,3 +499,10 @@ rrl_hold_drift and ripple_resume.
        and stops at 550 us instead of 700 us, and the main bench stops at 400 us. CPU per bench
        is given in the README.
      - CI time of the next run
+   * - R5.12
+     - The core measured 153,262 um2 with the loop, with its capacitors beside the resistor arrays.
+     - area
+     - Every capacitor lies over the cmfb1 sense array, and the level shift sits under it instead
+       of under the rows. The core measures 136,720 um2 with the new loop, against an aim of
+       120,000 um2. The loop's long devices (64 to 98 um) widen the NMOS rows.
+     - core.area_um2 of signoff/core.toml

@@ -310,5 +310,6 @@ The known weak spots below are recorded outside the pending list, because no row
   no nonlinearity. The transistor gain row covers 0 to 0.5 V at each corner.
 - Only five corners are used, so sf, fs and ss with bcs passives away from the main bench are not
   run (doc/crossings.rst).
-- The blocks outside the core (bias, stage2, cmfb2, fbnet and stepgen) are not drawn yet, and the
-  offset row is set by fbnet's ratio mismatch.
+- The blocks outside the core (bias, stage2, cmfb2, fbnet and stepgen) are not drawn yet. fbnet's
+  ratio mismatch is the largest term of the offset, about 60 uV at 3 sigma of the 72 uV at tt,
+  and the terms after it are not yet placed block by block.
