@@ -26,12 +26,14 @@ cancels the unchopped offset. A small SystemVerilog controller, placed and route
 standard cells, sequences the test.
 
 A ripple-reduction loop inside the chopped first stage removes the square wave that the unchopped
-offset would leave at the output. It senses OUTP and OUTN through cmim capacitors that are reset in
-one chop phase, so it sees only the difference between the two halves of each period, demodulates
-that difference with a chopped OTA, integrates it, and returns a correcting current through a small
-PMOS transconductor into the folding nodes, ahead of the output chopper, where the offset is still a
-DC current. The integrator holds while chopping is stopped, so the correction is the same in both
-readings of the test mode.
+offset would leave at the output. It senses OUTP and OUTN through cmim capacitors into an
+auto-zeroed common-source stage a side with a gain of about 9, reset in one chop phase, so it sees
+only the difference between the two halves of each period. A fully differential OTA with its
+outputs swapped each phase demodulates that difference into an integrator across two nodes, VI
+and MD, and a small PMOS transconductor returns the correcting current into the folding nodes, ahead
+of the output chopper, where the offset is still a DC current. The integrator holds while chopping
+is stopped, with the OTA's outputs joined, so the correction is the same in both readings of the
+test mode.
 
 Features:
 
@@ -582,11 +584,14 @@ build`` with two cores.
 
 The chopped first stage (chop_in, fc_stage, chop_out, cmfb1, chop_driver and the ripple-reduction
 loop rrl) is one drawn cell, core, made by layout/core.tcl from the kit's Magic device generators.
-It measures 434.9 by 352.4 um (153,262 um2). Much of it is resistor body: the two 40 MOhm rhigh
-sense resistors of cmfb1 (80 segments of 0.5 by 167.5 um each) and the two rppd level-shift
-resistors of chop_out (80 segments of 0.5 by 100 um each), interleaved with dummy segments at both
-ends. The rest is four 36 by 36 um cmim bypass capacitors, the loop's two 36 um sense capacitors
-and the two 58 um halves of its integrating capacitor, and the transistor rows. The input pair is drawn as 16 units
+It measures 136,720 um2 (153,262 um2 before the loop's repair). Much of it is resistor body: the two
+40 MOhm rhigh sense resistors of cmfb1 (80 segments of 0.5 by 167.5 um each) and, under them, the
+two rppd level-shift resistors of chop_out (80 segments of 0.5 by 100 um each), interleaved with
+dummy segments at both ends. Every capacitor lies over the sense resistors on Metal5 and
+TopMetal1: four 36 um cmim bypass capacitors at the top, with their lines leaving above the array,
+then the loop's 26 um sense and 8.8 um feedback capacitors and the two 58 um halves of its
+integrating capacitor, with their lines below. The transistor rows sit to the right of the
+trunks. The input pair is drawn as 16 units
 in the order ABBA ABBA ABBA ABBA with a dummy unit at each end, and the chopper quads are drawn
 symmetric, so that both sides reach their phase lines through identical stubs. The other blocks are
 not drawn.
@@ -761,11 +766,12 @@ affect the differential output.
 10.6 Ripple-reduction loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At power-up the loop's integrator follows its reference node up with the supply, so it starts at
-balance and the start-up row holds with the loop in. The ripple then settles with the loop's time
-constant of about 50 us (rrl_settle row: within 150 us of an integrator 1.8 mV off balance, at the
-three corners, without overshoot). An output step while chopping kicks the ripple by up to 26 mV for
-a full-scale step (section 5), which decays below 1 mV within four clock periods. While chop_en is
+At power-up the loop's integrator follows its nodes up with the supply, so it starts at balance and
+the start-up row holds with the loop in. An integrator started 1.8 mV off balance at the input
+slews back within three to four clock periods and settles without overshoot (rrl_settle row: 150 us
+at tt and fast_hot, 200 us at slow_cold on the extracted core). An output step of 0.5 V while
+chopping kicks the ripple of that period by at most 4.4 mV (ripple_kick row, fast_hot), because the
+OTA's tail of about 7 nA bounds the integrator's jump. While chop_en is
 low the integrator holds, and when chopping resumes it continues from the held state, so a change of
 the input during the test mode is corrected only after the test. The loop corrects only the
 difference between the two halves of each chop period, so it has a notch at 20 kHz and its odd
