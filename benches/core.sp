@@ -16,11 +16,13 @@ Ibias  vdd     ibias 1u
 Cbias  ibias   0     1p
 Vref   vref_s  0     0.40
 Rref   vref_s  vref  100
-* The choppers are held in phase B with chop_en high: the loop's sense is then
-* reset and the hold switch joins VI to the OTA output, which defines it at DC.
+* The choppers are frozen the way the test mode freezes them, with chop_en low.
+* The ripple loop then holds: its sense is reset and its integrator floats. With
+* chop_en high and CLK held, the loop would close through the sense capacitors
+* and its high-gain OTA, which read as 27 dB less first-stage gain at 1 Hz.
 Vclk   clk_s   0     {vdd}
 Rclk   clk_s   clk   1k
-Vchop  chop_s  0     {vdd}
+Vchop  chop_s  0     0
 Rchop  chop_s  chop_en 1k
 
 * ------------------------------------------------------------------------------

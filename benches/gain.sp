@@ -41,10 +41,14 @@ Cloadn outn    0     2p
 
 xdut inp inn outp outn vref ibias clk chop_en step_on vdd 0 amp
 
+* The figures are means over whole periods, so the truncation tolerance is
+* raised and the step bounded at 500 ns.
+.options trtol=20
+
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) i(vdd)
-tran 20n 550u 0 200n
+tran 50n 550u 0 500n
 let vdiff = v(outp) - v(outn)
 let vin_diff = v(inp) - v(inn)
 

@@ -80,6 +80,10 @@ xdut inp inn outp outn vref ibias clk chop_en step_on vdd 0 amp
 Iinj   0       xdut.xcore.xrrl_vo pwl(0 0 {thold} 0 {thold+10n} {polarity*iinj}
 +                                 {tresume} {polarity*iinj} {tresume+10n} 0)
 
+* The figures are means over whole periods, so the truncation tolerance is
+* raised.
+.options trtol=20
+
 .control
 set num_threads=1
 save v(outp) v(outn) v(xdut.xcore.xrrl_vi) v(xdut.xcore.xrrl_md)

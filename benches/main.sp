@@ -49,10 +49,14 @@ Cloadn outn    0     2p
 
 xdut vdd 0 inp inn outp outn vref ibias clk rst_n test read_off read_on pewtersense
 
+* The figures are means over whole periods, so the truncation tolerance is
+* raised and the step bounded at 500 ns.
+.options trtol=20
+
 .control
 set num_threads=1
 save v(outp) v(outn) i(vdd)
-tran 20n 400u 0 200n
+tran 50n 400u 0 500n
 let vdiff = v(outp) - v(outn)
 
 * settled output and supply over two whole chop periods

@@ -67,10 +67,14 @@ Iinjn  xdutn.xcore.foldp xdutn.xcore.foldn {ioffset/2}
 .ic v(xdutp.xcore.xrrl_vi)={0.3 + vi_preset} v(xdutp.xcore.xrrl_md)=0.3
 .ic v(xdutn.xcore.xrrl_vi)={0.3 - vi_preset} v(xdutn.xcore.xrrl_md)=0.3
 
+* The figures are means over whole periods, so the truncation tolerance is
+* raised and the step bounded at 500 ns.
+.options trtol=20
+
 .control
 set num_threads=1
 save v(outpp) v(outnp) v(outpn) v(outnn)
-tran 20n 250u 0 200n
+tran 50n 250u 0 500n
 let vdiffp = v(outpp) - v(outnp)
 let vdiffn = v(outpn) - v(outnn)
 

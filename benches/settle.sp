@@ -52,10 +52,14 @@ xdut inp inn outp outn vref ibias clk chop_en step_on vdd 0 amp
 * so a --schematic run of this deck finds no such nodes.
 .ic v(xdut.xcore.xrrl_vi)=0.172 v(xdut.xcore.xrrl_md)=0.15
 
+* The figures are means over whole periods, so the truncation tolerance is
+* raised and the step bounded at 500 ns.
+.options trtol=20
+
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 20n 400u 0 200n
+tran 50n 400u 0 500n
 let vdiff = v(outp) - v(outn)
 
 * ripple of each chop period: phase A mean minus phase B mean

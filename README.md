@@ -18,9 +18,10 @@ continuous-time resistive-sense CMFB, and an output chopper demodulates it at th
 output. A Miller-compensated common-source second stage with its own output CMFB follows. A
 production test mode stops chopping and injects a 20 mV input-referred step through an rppd
 ratio, sequenced by a small SystemVerilog controller. A ripple-reduction loop inside the chopped
-first stage senses the chop-frequency square wave at the outputs through cmim capacitors,
-demodulates and integrates it, and cancels the first stage's offset at the folding nodes, where it
-is still a DC current. Its integrator holds while chopping is stopped for the test.
+first stage senses the chop-frequency square wave at the outputs through cmim capacitors into an
+auto-zeroed gain stage, demodulates it with a fully differential OTA into a differential
+integrator, and cancels the first stage's offset at the folding nodes, where it is still a DC
+current. Its integrator holds while chopping is stopped for the test, with the OTA's outputs joined.
 
 ```
  INP -R1--+-----------------R2-------------------------------+-- OUTN
@@ -266,33 +267,32 @@ breakpoints every 0.1 ns through each CLK edge (doc/notes/controller_supply_edge
 
 ## 5. Open items
 
-Every row of section 1 was met at its corners, and all five planted faults were caught, in the CI
-run of section 1. Since then the controller has the EXIT state, the ripple is printed signed, the
-offset and ripple rows also run their 30 samples at fast_hot, and the rows of the loop's repair
-(rrl_residue, ripple_kick, rrl_hold_drift, ripple_resume) and the hold bench have been added.
-signoff/pending lists the rows that the landed loop does not meet yet and the rows whose benches
-are not in the tree yet.
-
-The pending rows are given in the following table.
-
-| Row | State |
-|---|---|
-| ripple_fast_hot | -1.141 to 0.183 mV at 3 sigma over 30 samples at fast_hot, every sample negative (doc/notes/ripple_residue_sign.rst) |
-| ripple_resume | -1.16 mV at tt, -1.18 mV at slow_cold and -1.63 mV at fast_hot on the hold bench (doc/notes/loop_hold_resume.rst) |
-| rrl_residue | its bench, benches/residue.sp, is not in the tree yet |
-| ripple_kick | its bench, benches/kick.sp, is not in the tree yet |
-
-The rows offset_fast_hot (-76.8 to 79.4 uV), ripple at tt (-0.695 to 0.346 mV) and rrl_hold_drift
-(3.4 uV largest, at fast_hot) are met on the landed loop, each by `signoff sim` of its bench.
+signoff/pending holds one row, rrl_residue. The ripple-reduction loop, redrawn in the core with its
+sense gain stage and differential integrator, leaves 0.04 to 0.08 mV of ripple for a 3-sigma
+correction of either sign on the schematic, but up to 0.34 mV on the extracted core (fast_hot),
+against the row's 0.1 mV. About half is a standing ripple of a balanced loop (0.05 to 0.18 mV over
+the corners), the rest follows the correction through the 10 fF that the wiring leaves on the
+demodulator's nodes DP3 and DN3. Five drawings of the loop are recorded in
+doc/notes/core_loop_wiring.rst. The ripple rows, which hold the same effect over 30 mismatch
+samples to 1 mV, are met at tt and fast_hot.
 
 The known weak spots below are recorded outside the pending list, because no row binds them.
 
-- An output step while chopping kicks the loop's ripple by up to 26 mV (0.5 V step at fast_hot),
-  which decays below 1 mV within four clock periods (datasheet, section 5). A test sequence started within that time freezes the
-  kick until the test ends.
-- The least saturation margin is 20.03 mV, on the bias block's MREF at fast_hot and at X2, against
-  the 20 mV of the margin row. The chop_out reference diode MDR is not read by the margins bench,
-  since its vds equals its vgs of about 0.10 V in weak inversion at ff and 85 C (benches/margins.sp).
+- After a supply ramp the amplifier's own start-up can leave up to 66 mV across the loop's
+  integrator (3 of 30 mismatch samples at tt), which the loop slews out in about 450 us, while the
+  mean output settles within the start-up row's 200 us. The offset bench presets the integrator
+  at balance (doc/notes/loop_startup_kick.rst).
+- An output step of 0.5 V while chopping kicks the loop's ripple by up to 4.4 mV (fast_hot, kick
+  bench). A test sequence started within the following periods freezes the kick until the test
+  ends.
+- The amplifier's static benches (dcgain, stability, noise) hold CLK and chop_en high, in which
+  the loop closes through its sense capacitors at low frequency and lowers the open-loop gain
+  read at 1 Hz (doc/notes/core_bench_static_loop.rst). The dc_gain row is met with it.
+- The least saturation margin is 23.5 mV, on the chop_out level-shift sink MDP at fast_hot, against
+  the 20 mV of the margin row. Diodes are printed apart and not held to the row
+  (benches/margins.sp).
+- The stage2 drivers' repair (R5.1) lifted the output common mode by 22 mV, to about 440 mV at tt
+  with VREF at 0.40 V, and costs 0.5 to 1.2 dB of open-loop gain.
 - The output common mode keeps a tail with the 84 us time constant of the cmfb1 sense resistors and
   their bypass capacitors after start-up. Halving it needs smaller bypass capacitors in the drawn
   core (doc/notes/output_cm_settling.rst).
