@@ -13,22 +13,31 @@ loop rrl) is drawn as one cell, core, by layout/core.tcl from the kit's Magic de
 transistors sit in finger arrays, one row of arrays above the next, in the order of the schematic.
 The PMOS rows share one n-well at the top: the tail over the input pair, then the branch sources,
 cascodes, level-shift stacks and the sink reference stack, the cmfb1 pair with the output chopper's
-PMOS quad, the loop's tail stacks over its Gm3 and Gm4 pairs, and the phase driver. The NMOS rows
-follow: the NMOS cascodes on their sinks, the chopper sinks with their reference diode and the cmfb1
-loads, the two NMOS chopper quads, the loop's cascodes over its mirror and its switch row, and the
-phase driver. The rhigh sense array of cmfb1 is on the left, its lower end placed from the bottom of
-the NMOS rows, with its four cmim bypass capacitors under it, the loop's sense pair under those
-and the two halves of the loop's integrating capacitor at the bottom. The rppd level-shift array of chop_out lies under the transistor rows.
+PMOS quad, the phase driver, the loop's tails (MT3, MTC), its VR stack, Gm4 tail and sense loads,
+and last the Gm3 pair with its common-mode pair and Gm4. The NMOS rows follow, first the loop's
+demodulator quad, hold switches and self-cascoded loads, just under the Gm3 pair, then the NMOS
+cascodes on their sinks, the chopper sinks with their reference diode and the cmfb1 loads, the two
+NMOS chopper quads, the Gm4 sinks with the VR diodes, the sense amplifiers, the sense resets in a
+short row of their own, and the phase driver. The rhigh sense array of cmfb1 is on the left, level
+with the top of the rows, and the rppd level-shift array of chop_out lies under it. Every capacitor
+lies over the sense array on Metal5 and TopMetal1: the four bypass capacitors at the top, whose
+lines leave above the array, then the loop's sense and feedback pairs and the two halves of its
+integrator, whose lines run below the level-shift array.
 
 Each finger's gate and diffusion strip is tapped by a straight stub onto a bus of its net, gates
 on Metal2 above the row and strips on Metal3 below it. The buses run left onto one vertical Metal4
 trunk per net, between the sense array and the rows, and the resistor and capacitor terminals reach
-the same trunks on Metal3 lines of their own. The loop's differential trunks (OUTP and OUTN, SP3
-and SN3, DP3 and DN3, VI and MD, MP and MN) are placed pairwise between quiet lines (the sink stack
-midpoints, VR, T3, VO, T4 and VDD), and ENB runs with the phase lines on the far side of VDD. The
-cell measures 434.9 by 352.4 um (153,262 um2, core.area_um2 of the sign-off report). The loop adds
-two PMOS rows, three NMOS rows and two capacitor rows, and its mirror row, with fingers 32 um long,
-widens the cell by about 40 um.
+the same trunks on Metal3 lines of their own. The loop's differential trunks (OUTP and OUTN, GP and
+GN, SP3 and SN3, VO and VOM, VI and MD) are placed pairwise between quiet lines (VR, T3, TC, CM3
+and T4), and the phase lines run on the far side of VDD, with CHOP_EN, still while chopping, last.
+DP3 and DN3, which the demodulator switches every half period, get short trunks of their own in the
+gap left of the rows, between the Gm3 pair and the demodulator, because their capacitance adds to
+the loop's residue. Where a bus sits beside a sensitive one, the row takes an explicit bus order,
+so that the phase lines keep away from the loads' gate CM3 and from the sense nets. The loop's
+capacitor lines run from one left end in a fixed order, with VSS lines between the sense groups.
+The cell measures 136,720 um2 (core.area_um2 of the sign-off report), from 153,262 um2 before the
+loop's repair. The loop's long devices (the 98 and 75 um tails, the 64 um sense amplifiers and
+lower loads, the 56 um VR diodes) set the width of the NMOS rows.
 
 .. image:: core_layout.png
    :width: 100%
@@ -76,38 +85,42 @@ The arrangement of each matched group is given in the following table.
        each end
    * - Level-shift resistors RLP, RLN
      - 80 rppd segments each (0.5 by 100 um), in the same pattern
-   * - Capacitors CSP, CSN, CLP, CLN
-     - 36 by 36 um cmim each, the two bypass pairs side by side under the sense array
-   * - Loop tail stacks MT31 to MT34, MT4 and reference stack MR1 to MR4
-     - one diffusion a stack with inner strips left open, in the row above the Gm3 and Gm4 pairs
+   * - Capacitors CSP, CSN, CLP, CLN (cmfb1 and chop_out)
+     - 36 by 36 um cmim each, in one row at the top of the sense array, tabs and lines upward
+   * - Loop tails MT3 (75 um) and MTC (98 um), VR stack MR1 to MR4, Gm4 tail MT4
+     - single fingers and one diffusion a stack, in the rows above the Gm3 pair
+   * - Sense loads MLAP, MLAN
+     - one diffusion mirrored about VDD
    * - Gm3 pair M3P, M3N
-     - four 4 by 8 um fingers in the order ABBA on shared T3 strips, between two separate dummy
-       fingers of the same size with gate, source and drain on VDD
+     - two single 1 by 8 um fingers with their drains side by side, next to the DP3 and DN3
+       trunks. Their mismatch is chopped by the demodulator.
+   * - Common-mode pair MCA, MCR1, MCR2, MCB
+     - one diffusion with strips VSS TC CM3 TC VSS and gates VO VR VR VOM
    * - Gm4 pair M4I, M4R
-     - the same pattern on T4, beside the Gm3 pair
-   * - Mirror MMP1, MMP2, MMN1, MMN2
-     - four single 0.5 by 32 um fingers in the order A B B A (the upper units on the pair drains,
-       the lower on VSS, joined through the MP and MN trunks), between two VSS dummies, so both
-       sides share a centroid
-   * - VR reference MRD1, MRD2
-     - one diffusion of two 1 by 32 um fingers in series, beside the Gm4 sinks
-   * - Gm4 sinks MKP1, MKP2, MKN1, MKN2
-     - one diffusion, the two stacks mirrored about a shared VSS strip
-   * - Sense resets MSPB, MSPH, MSNB, MSNH
-     - one diffusion with strips in the order VR SP3 VR SN3 VR and the gates PHB ENB PHB ENB, so
-       both sides have the same switches in the same order
+     - eight 4 by 2 um fingers in the order ABBA ABBA on T4 strips, between two VDD dummies
    * - Demodulator MDA1, MDB2, MDA2, MDB1
-     - one quad with strips in the order DP3 MD DN3 VO DP3, as the chopper quads
-   * - Loop capacitors CSP, CSN (rrl) and CIA, CIB
-     - 36 by 36 um cmim each for the sense pair, side by side in a row under the bypass pairs and
-       tapped alike, and the two 58 by 58 um halves of the integrator side by side in the row
-       below
+     - one quad of 0.15 by 0.13 um fingers with strips in the order DP3 VOM DN3 VO DP3
+   * - Loads MLP, MLN, MCD over MLP2, MLN2, MCD2
+     - 4 by 4 um fingers beside the demodulator, and the 0.15 by 64 um lower halves mirrored about
+       VSS, joined by buses local to the row
+   * - Hold switches MH, MHT, MHM
+     - one diffusion with strips VI VO VOM MD
+   * - Sense amplifiers MAP, MAN
+     - two 0.5 by 64 um fingers mirrored about VSS
+   * - Sense resets MSPB, MSPH, MSNB, MSNH
+     - two diffusions GP SN3 GP and GN SP3 GN on PHB and ENB, in a row of their own
+   * - VR reference MRD1, MRD2 and Gm4 sinks MKP1, MKP2, MKN1, MKN2
+     - two 1 by 56 um fingers in series, and each sink level as two 1 um fingers
+   * - Loop capacitors CSP, CSN (26 um), CFP, CFN (8.8 um) and CIA, CIB (58 um)
+     - the sense and feedback pairs in one row and the integrator halves in the row below, placed
+       so that each side's lines run under the integrator at the same places
 
 The sizes of the loop devices are listed once in the table rrl of layout/core.tcl, one line a
 device or matched group, and every row item and capacitor of the loop reads its size from there.
-On fingers narrower than 0.5 um (the hold switch MH and its dummy MHD at 0.3 um) the generator's
-strip Metal1 is too small to hold a via, so each strip is tapped on a Metal1 pad of its own just
-below the diffusion.
+On fingers narrower than 0.5 um (the hold switches at 0.3 um, the demodulator and lower loads at
+0.15 um) the generator's strip Metal1 is too small to hold a via, so each strip is tapped on a
+Metal1 pad of its own just below the diffusion. Under 0.3 um the generator also widens the contact
+pitch to l + 0.44 um, which the script follows (doc/notes/core_narrow_fingers.rst).
 
 Each transistor row lies in a ring of ties on its rail (p-taps on VSS, n-well taps on VDD): a tie
 strip under every row and a bar at both ends of the rows. Each resistor array has its own p-tap
@@ -183,11 +196,11 @@ The following table gives the checks of signoff/core.toml, each from
    * - faults
      - the planted fault tests/faults/core_phase_swap.patch fails LVS
 
-LVS matches 124 devices and 16 ports in each netlist.
+LVS matches 135 devices and 16 ports in each netlist.
 
-The core bench holds the choppers in phase B with chop_en high, so the loop's sense is reset and
-its integrator node VI is defined by the OTA, and a slow DC servo holds the stage at balance
-(doc/notes/core_bench_balance.rst). The next table gives the figures printed on the extracted core
+The core bench freezes the choppers with chop_en low, as the test mode does, so the ripple loop
+holds, and a slow DC servo holds the stage at balance (doc/notes/core_bench_balance.rst,
+doc/notes/core_bench_static_loop.rst). The next table gives the figures printed on the extracted core
 by the benches core (in signoff/core.toml) and stability (in signoff/pewtersense.toml), in the CI
 run at commit 178c51a.
 

@@ -38,9 +38,11 @@ test mode.
 Features:
 
 - Gain 10 V/V set by a ratio of matched rppd units, within 1 % at every corner
-- Untrimmed input offset below 100 uV at 3 sigma, 71.9 uV at tt (30 mismatch samples, extracted core)
-- Supply current 18.3 uA at tt, including the 1 uA bias reference
-- Output ripple at the chop frequency 0.65 mV at 3 sigma at tt, with the ripple-reduction loop
+- Untrimmed input offset below 100 uV at 3 sigma, 63.1 uV at tt and 62.5 uV at fast_hot (30 mismatch
+  samples each, extracted core)
+- Supply current 18.4 uA at tt, including the 1 uA bias reference
+- Output ripple at the chop frequency 0.46 mV at 3 sigma at tt and 0.64 mV at fast_hot, with the
+  ripple-reduction loop
 - Input common mode 0 to 0.2 V, differential input 0 to 50 mV, differential output 0 to 0.5 V
 - Output common mode set by VREF
 - Chopping at the 20 kHz clock, with a test mode that freezes the choppers and applies a 200 mV
@@ -176,10 +178,8 @@ The characteristics below hold with VREF at 0.40 V, IBIAS at 1.0 uA, a 20 kHz cl
 output, and the bench source impedances of section 10. Typical is the tt corner (1.2 V, 27 C).
 Minimum and maximum are taken over tt, slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot
 (ff, 1.32 V, 85 C, bcs passives), which are the corners of sign-off. Every figure was printed by
-``signoff run signoff/pewtersense.toml`` in the CI run at commit 178c51a, except the maxima of the
-offset and ripple rows, which come from the 30-sample records at slow_cold and fast_hot on the
-extracted core (design review, records of the landed design), because sign-off runs the mismatch
-rows at tt only.
+``signoff run signoff/pewtersense.toml`` in the CI run at commit f684756. The mismatch rows run
+their 30 samples at tt, and the offset and ripple at 0 V common mode also at fast_hot.
 
 .. list-table::
    :header-rows: 1
@@ -194,168 +194,200 @@ rows at tt only.
      - Limit
    * - Closed-loop gain
      - 0 to 0.5 V output
-     - 9.974
-     - 9.984
-     - 9.991
+     - 9.971
+     - 9.983
+     - 9.990
      - V/V
      - 9.9 to 10.1
    * - Input offset, 3 sigma
-     - 0 V common mode, 30 samples
+     - 0 V common mode, 30 samples at tt and at fast_hot
      -
-     - 71.9
-     - 79.8
+     - 63.1
+     - 63.1
      - uV
      - 100
    * - Input offset, 3 sigma
      - 0.2 V common mode, 30 samples
      -
-     - 38.2
-     - 47.6
+     - 26.3
+     -
      - uV
      - 100
    * - DC CMRR
      - 30 samples, worst sample
-     - 75.8
-     - 75.9
+     - 78.2
+     -
      -
      - dB
      - 66 (stretch)
-   * - Output ripple, 3 sigma
-     - 0 V common mode, 30 samples, 52 % duty
+   * - Output ripple, 3 sigma, signed
+     - 0 V common mode, 30 samples at tt and at fast_hot, 52 % duty
      -
-     - 0.65
-     - 1.14
+     - 0.46
+     - 0.64
      - mV
-     - 1 (tt)
+     - -1 to 1
    * - Output ripple, RMS
      - 50 mV input, 52 % duty
-     - 0.10
-     - 0.15
-     - 0.32
+     - 0.16
+     - 0.22
+     - 0.34
+     - mV
+     - 1
+   * - Ripple left for a 3-sigma correction
+     - either sign, residue bench
+     -
+     - 0.20
+     - 0.34
+     - mV
+     - 0.1 (pending)
+   * - Ripple after a 50 mV input step
+     - largest period, kick bench
+     - 0.57
+     - 3.13
+     - 4.46
+     - mV
+     - 5
+   * - Held correction drift, READ_OFF to READ_ON
+     - input-referred, hold bench
+     - 5.3
+     - 5.9
+     - 7.1
+     - uV
+     - 10
+   * - Ripple after a test sequence
+     - two periods after resume, hold bench
+     - 0.47
+     - 0.58
+     - 0.61
      - mV
      - 1
    * - Ripple loop settling
      - integrator 1.8 mV off balance
      - 150
      - 150
-     - 150
+     - 200
      - us
      - 200
    * - Ripple loop time constant
-     - settle bench
-     - 55
-     - 59
-     - 62
+     - first two periods of the settle bench, slewing
+     - 95
+     - 115
+     - 152
      - us
      -
    * - Open-loop DC gain
      - 0 and 0.5 V output
-     - 74.1
-     - 78.8
-     - 84.3
+     - 71.9
+     - 80.4
+     - 89.3
      - dB
      - at least 70
    * - Supply current
      - INN at 0 V, chopping
-     - 18.19
-     - 18.34
-     - 19.90
+     - 18.22
+     - 18.38
+     - 19.79
      - uA
      - at most 20 (tt)
+   * - Output common mode
+     - VREF at 0.40 V, 25 mV input
+     - 422.6
+     - 438.7
+     - 449.9
+     - mV
+     -
    * - Differential phase margin
      - choppers static
-     - 72.8
-     - 74.3
-     - 75.8
+     - 75.3
+     - 79.5
+     - 82.6
      - deg
      - at least 55
    * - First-stage CMFB phase margin
      - choppers static
-     - 93.2
-     - 95.3
-     - 98.5
+     - 95.8
+     - 99.6
+     - 105.4
      - deg
      - at least 45
    * - Output CMFB phase margin
      - choppers static
-     - 111.7
-     - 114.9
-     - 117.5
+     - 88.2
+     - 90.2
+     - 90.2
      - deg
      - at least 45
    * - Input-referred noise
      - 100 kHz, .noise estimate
-     - 41.0
-     - 47.3
-     - 52.2
+     - 41.3
+     - 47.7
+     - 52.7
      - nV/rtHz
      - at most 60
    * - Input-referred noise
      - 100 kHz, slow_cold at 85 C
      -
      -
-     - 56.0
+     - 56.5
      - nV/rtHz
      - at most 60
    * - Input-referred noise
      - 20 kHz, choppers held
-     - 42.6
-     - 49.0
-     - 53.9
+     - 42.9
+     - 49.4
+     - 54.4
      - nV/rtHz
      - at most 60
    * - Input-referred noise
      - 20 kHz, slow_cold at 85 C
      -
      -
-     - 57.7
+     - 58.2
      - nV/rtHz
      - at most 60
    * - Test step
      - 0 and 50 mV input
-     - 199.46
-     - 199.63
-     - 199.63
+     - 199.54
+     - 199.73
+     - 199.73
      - mV
      - 196 to 204
    * - Differential output
      - 25 mV input, chopping
-     - 249.33
-     - 249.57
-     - 249.73
+     - 249.21
+     - 249.55
+     - 249.74
      - mV
      - 247.5 to 252.5
    * - Start-up
      - supply ramp to settled output
      - 50
      - 50
-     - 100
+     - 50
      - us
      - at most 200
    * - Loop crossover
      - model bench
-     - 159
-     - 178
-     - 220
+     - 151
+     - 179
+     - 250
      - kHz
      -
    * - Model against transistors
      - 10 mV step, settled output
+     - 0.020
+     - 0.020
      - 0.062
-     - 0.097
-     - 0.145
      - %
      - at most 1
 
 Every row is simulated on the extracted core, with the other blocks as schematics and the
 controller as its routed standard cells. The loop crossover and the ripple loop's time constant are
-parameters of the model, taken by the model bench from runs on the same netlists, and the last row
-compares the model with the transistors. The noise figures are estimates from .noise with the
-choppers held in one phase, because ngspice has no periodic noise analysis and its devices are
-silent in transient. The supply row of the specification binds at tt alone. The output ripple at
-fast_hot exceeds 1 mV in the 30-sample record, where the row, which runs at tt, holds 1 mV. The
-main output and the start-up at the crossings X2 and X3 are given in doc/crossings.rst and are held
-in CI by signoff/crossings.toml.
+parameters of the model bench. The noise rows are estimates from .noise with the choppers held in
+one phase, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The supply row of the specification binds at tt alone. The ripple left for a 3-sigma correction is
+the one row not met: on the pending list, its best figures are given in the README's open items.
 
 5. Typical performance curves
 -----------------------------
@@ -367,7 +399,8 @@ doc/plots/runs.txt. The source of every curve but the gain error is the extracte
 other blocks as schematics and the controller as its routed standard cells.
 
 The differential loop gain and phase at the three corners come from the stability bench, with the
-loop broken at the opamp inputs and the choppers static. The loop crosses over at 159 to 220 kHz.
+loop broken at the opamp inputs and the choppers static. The model bench puts the crossover at
+151 to 250 kHz.
 
 .. image:: plots/loop_gain.png
    :width: 80%
@@ -405,7 +438,9 @@ frequency and its odd harmonics and which this analysis cannot show. The noise r
 The output over four chop periods at 0 V common mode, with the inputs shorted, is shown for the
 mismatch sample of the 30 at tt whose ripple without the loop is the largest, with the loop and with
 its integrator held at balance by a source in a rerun of the same deck. The ripple-reduction loop
-takes the square wave of that sample from 11.8 mV to 0.52 mV.
+takes the square wave of that sample from 11.8 mV to 0.52 mV. This curve was made on the loop as
+landed before its repair (commit 178c51a) and has not been redrawn. The repaired loop's ripple over
+the 30 samples is given in section 4.
 
 .. image:: plots/ripple_loop.png
    :width: 80%

@@ -414,8 +414,9 @@ the extracted core.
        6.1 uV (benches/stage2_term.sp, schematic). The repair costs 22 mV of output common mode
        (417 to 440 mV at tt), 0.5 to 1.2 dB of dc_gain (74.1 to 72.9 dB at fast_hot, schematic)
        and 25 degrees of pm_cmfb2 (122 to 97 degrees), with Rz at 124 kOhm to keep pm_diff.
-     - rows offset_fast_hot and ripple_fast_hot (30 samples at fast_hot); margin row; the
-       stage2_term bench of signoff/margins.toml
+     - rows offset (63.1 uV at 3 sigma at tt, from 71.9) and offset_fast_hot (62.5 uV, from
+       79.8), 30 samples each, CI of f684756; margin row; the stage2_term bench of
+       signoff/margins.toml
    * - R5.2
      - The loop had no gain ahead of its demodulator and a single-ended integrator, whose OTA
        delivered a standing 69 pA at fast_hot, found to be gate current of the mirror on MD
@@ -424,10 +425,14 @@ the extracted core.
      - ripple row at hot corners
      - An auto-zeroed common-source sense stage a side with a gain of about 9 (CSP and CFP), a
        fully differential OTA with self-cascoded loads under common-mode feedback, and an
-       integrator across VI and MD whose every gate and switch has a twin on the other side.
+       integrator across VI and MD whose every gate and switch has a twin on the other side. Gm4
+       doubles to 0.5 uA for range, which costs noise: 57.7 to 58.2 nV/rtHz at 20 kHz at slow_cold
+       and 85 C, 52.2 to 52.7 nV/rtHz at 100 kHz at fast_hot (CI runs of 178c51a and f684756), and
+       0.34 uA of supply at tt, offset by R5.1's 0.31 uA.
      - row rrl_residue: 2.0 to 2.9 mV on the landed loop, 0.04 to 0.08 mV on the schematic, and
        up to 0.34 mV on the extracted core, so the row stays pending
-       (doc/notes/core_loop_wiring.rst); rows ripple and ripple_fast_hot
+       (doc/notes/core_loop_wiring.rst); rows ripple (-0.26 to 0.46 mV at tt) and ripple_fast_hot
+       (-0.23 to 0.64 mV), 30 samples each, CI of f684756
    * - R5.3
      - The offset bench printed the ripple's magnitude, so the 3-sigma statistic read about 2.6
        sigma of a zero-mean spread and hid the sign of a one-sided residue.
@@ -455,8 +460,10 @@ the extracted core.
        slow_cold and fast_hot (kick bench on the landed core).
      - ripple after every change of the laser bias
      - The Gm3 tail is about 7 nA, so the integrator's jump in the half period of a step is
-       bounded, while the sense gain keeps the loop's speed.
-     - row ripple_kick: 3.12 mV at tt and 4.44 mV at fast_hot on the extracted core
+       bounded, while the sense gain keeps the loop's speed. The tail buys settling with kick:
+       at 0.5/98 um it gave 250 us of settling at slow_cold and a kick of 3.07 mV at fast_hot on
+       the drawn core, at 0.5/75 um 200 us and 4.46 mV.
+     - row ripple_kick: 3.13 mV at tt and 4.46 mV at fast_hot (CI of f684756)
    * - R5.7
      - The step bench's reading of VI - MD was named as the unchopped offset, which it is not.
      - records
@@ -506,3 +513,13 @@ the extracted core.
        of under the rows. The core measures 136,720 um2 with the new loop, against an aim of
        120,000 um2. The loop's long devices (64 to 98 um) widen the NMOS rows.
      - core.area_um2 of signoff/core.toml
+
+Two further faults came up while the repaired loop was drawn and run, with no review number. After
+a supply ramp the amplifier's own start-up can leave up to 66 mV across the differential
+integrator, and the loop's bounded slew then takes about 450 us to remove the ripple: the offset
+bench, started from a ramp, read 170.8 uV and 22.9 mV at 3 sigma at tt in a CI run of commit
+aca3c28 (3 of 30 samples off). The offset bench now presets the integrator at balance, as the plan
+allows, and the behaviour is a weak spot of the README (doc/notes/loop_startup_kick.rst). With the
+choppers held by CLK and chop_en high, the loop closes through its sense capacitors at low
+frequency and cost 27 dB of the core bench's first-stage gain, so the core bench freezes the
+choppers with chop_en low as the test mode does (doc/notes/core_bench_static_loop.rst).

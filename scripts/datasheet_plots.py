@@ -248,8 +248,8 @@ def ripple_loop(root, work, doc, record, samples, jobs):
     # screened over 100 to 200 us to keep the reruns short.
     def screen(folder):
         rerun(folder, [(AMP_INSTANCE, f"{AMP_INSTANCE}\n{LOOP_SHORT}"),
-                       ("tran 20n 700u 0 200n",
-                        "tran 20n 200u 0 200n\nlet vdiff = v(outp) - v(outn)\n"
+                       ("tran 50n 450u 0 500n",
+                        "tran 50n 200u 0 500n\nlet vdiff = v(outp) - v(outn)\n"
                         "wrdata screen.txt vdiff\nquit")], "screen")
         time, (vdiff,) = read_columns(folder / "screen.txt", 1)
         return abs(sum(phase_ripple(time, vdiff, [2, 3])) / 2) * 1e3
@@ -312,8 +312,8 @@ def ripple_kick(root, work, doc, record):
         folder = deck_folder(out, "ripple", corner)
         rerun(folder, [("Vinp   inp_s   0     50m",
                         f"Vinp   inp_s   0     pwl(0 0 {KICK_STEP_US}u 0 {KICK_STEP_US + 0.01}u 50m)"),
-                       ("tran 20n 300u 0 200n",
-                        f"tran 20n {KICK_END_US}u 0 200n\nlet vdiff = v(outp) - v(outn)\n"
+                       ("tran 50n 300u 0 500n",
+                        f"tran 50n {KICK_END_US}u 0 500n\nlet vdiff = v(outp) - v(outn)\n"
                         "wrdata kick.txt vdiff\nquit")], "kick")
         time, (vdiff,) = read_columns(folder / "kick.txt", 1)
 

@@ -44,9 +44,11 @@ The datasheet, doc/datasheet.rst, gives the characteristics over the corners, th
 the test mode, the controller, the drawn core and the model. The table below gives each row of the
 sign-off with its limit, its figure at tt (1.2 V, 27 C) and its worst figure over the three corners
 (slow_cold at ss, 1.08 V, -40 C with wcs passives, and fast_hot at ff, 1.32 V, 85 C with bcs
-passives). Every figure was printed by `signoff run` in the CI run of commit 178c51a (`bash
-.ci/run` on a clean clone with an empty HOME, 17.3 minutes on 8 cores), in which all four
-configurations of signoff/ ended in SIGNOFF PASS.
+passives). Every figure was printed by `signoff run` in the CI run of commit f684756 (`bash
+.ci/run` on a clean clone beside shared/, with HOME unset, 22.2 minutes on 8 cores), in which
+signoff/core.toml, signoff/margins.toml and signoff/crossings.toml ended in SIGNOFF PASS and
+signoff/pewtersense.toml in SIGNOFF OPEN, its one failing row, rrl_residue, being on the pending
+list (section 5).
 
 The chopped first stage (chop_in, fc_stage, chop_out, cmfb1, chop_driver and the ripple-reduction
 loop rrl) is drawn in Magic and simulated from its extracted netlist (capacitance only). The bias
@@ -56,49 +58,55 @@ routed netlist of the OpenROAD flow at transistor level.
 
 | Row | Limit | At tt | Worst over corners | Source |
 |---|---|---|---|---|
-| offset, 0 V common mode, 3 sigma, 30 samples | -100 to 100 uV | -71.7 to 71.9 uV | (runs at tt only) | extracted core |
-| offset_high, 0.2 V common mode, 3 sigma, 30 samples | -100 to 100 uV | -35.8 to 38.2 uV | (runs at tt only) | extracted core |
-| ripple, 0 V common mode, 3 sigma, 30 samples | -1 to 1 mV, signed since | 0.65 mV, printed as a magnitude then | (runs at tt only) | extracted core |
-| gain, 0 to 0.5 V output | 9.9 to 10.1 V/V | 9.984 V/V | 9.974 V/V, fast_hot | extracted core |
-| dc_gain, 0 and 0.5 V output | at least 70 dB | 78.8 dB | 74.1 dB, fast_hot | extracted core |
-| supply, INN at 0 V | at most 20 uA | 18.34 uA | (tt only) | extracted core |
-| pm_diff | at least 55 deg | 74.3 deg | 72.8 deg, fast_hot | extracted core |
-| pm_cmfb1 | at least 45 deg | 95.3 deg | 93.2 deg, fast_hot | extracted core |
-| pm_cmfb2 | at least 45 deg | 114.9 deg | 111.7 deg, fast_hot | extracted core |
-| noise at 100 kHz, .noise estimate | at most 60 nV/rtHz | 47.3 nV/rtHz | 52.2 nV/rtHz, fast_hot | extracted core |
-| noise_hot_low, slow_cold at 85 C | at most 60 nV/rtHz | | 56.0 nV/rtHz | extracted core |
-| noise_chop, at 20 kHz, choppers held | at most 60 nV/rtHz | 49.0 nV/rtHz | 53.9 nV/rtHz, fast_hot | extracted core |
-| noise_chop_hot_low, slow_cold at 85 C | at most 60 nV/rtHz | | 57.7 nV/rtHz | extracted core |
-| step, 0 and 50 mV input | 196 to 204 mV | 199.63 mV | 199.46 mV, fast_hot | extracted core |
-| cmrr (stretch), 30 samples | at least 66 dB | 75.9 dB worst sample | (runs at tt only) | extracted core |
-| main_typical | 247.5 to 252.5 mV | 249.57 mV | (tt only) | extracted core |
-| main | 247.5 to 252.5 mV | 249.57 mV | 249.33 mV, fast_hot | extracted core |
-| startup | at most 200 us | 50 us | 100 us, slow_cold | extracted core |
-| ripple_signal, 50 mV input, 52 % duty, RMS | at most 1 mV | 0.15 mV | 0.32 mV, fast_hot | extracted core |
-| rrl_settle, integrator 1.8 mV off balance | at most 200 us | 150 us | 150 us | extracted core |
-| model, 10 mV step, settled output | at most 1 % | 0.097 % | 0.145 %, fast_hot | model against extracted core |
-| logic_bench, failed checks | 0 | 0 of 1228 | (no corner) | model and controller in Icarus |
+| offset, 0 V common mode, 3 sigma, 30 samples | -100 to 100 uV | -51.7 to 63.1 uV | (runs at tt) | extracted core |
+| offset_high, 0.2 V common mode, 3 sigma, 30 samples | -100 to 100 uV | -17.1 to 26.3 uV | (runs at tt) | extracted core |
+| offset_fast_hot, 3 sigma, 30 samples | -100 to 100 uV | | -54.0 to 62.5 uV, fast_hot | extracted core |
+| ripple, signed, 3 sigma, 30 samples | -1 to 1 mV | -0.26 to 0.46 mV | (runs at tt) | extracted core |
+| ripple_fast_hot, signed, 3 sigma, 30 samples | -1 to 1 mV | | -0.23 to 0.64 mV, fast_hot | extracted core |
+| gain, 0 to 0.5 V output | 9.9 to 10.1 V/V | 9.983 V/V | 9.971 V/V, fast_hot | extracted core |
+| dc_gain, 0 and 0.5 V output | at least 70 dB | 80.4 dB | 71.9 dB, fast_hot | extracted core |
+| supply, INN at 0 V | at most 20 uA | 18.38 uA | (tt only) | extracted core |
+| pm_diff | at least 55 deg | 79.5 deg | 75.3 deg, fast_hot | extracted core |
+| pm_cmfb1 | at least 45 deg | 99.6 deg | 95.8 deg, fast_hot | extracted core |
+| pm_cmfb2 | at least 45 deg | 90.2 deg | 88.2 deg, slow_cold | extracted core |
+| noise at 100 kHz, .noise estimate | at most 60 nV/rtHz | 47.7 nV/rtHz | 52.7 nV/rtHz, fast_hot | extracted core |
+| noise_hot_low, slow_cold at 85 C | at most 60 nV/rtHz | | 56.5 nV/rtHz | extracted core |
+| noise_chop, at 20 kHz, choppers held | at most 60 nV/rtHz | 49.4 nV/rtHz | 54.4 nV/rtHz, fast_hot | extracted core |
+| noise_chop_hot_low, slow_cold at 85 C | at most 60 nV/rtHz | | 58.2 nV/rtHz | extracted core |
+| step, 0 and 50 mV input | 196 to 204 mV | 199.73 mV | 199.54 mV, fast_hot | extracted core |
+| cmrr (stretch), 30 samples | at least 66 dB | 78.2 dB worst sample | (runs at tt) | extracted core |
+| main_typical | 247.5 to 252.5 mV | 249.55 mV | (tt only) | extracted core |
+| main | 247.5 to 252.5 mV | 249.55 mV | 249.21 mV, fast_hot | extracted core |
+| startup | at most 200 us | 50 us | 50 us | extracted core |
+| ripple_signal, 50 mV input, 52 % duty, RMS | at most 1 mV | 0.22 mV | 0.34 mV, fast_hot | extracted core |
+| rrl_settle, integrator 1.8 mV off balance | at most 200 us | 150 us | 200 us, slow_cold | extracted core |
+| rrl_residue, 3-sigma correction of each sign (pending) | -0.1 to 0.1 mV | -0.05 and 0.20 mV | 0.02 and 0.34 mV, fast_hot | extracted core |
+| ripple_kick, 50 mV input step | at most 5 mV | 3.13 mV | 4.46 mV, fast_hot | extracted core |
+| rrl_hold_drift, OTA 3-sigma current of each sign | -10 to 10 uV | 5.9 uV | 7.1 uV, fast_hot | extracted core |
+| ripple_resume, two periods after a test sequence | -1 to 1 mV | 0.58 mV | 0.61 mV, slow_cold | extracted core |
+| model, 10 mV step, settled output | at most 1 % | 0.020 % | 0.062 %, slow_cold | model against extracted core |
+| logic_bench, failed checks | 0 | 0 of 1540 | (no corner) | model and controller in Icarus |
 | logic_reset, unknown outputs | 0 | 0 | (no corner) | controller in Icarus, RTL and cells |
 | flow_routing, route violations | 0 | 0 | (no corner) | routed controller |
-| flow_setup, worst of slow and fast | at least 0 ns | 4.241 ns | (no corner) | routed controller |
-| flow_hold, worst of slow and fast | at least 0 ns | 0.076 ns | (no corner) | routed controller |
+| flow_setup, worst of slow and fast | at least 0 ns | 4.224 ns | (no corner) | routed controller |
+| flow_hold, worst of slow and fast | at least 0 ns | 0.075 ns | (no corner) | routed controller |
 
-The rows noise_hot_low, noise_chop, noise_chop_hot_low, offset_high, ripple, ripple_signal and
-rrl_settle are the project's own. The noise figures are estimates from .noise with the choppers
-held in one phase, because ngspice has no periodic noise analysis and its devices are silent in
-transient. The ripple-reduction loop takes the output ripple, the difference of the half-period
-means of OUTP minus OUTN with the inputs shorted, from 17.8 mV at 3 sigma on the landed core
-without the loop (a recorded run, doc/design_review.rst) to 0.65 mV. It settles with a time
-constant of 59 us at tt (55 to 62 us at the corners) without overshoot.
+The rows after the locked ones (noise_hot_low, noise_chop, noise_chop_hot_low, offset_high,
+offset_fast_hot, the ripple rows, rrl_settle, rrl_residue, ripple_kick, rrl_hold_drift and
+ripple_resume) are the project's own. The noise figures are estimates from .noise with the
+choppers held in one phase, because ngspice has no periodic noise analysis and its devices are
+silent in transient. The ripple is printed signed, phase A mean less phase B mean. The loop
+settles from an integrator 1.8 mV off balance at the input by slewing for two to three periods and
+then correcting about 90 % a period, without overshoot.
 
 The three other configurations passed in the same run. The table below gives their rows.
 
 | Configuration | Row | Limit | Figure |
 |---|---|---|---|
-| signoff/core.toml, the drawn core alone | core_gain, first-stage DC gain | at least 52 dB | 63.2 dB best, 56.7 dB at fast_hot; DRC clean, LVS match |
-| signoff/margins.toml, every leaf as its schematic, tt, slow_cold, fast_hot, fast_hot_low | margin, least saturation margin | at least 20 mV | 20.03 mV at fast_hot_low (bias MREF), 41.4 mV best |
-| signoff/crossings.toml, main bench at ss 1.08 V -40 C bcs and ff 1.08 V 85 C wcs | startup_crossing | at most 200 us | 100 us at slow_cold_bcs, 50 us at fast_hot_low |
-| signoff/crossings.toml | main_crossing | 247.5 to 252.5 mV | 249.64 mV and 249.44 mV |
+| signoff/core.toml, the drawn core alone | core_gain, first-stage DC gain | at least 52 dB | 62.0 dB at tt, 56.5 dB at fast_hot; DRC clean, LVS match (135 devices) |
+| signoff/margins.toml, every leaf as its schematic, tt, slow_cold, fast_hot, fast_hot_low | margin, least saturation margin, diodes apart | at least 20 mV | 23.6 mV at fast_hot (chop_out MDP), 41.4 mV best |
+| signoff/crossings.toml, main bench at ss 1.08 V -40 C bcs and ff 1.08 V 85 C wcs | startup_crossing | at most 200 us | 50 us at both |
+| signoff/crossings.toml | main_crossing | 247.5 to 252.5 mV | 249.65 mV and 249.38 mV |
 
 The project's own measurement of the kit's rules on the drawn core gives a largest N+ to substrate
 tie distance of 7.5 um (LU.b allows 20 um) and no neighbour within 5 um of a wide line on Metal1
@@ -116,14 +124,14 @@ a copy of the project, and each must make its row fail.
 | tests/faults/rrl_demod_swap.patch | the ripple-reduction loop's demodulator on swapped phases, in its schematic and in the drawn core alike, so LVS still matches and the loop's feedback turns positive | rrl_settle row |
 | tests/faults/core_phase_swap.patch | two switches of the drawn input chopper on each other's phase lines | LVS (signoff/core.toml) |
 
-In the same run the fbnet fault gave a gain of 9.497 to 9.514 V/V at the three corners, the Miller
-capacitor fault a pm_diff of 18.4 to 30.7 deg, the synchroniser fault 312 failed checks in the
+In the same run the fbnet fault gave a gain of 9.495 to 9.515 V/V at the three corners, the Miller
+capacitor fault a pm_diff of 20.8 to 33.6 deg, the synchroniser fault 436 failed checks in the
 logic bench, and the demodulator fault a settling time of 400 us (the end of the run) at the three
 corners, so each missed its row. The layout fault failed LVS in signoff/core.toml.
 
-The 30-sample offset and ripple records on the extracted core at slow_cold and fast_hot are given
-in the design review, and the runs at the corner crossings in doc/crossings.rst. The drawn core is
-described in doc/core_layout.rst.
+The drawn core measures 136,720 um2 (153,262 um2 before the loop's repair), with every capacitor
+over the cmfb1 sense array. It is described in doc/core_layout.rst, and the runs at the corner
+crossings in doc/crossings.rst.
 
 ![Drawn core](doc/core_layout.png)
 
@@ -210,43 +218,36 @@ three corners and then the model over the full input range, 0 to 50 mV in 1 mV s
 signoff/records/model_gain_error.csv. `make plots` makes the datasheet's curves in doc/plots/ from
 reruns of the benches, and lists each run in doc/plots/runs.txt. Neither target is part of CI.
 
-The CPU time of each bench is given in the following table. Each run was timed with
-`/usr/bin/time` around `signoff sim signoff/pewtersense.toml BENCH --corner tt` (user plus sys,
-which includes that run's extraction of the core). The offset figure is the mean of its 30 samples
-at tt. The runs in CI count every corner, sample and planted fault.
+The whole of `bash .ci/run` on a clean clone of commit f684756 took 22.2 minutes on 8 cores and
+143.9 core-minutes of CPU (user 8584 s plus sys 50 s, from `time`), against bounds of 25 minutes and
+150 core-minutes. The time of each bench in that run is given in the following table, from the
+time stamps of each run's deck and log. signoff ran eight simulations at a time, so each run is a
+little longer than on an idle machine.
 
-| Bench | One run at tt | Runs in CI | Core-minutes in CI |
+| Bench | Runs in CI | Core-minutes | Longest run |
 |---|---|---|---|
-| main (400 us) | 194 s | 3 corners | 9.7 |
-| gain | 72 s | 3 corners, and 3 under the fbnet fault | 7.2 |
-| dcgain | 13 s | 3 corners | 0.6 |
-| stability | 19 s | 3 corners, and 3 under the Miller capacitor fault | 1.9 |
-| noise | 6 s | 3 corners and slow_cold at 85 C | 0.4 |
-| step | 397 s | 3 corners (352 s at slow_cold, 425 s at fast_hot) | 19.6 |
-| offset (550 us), each sample | 72 s | 30 samples at tt and 30 at fast_hot (71 s each there) | 71.2 |
-| ripple | 48 s | 3 corners | 2.4 |
-| settle | 50 s | 3 corners, and 3 under the demodulator fault | 5.0 |
-| hold | 152 s | 3 corners (148 s at fast_hot, 146 s at slow_cold) | 7.4 |
-| residue and kick | not in the tree yet | 6, taken at 90 s each | 9.0 |
-| model | 134 s | 3 corners | 6.7 |
-| logic | 3 s | 1, and 1 under the synchroniser fault | 0.1 |
-| flow | 93 s | 1 | 1.5 |
-| signoff/pewtersense.toml | | | 142.8 |
+| offset (450 us), 30 samples at tt and 30 at fast_hot | 60 | 67.2 | 87 s |
+| step | 3 corners | 19.9 | 418 s |
+| hold | 3 corners | 9.1 | 188 s |
+| main (400 us) | 3 corners | 8.8 | 179 s |
+| residue | 3 corners | 4.6 | 95 s |
+| kick | 3 corners | 4.1 | 83 s |
+| gain | 3 corners, and 3 under the fbnet fault | 8.1 | 88 s |
+| settle | 3 corners, and 3 under the demodulator fault | 5.9 | 68 s |
+| ripple | 3 corners | 2.2 | 47 s |
+| stability | 3 corners, and 3 under the Miller capacitor fault | 2.3 | 32 s |
+| dcgain and noise | 3 and 4 | 1.0 | 15 s |
+| signoff/pewtersense.toml, simulations of the table | | 133.3 | |
 
-The build, the own tests, the layout rules and the three small configurations took 15.3
-core-minutes in the CI run of section 1, which gives about 158 core-minutes for the whole of
-`bash .ci/run`. The same per-run figures summed over the rows of that CI run give 90 core-minutes
-against the 80.7 that it measured, because the runs above were timed on a machine shared with
-other work, so the projection at the CI run's rate is about 144 core-minutes, against a bound of
-150. At 8 cores the main configuration then takes about 18 minutes, with the small ones beside it
-on two cores, and the build about 3 minutes more, against a bound of 25 minutes.
-
-The offset bench stops at 550 us (from 700 us) and reads two whole periods at each common mode,
-and the main bench stops at 400 us (from 500 us). Both gave the CI run's figures at tt: offset
--72.1 to 71.8 uV, offset_high -35.7 to 38.1 uV and cmrr 75.7 dB over 30 samples, and main
-249.57 mV with 18.40 uA and a start-up of 50 us. The step bench is the longest single run. Its
-breakpoints every 0.1 ns through each CLK edge (doc/notes/controller_supply_edges.rst) make it
-6.6 minutes at tt, past the 5 minutes that the plan allows one run.
+The model, logic and flow benches, the build, the own tests, the layout rules and the three small
+configurations, which run beside the main one on two cores, make up the rest. The offset bench
+presets the loop's integrator at balance and reads 250 to 450 us, and the long transients run with
+a truncation tolerance of 20 and a 500 ns step bound, which cut the offset samples from about 84 s
+to about 62 s at tt with their figures within 0.2 uV and 0.06 mV (sample 18 at tt). The step bench
+is the longest single run, 7.0 minutes of one core at fast_hot, past the 5 minutes that the plan
+allows one run. Its breakpoints every 0.1 ns through each CLK edge
+(doc/notes/controller_supply_edges.rst) keep the routed controller's transitions from stopping
+the run.
 
 ## 4. Tree
 
