@@ -448,8 +448,9 @@ the 30 samples is given in section 4.
 An output step while chopping kicks the loop, because the sense sees the step as a difference
 between the two halves of a period. The ripple of each chop period after the input steps from 0 to
 50 mV (0.5 V at the output) inside a phase A is shown at the three corners. The kick peaks at
-16.8 mV at slow_cold to 26.0 mV at fast_hot, and falls below 1 mV within four
-periods after the period of the step.
+0.83 mV at slow_cold to 4.62 mV at fast_hot, and falls below 1 mV within one period after the
+period of the step. The first periods show the loop settling from the start of the run. Before the
+loop's repair the kick peaked at 16.8 to 26.0 mV and took four periods.
 
 .. image:: plots/ripple_kick.png
    :width: 80%
@@ -722,28 +723,30 @@ Figure                 tt           slow_cold    fast_hot
 =====================  ===========  ===========  ===========
 k_vv                   10.000       10.000       10.000
 beta_vv                0.086958     0.086958     0.086958
-step_ratio_vv          0.49977      0.49937      0.49981
-aol_db                 79.88        84.76        75.16
-crossover_khz          178.29       220.31       159.08
-pm_deg                 74.35        75.76        72.84
-offset_uv              3.22         1.68         6.47
-offset_unchopped_uv    -429.2       -129.6       -1060.9
-rrl_tau_us             59.2         62.4         55.4
-rrl_residue            0.0043       0.0018       0.0128
-vocm_offset_mv         15.58        8.23         19.68
-vout_low_v             0.0021       0.0025       0.0024
-vout_high_v            0.863        0.845        0.873
-gain_vv                9.9884       9.9934       9.9800
-vout_model_mv          99.948       99.962       99.931
-vout_spice_mv          99.852       99.899       99.786
-error_pct              0.097        0.062        0.145
+step_ratio_vv          0.49976      0.49937      0.49981
+aol_db                 81.52        90.33        72.87
+crossover_khz          179.13       249.97       151.23
+pm_deg                 79.45        82.63        75.35
+offset_uv              4.76         4.50         3.50
+offset_unchopped_uv    458.7        717.4        190.6
+rrl_tau_us             115.4        151.9        95.1
+rrl_residue            0.0022       0.0015       0.0051
+vocm_offset_mv         39.01        26.25        49.84
+vout_low_v             0.0081       0.0069       0.0106
+vout_high_v            0.890        0.867        0.904
+gain_vv                9.9904       9.9965       9.9740
+vout_model_mv          99.868       99.858       99.746
+vout_spice_mv          99.848       99.920       99.705
+error_pct              0.020        0.062        0.041
 =====================  ===========  ===========  ===========
 
 The loop run also prints the phase margin (pm_deg), which the model does not use. The swing limits
 are the means of the two outputs, each driven to its limit by 0.15 V on one input. The
-planted fault tests/faults/stage2_miller_width.patch, which types both Miller capacitors of stage2 at 1.2 pF, moves crossover_khz to 487
-and pm_deg to 45.7 at tt, while error_pct stays at 0.053, because the settled output does not
-depend on the compensation. That fault is caught by the pm_diff row.
+planted fault tests/faults/stage2_miller_width.patch, which types both Miller capacitors of stage2 at 1.2 pF, moved crossover_khz to 487
+and pm_deg to 45.7 at tt in a model bench run on the first model's commit, before the stage2
+drivers' repair, while error_pct stayed at 0.053, because the settled output does not depend on
+the compensation. The model bench was not run under the fault since. The fault is caught by the
+pm_diff row, 20.8 to 33.6 deg in the CI run of section 4.
 
 10. Application notes
 ---------------------
