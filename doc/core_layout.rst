@@ -200,9 +200,9 @@ LVS matches 135 devices and 16 ports in each netlist.
 
 The core bench freezes the choppers with chop_en low, as the test mode does, so the ripple loop
 holds, and a slow DC servo holds the stage at balance (doc/notes/core_bench_balance.rst,
-doc/notes/core_bench_static_loop.rst). The next table gives the figures printed on the extracted core
-by the benches core (in signoff/core.toml) and stability (in signoff/pewtersense.toml), in the CI
-run at commit 178c51a.
+doc/notes/core_bench_static_loop.rst). The next table gives the figures printed on the extracted
+core by the benches core (in signoff/core.toml) and stability (in signoff/pewtersense.toml), in the
+CI run at commit f684756.
 
 .. list-table::
    :header-rows: 1
@@ -215,29 +215,29 @@ run at commit 178c51a.
      - fast_hot
    * - core_gain (dB)
      - at least 52
-     - 60.15
-     - 63.25
-     - 56.67
+     - 62.00
+     - 60.73
+     - 56.49
    * - trim_uv, the servo's input trim (uV)
      -
-     - 358
-     - 101
-     - 907
+     - 1071
+     - 861
+     - 576
    * - pm_diff (deg)
      - at least 55
-     - 74.3
-     - 75.8
-     - 72.8
+     - 79.5
+     - 82.6
+     - 75.3
    * - pm_cmfb1 (deg)
      - at least 45
-     - 95.3
-     - 98.5
-     - 93.2
+     - 99.6
+     - 105.4
+     - 95.8
    * - pm_cmfb2 (deg)
      - at least 45
-     - 114.9
-     - 117.5
-     - 111.7
+     - 90.2
+     - 88.2
+     - 89.7
 
 The core_gain limit follows from the open-loop gain row of 70 dB, because the amplifier's open-loop
 gain in the first cut stood 18 to 21 dB above the first stage's.
@@ -246,7 +246,7 @@ extracted core at 84 kHz with 98.2 deg (runs before the bias change of the start
 of a device's body area, and with it its capacitance, at each end (a1 and a2). The schematic's
 single 13.4 mm device therefore loads G2P, G2N and CMS with the whole body capacitance, while the 80
 drawn segments spread it along the line. No run separated the two effects.
-In the CI run of commit 178c51a the main bench prints vout_mv = 249.57 mV and idd_ua =
-18.34 uA at tt on the extracted core, and the model bench's offset deck reads a chopped offset of
-3.2 uV without mismatch. The 30-sample offset and ripple runs on the extracted core are given in
-the design review (tt from CI, slow_cold and fast_hot as records).
+In the CI run of commit f684756 the main bench prints vout_mv = 249.55 mV and idd_ua =
+18.38 uA at tt on the extracted core, and the model bench's offset deck reads a chopped offset of
+4.8 uV without mismatch. The 30-sample offset and ripple runs on the extracted core at tt and
+fast_hot are rows of the same CI run (README, section 1).
