@@ -242,7 +242,7 @@ their 30 samples at tt, and the offset and ripple at 0 V common mode also at fas
      - mV
      - 0.1 (pending)
    * - Ripple after a 50 mV input step
-     - largest period, kick bench
+     - largest period, step 13 us into phase A, kick bench
      - 0.57
      - 3.13
      - 4.46
@@ -256,7 +256,7 @@ their 30 samples at tt, and the offset and ripple at 0 V common mode also at fas
      - uV
      - 10
    * - Ripple after a test sequence
-     - two periods after resume, hold bench
+     - two periods after resume, inputs shorted, hold bench
      - 0.47
      - 0.58
      - 0.61
@@ -277,7 +277,7 @@ their 30 samples at tt, and the offset and ripple at 0 V common mode also at fas
      - us
      -
    * - Open-loop DC gain
-     - 0 and 0.5 V output
+     - 0 and 0.5 V output, choppers frozen with chop_en low
      - 71.9
      - 80.4
      - 89.3
@@ -807,11 +807,12 @@ affect the differential output.
 At power-up the loop's integrator follows its nodes up with the supply, so it starts at balance and
 the start-up row holds with the loop in. An integrator started 1.8 mV off balance at the input
 slews back within three to four clock periods and settles without overshoot (rrl_settle row: 150 us
-at tt and fast_hot, 200 us at slow_cold on the extracted core). An output step of 0.5 V while
-chopping kicks the ripple of that period by at most 4.4 mV (ripple_kick row, fast_hot), because the
-OTA's tail of about 7 nA bounds the integrator's jump. While chop_en is
-low the integrator holds, and when chopping resumes it continues from the held state, so a change of
-the input during the test mode is corrected only after the test. The loop corrects only the
-difference between the two halves of each chop period, so it has a notch at 20 kHz and its odd
-harmonics. The shunt signal is slow, so the notch is harmless. With the loop, a CLK duty error
-turns only the small residual ripple into offset (section 10.4).
+at tt and fast_hot, 200 us at slow_cold on the extracted core). An output step of 0.5 V placed
+13 us into phase A kicks the ripple of the following periods by at most 4.46 mV (ripple_kick row,
+fast_hot). A step late in phase B kicks it past the row's 5 mV. While chop_en is low the integrator
+holds, and when chopping resumes it continues from the held state, so a change of the input during
+the test mode is corrected only after the test. The ripple after a test sequence in section 4 is
+taken with the inputs shorted; with 50 mV at the input it is larger, as is the ripple before the
+test. The loop corrects only the difference between the two halves of each chop period, so it has
+a notch at 20 kHz and its odd harmonics. The shunt signal is slow, so the notch is harmless. With
+the loop, a CLK duty error turns only the small residual ripple into offset (section 10.4).

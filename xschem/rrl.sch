@@ -194,10 +194,10 @@ N 1800 100 1780 100 {lab=PBIAS}
 C {lab_pin.sym} 1780 100 0 1 {name=l67 sig_type=std_logic lab=PBIAS}
 N 1840 100 1860 100 {lab=VDD}
 C {lab_pin.sym} 1860 100 0 0 {name=l68 sig_type=std_logic lab=VDD}
-T {tail, about 7 nA: bounds the integrator's
-step after an output step, yet slews
-1.8 mV away in four periods with the
-wiring of the drawn core} 1880 60 0 0 0.2 0.2 {}
+T {tail, about 7 nA: keeps the kick of a
+step 13 us into phase A under 5 mV, yet
+slews 1.8 mV away in four periods with
+the wiring of the drawn core} 1880 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 300 0 0 {name=M3P l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1840 330 1840 350 {lab=DP3}
 C {lab_pin.sym} 1840 350 0 0 {name=l69 sig_type=std_logic lab=DP3}

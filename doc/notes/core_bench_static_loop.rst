@@ -25,5 +25,6 @@ Fix
 
 The core bench freezes the choppers as the test mode does, with chop_en low, in which the loop
 holds. core_gain reads 60.7 dB at slow_cold and 56.5 dB at fast_hot. The amplifier's static
-benches (dcgain, stability, noise) keep chop_en high with the loop's path inside them: dc_gain
-reads 71.9 to 89.3 dB over the corners, above its 70 dB.
+benches (dcgain, stability, noise) drive CLK and chop_en low in the same way, so the loop's
+integrator holds in them too: dc_gain reads 71.9 to 89.3 dB over the corners (CI run of f684756),
+above its 70 dB.

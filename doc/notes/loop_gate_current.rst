@@ -21,7 +21,7 @@ two cancel. In weak inversion the gate current follows the channel charge, about
 0.5 um by 32 um NMOS at 62 nA draws 30.5 pA and a shorter mirror at the same density would trade
 it for mismatch.
 
-A mirror at the few nA that a bounded kick allows has no headroom at ff and 85 C either: a
+A mirror at the few nA that the ripple_kick row allows has no headroom at ff and 85 C either: a
 0.5 um by 32 um NMOS diode sits at 49 mV at 1.3 nA against a vdss of 129 mV.
 
 Fix

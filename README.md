@@ -81,9 +81,9 @@ routed netlist of the OpenROAD flow at transistor level.
 | ripple_signal, 50 mV input, 52 % duty, RMS | at most 1 mV | 0.22 mV | 0.34 mV, fast_hot | extracted core |
 | rrl_settle, integrator 1.8 mV off balance | at most 200 us | 150 us | 200 us, slow_cold | extracted core |
 | rrl_residue, 3-sigma correction of each sign (pending) | -0.1 to 0.1 mV | -0.05 and 0.20 mV | 0.02 and 0.34 mV, fast_hot | extracted core |
-| ripple_kick, 50 mV input step | at most 5 mV | 3.13 mV | 4.46 mV, fast_hot | extracted core |
+| ripple_kick, 50 mV input step 13 us into phase A | at most 5 mV | 3.13 mV | 4.46 mV, fast_hot | extracted core |
 | rrl_hold_drift, OTA 3-sigma current of each sign | -10 to 10 uV | 5.9 uV | 7.1 uV, fast_hot | extracted core |
-| ripple_resume, two periods after a test sequence | -1 to 1 mV | 0.58 mV | 0.61 mV, slow_cold | extracted core |
+| ripple_resume, two periods after a test sequence, inputs shorted | -1 to 1 mV | 0.58 mV | 0.61 mV, slow_cold | extracted core |
 | model, 10 mV step, settled output | at most 1 % | 0.020 % | 0.062 %, slow_cold | model against extracted core |
 | logic_bench, failed checks | 0 | 0 of 1540 | (no corner) | model and controller in Icarus |
 | logic_reset, unknown outputs | 0 | 0 | (no corner) | controller in Icarus, RTL and cells |
@@ -283,12 +283,14 @@ The known weak spots below are recorded outside the pending list, because no row
   integrator (3 of 30 mismatch samples at tt), which the loop slews out in about 450 us, while the
   mean output settles within the start-up row's 200 us. The offset bench presets the integrator
   at balance (doc/notes/loop_startup_kick.rst).
-- An output step of 0.5 V while chopping kicks the loop's ripple by up to 4.4 mV (fast_hot, kick
-  bench). A test sequence started within the following periods freezes the kick until the test
-  ends.
-- The amplifier's static benches (dcgain, stability, noise) hold CLK and chop_en high, in which
-  the loop closes through its sense capacitors at low frequency and lowers the open-loop gain
-  read at 1 Hz (doc/notes/core_bench_static_loop.rst). The dc_gain row is met with it.
+- An output step of 0.5 V placed 13 us into phase A kicks the loop's ripple by up to 4.46 mV
+  (fast_hot, kick bench). A step late in phase B kicks it past the row's 5 mV. A test sequence
+  started within the following periods freezes the kick until the test ends.
+- The amplifier's static benches (dcgain, stability, noise) drive CLK and chop_en low, which
+  freezes the choppers as the test mode does and holds the loop's integrator; the dc_gain row is
+  met so. With CLK and chop_en held high instead, the loop closes through its sense capacitors at
+  low frequency and lowers the open-loop gain, which no row reads
+  (doc/notes/core_bench_static_loop.rst).
 - The least saturation margin is 23.5 mV, on the chop_out level-shift sink MDP at fast_hot, against
   the 20 mV of the margin row. Diodes are printed apart and not held to the row
   (benches/margins.sp).
