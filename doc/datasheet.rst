@@ -811,8 +811,8 @@ at tt and fast_hot, 200 us at slow_cold on the extracted core). An output step o
 13 us into phase A kicks the ripple of the following periods by at most 4.46 mV (ripple_kick row,
 fast_hot). A step late in phase B kicks it past the row's 5 mV. While chop_en is low the integrator
 holds, and when chopping resumes it continues from the held state, so a change of the input during
-the test mode is corrected only after the test. The ripple after a test sequence in section 4 is
-taken with the inputs shorted; with 50 mV at the input it is larger, as is the ripple before the
-test. The loop corrects only the difference between the two halves of each chop period, so it has
-a notch at 20 kHz and its odd harmonics. The shunt signal is slow, so the notch is harmless. With
-the loop, a CLK duty error turns only the small residual ripple into offset (section 10.4).
+the test mode is corrected only after the test. With 50 mV at the input the ripple after a test
+sequence is larger than in section 4, as is the ripple before the test. The loop corrects only the
+difference between the two halves of each chop period, so it has a notch at 20 kHz and its odd
+harmonics. The shunt signal is slow, so the notch is harmless. With the loop, a CLK duty error
+turns only the small residual ripple into offset (section 10.4).

@@ -461,11 +461,9 @@ the extracted core.
      - ripple after every change of the laser bias
      - The Gm3 tail is about 7 nA, while the sense gain keeps the loop's speed. The tail buys
        settling with kick: at 0.5/98 um it gave 250 us of settling at slow_cold and a kick of
-       3.07 mV at fast_hot on the drawn core, at 0.5/75 um 200 us and 4.46 mV. These kicks are
-       for a step 13 us into phase A; a step late in phase B kicks past 5 mV, so the tail bounds
-       no kick.
-     - row ripple_kick, step 13 us into phase A: 3.13 mV at tt and 4.46 mV at fast_hot (CI of
-       f684756)
+       3.07 mV at fast_hot on the drawn core, at 0.5/75 um 200 us and 4.46 mV, for a step 13 us
+       into phase A. A step late in phase B kicks past 5 mV.
+     - row ripple_kick: 3.13 mV at tt and 4.46 mV at fast_hot (CI of f684756)
    * - R5.7
      - The step bench's reading of VI - MD was named as the unchopped offset, which it is not.
      - records

@@ -22,5 +22,5 @@ Fix
 
 The sense loads carry about 93 nA (1 um by 11 um) and CSP and CSN are 26 um, so the gate returns
 within a few us. The Gm3 tail (0.5 um by 98 um, about 5 nA) is the largest that keeps the kick
-of that step below 5 mV at fast_hot, and slow_cold still slews the settle bench's 1.8 mV start away in four
-periods.
+of that step below 5 mV at fast_hot, and slow_cold still slews the settle bench's 1.8 mV start
+away in four periods.

@@ -17,9 +17,9 @@ Cause
 The integrator's two nodes, VI and MD, float on the OTA's outputs, and during the ramp the
 amplifier's own start-up drives the outputs apart by some tens of millivolts in the first period.
 The sense reads that as ripple and the OTA integrates it. In sample 18 VI stood 66 mV above MD
-25 us after the ramp, with a correction of about 3 mV needed. The OTA's tail of about 7 nA bounds this
-slew, to about 6.5 mV a period, so the
-ripple took about 450 us to settle, past the bench's readings at 300 to 400 us.
+25 us after the ramp, with a correction of about 3 mV needed. The OTA's tail of about 7 nA bounds
+this slew, to about 6.5 mV a period, so the ripple took about 450 us to settle, past the bench's
+readings at 300 to 400 us.
 
 Fix
 ---

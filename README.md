@@ -220,9 +220,12 @@ reruns of the benches, and lists each run in doc/plots/runs.txt. Neither target 
 
 The whole of `bash .ci/run` on a clean clone of commit f684756 took 22.2 minutes on 8 cores and
 143.9 core-minutes of CPU (user 8584 s plus sys 50 s, from `time`), against bounds of 25 minutes and
-150 core-minutes. The time of each bench in that run is given in the following table, from the
-time stamps of each run's deck and log. signoff ran eight simulations at a time, so each run is a
-little longer than on an idle machine.
+150 core-minutes. A clean-clone run of commit 74ad393, whose benches are the same, took 24.3
+minutes and 160.3 core-minutes (user 9581 s plus sys 34 s), past the 150 core-minute bound: each
+run took 2 to 15 % longer on that machine (the step bench at fast_hot 481 s against 418 s), so the
+CPU bound is missed on a slower machine. The time of each bench in the run of f684756 is
+given in the following table, from the time stamps of each run's deck and log. signoff ran eight
+simulations at a time, so each run is a little longer than on an idle machine.
 
 | Bench | Runs in CI | Core-minutes | Longest run |
 |---|---|---|---|
